@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------
+* zolp_inv_1.cdl  Thick-oxide inverter, drive 1
+* ------------------------------------------------------------------------------
+.SUBCKT zolp_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1.0u l=450n ng=1
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.5u l=400n ng=1
+.ENDS

@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------------------
+# __init__.py  Cell registry of the zolp library
+# ------------------------------------------------------------------------------
+
+from zolp.cells import logic, row
+
+CELLS = {
+    "zolp_tap":     row.tap,
+    "zolp_fill_1":  lambda layout: row.fill(layout, 1),
+    "zolp_fill_2":  lambda layout: row.fill(layout, 2),
+    "zolp_fill_4":  lambda layout: row.fill(layout, 4),
+    "zolp_fill_8":  lambda layout: row.fill(layout, 8),
+    "zolp_tiehi":   logic.tiehi,
+    "zolp_tielo":   logic.tielo,
+    "zolp_inv_1":   logic.inv_1,
+    "zolp_buf_2":   logic.buf_2,
+}

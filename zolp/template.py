@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# template.py  Thick-oxide row template of the zolp library
+# ------------------------------------------------------------------------------
+
+from zolp import rules
+
+# Site and grid
+SITE_WIDTH      = 0.48    # one Metal2 pitch
+ROW_HEIGHT      = 5.04    # 12 Metal1 tracks
+M1_PITCH        = 0.42    # Metal1 horizontal, technology LEF
+M2_PITCH        = 0.48    # Metal2 vertical, technology LEF
+M1_TRACKS       = [round(0.84 + 0.42 * n, 3) for n in range(9)]   # 0.84 to 4.20
+
+# Rails
+RAIL_WIDTH      = 0.44    # centred on the bottom and top edges
+
+# NMOS band, with the P+ tie under the VSS rail
+NMOS_BOTTOM     = 0.58    # pSD.j1 above the tie implant at 0.18
+NMOS_TOP        = 1.58
+NMOS_MAX_W      = 1.00
+
+# Wells and implants
+NWELL_BOTTOM    = 2.21    # NW.d1 above the NMOS band
+PSD_BOTTOM      = 2.21
+PSD_TOP         = 4.80    # pSD.i1 above the PMOS band, pSD.d1 below the N+ tie
+NWELL_ABOVE     = 0.77    # NW.e1 around the N+ tie
+NWELL_BESIDE    = 0.24
+
+# PMOS band
+PMOS_BOTTOM     = 2.85    # NW.c1 above the NWell edge
+PMOS_TOP        = 4.35    # pSD.i1 below the pSD edge
+PMOS_MAX_W      = 1.50
+
+# Thick gate oxide, edge to edge in x
+TGO_BELOW       = 0.43    # TGO.a around the rail ties
+TGO_ABOVE       = 0.43
+
+# Rail ties of the tap
+TIE_HALF        = 0.15    # contact half width plus Cnt.c
+TIE_PSD_HALF    = 0.18    # plus pSD.c1
+TIE_INSET       = 0.38    # NW.e1 from the NWell side edge
+
+# Side keep-outs
+ACTIV_INSET     = 0.155   # Act.b across a junction
+GATE_INSET      = 0.14    # Gat.b1 across a junction
+
+# Gates
+NMOS_LENGTH     = 0.45    # Gat.a3
+PMOS_LENGTH     = 0.40    # Gat.a4
+GATE_PITCH      = 0.96    # contacted, two sites
+
+# Taps
+TAP_PITCH       = 36.0    # LU.a and LU.b at 20 um from any Activ
+
+# Gate contact rows between the bands
+GATE_CONTACT_LOW  = 2.10  # Metal1 track 4
+GATE_CONTACT_HIGH = 2.52  # Metal1 track 5
+
+# Band trial, P+ tie inside the tap's own PWell
+WELL_TIE_NMOS_BOTTOM = 0.30
+WELL_TIE_NMOS_MAX_W  = 1.28
+
+
+def floor_width(nmos_count):
+    """Least cell width with each NMOS in its own contacted column."""
+    return GATE_PITCH * nmos_count + SITE_WIDTH
+
+
+def sites(width):
+    """Width rounded up to whole sites."""
+    count = int(round(width / SITE_WIDTH + 0.4999999))
+    return count
+
+
+def check_nmos(width, length):
+    """Raise for an NMOS outside the band or the kit's rules."""
+    rules.on_grid(width, "NMOS W")
+    rules.on_grid(length, "NMOS L")
+    if width > NMOS_MAX_W + 1e-9:
+        raise rules.RuleError(f"NMOS W = {width} um is above the NMOS band ({NMOS_MAX_W} um, pSD.j1 and NW.d1)")
+    if width < 2 * rules.CNT_C + rules.CNT_A - 1e-9:
+        raise rules.RuleError(f"NMOS W = {width} um cannot hold a contact (Cnt.a plus twice Cnt.c, 0.30 um)")
+    if length < rules.GAT_A3 - 1e-9:
+        raise rules.RuleError(f"NMOS L = {length} um is under Gat.a3 ({rules.GAT_A3} um)")
+
+
+def check_pmos(width, length):
+    """Raise for a PMOS outside the band or the kit's rules."""
+    rules.on_grid(width, "PMOS W")
+    rules.on_grid(length, "PMOS L")
+    if width > PMOS_MAX_W + 1e-9:
+        raise rules.RuleError(f"PMOS W = {width} um is above the PMOS band ({PMOS_MAX_W} um, NW.c1 and pSD.i1)")
+    if width < 2 * rules.CNT_C + rules.CNT_A - 1e-9:
+        raise rules.RuleError(f"PMOS W = {width} um cannot hold a contact (Cnt.a plus twice Cnt.c, 0.30 um)")
+    if length < rules.GAT_A4 - 1e-9:
+        raise rules.RuleError(f"PMOS L = {length} um is under Gat.a4 ({rules.GAT_A4} um)")
