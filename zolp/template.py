@@ -72,12 +72,12 @@ def sites(width):
     return count
 
 
-def check_nmos(width, length):
+def check_nmos(width, length, largest=NMOS_MAX_W):
     """Raise for an NMOS outside the band or the kit's rules."""
     rules.on_grid(width, "NMOS W")
     rules.on_grid(length, "NMOS L")
-    if width > NMOS_MAX_W + 1e-9:
-        raise rules.RuleError(f"NMOS W = {width} um is above the NMOS band ({NMOS_MAX_W} um, pSD.j1 and NW.d1)")
+    if width > largest + 1e-9:
+        raise rules.RuleError(f"NMOS W = {width} um is above the NMOS band ({largest} um, pSD.j1 and NW.d1)")
     if width < 2 * rules.CNT_C + rules.CNT_A - 1e-9:
         raise rules.RuleError(f"NMOS W = {width} um cannot hold a contact (Cnt.a plus twice Cnt.c, 0.30 um)")
     if length < rules.GAT_A3 - 1e-9:

@@ -41,16 +41,16 @@ def band(kind):
     raise rules.RuleError(f"device kind '{kind}' is neither n nor p")
 
 
-def check(kind, finger):
+def check(kind, finger, limits=None):
     if kind == "n":
-        template.check_nmos(finger.width, finger.length)
+        template.check_nmos(finger.width, finger.length, limits[2] if limits else template.NMOS_MAX_W)
     else:
         template.check_pmos(finger.width, finger.length)
 
 
-def span(kind, width):
+def span(kind, width, limits=None):
     """Activ of a finger, aligned on the band's rail side."""
-    bottom, top = band(kind)
+    bottom, top = limits[:2] if limits else band(kind)
     return (bottom, bottom + width) if kind == "n" else (top - width, top)
 
 
@@ -103,17 +103,19 @@ def layout_x(items, x, centres=None):
 
 
 # Finger row
-def finger_row(canvas, kind, x, items, centres=None):
-    """Draw Activ, GatPoly, contacts and their Metal1 for one row."""
+def finger_row(canvas, kind, x, items, centres=None, limits=None):
+    """Draw Activ, GatPoly, contacts and their Metal1 for one row.
+
+    limits = (bottom, top, largest W) replaces the template's band, for trials."""
     for item in items[1::2]:
-        check(kind, item)
+        check(kind, item, limits)
     rules.on_grid(x, "row origin")
     edges = layout_x(items, x, centres)
     gates, columns = [], []
     for index in range(1, len(items), 2):
         finger, left = items[index], edges[index]
         right = left + finger.length
-        bottom, top = span(kind, finger.width)
+        bottom, top = span(kind, finger.width, limits)
         start, end = activ_extent(edges, index, items)
         canvas.rect(layers.ACTIV, start, bottom, end, top)
         canvas.rect(layers.GATPOLY, left, bottom - rules.GAT_C, right, top + rules.GAT_C)
@@ -124,7 +126,7 @@ def finger_row(canvas, kind, x, items, centres=None):
             continue
         neighbours = [items[n] for n in (index - 1, index + 1) if 0 <= n < len(items)]
         height = min(item.width for item in neighbours)
-        bottom, top = span(kind, height)
+        bottom, top = span(kind, height, limits)
         left = contact_left(edges, index, len(items))
         count = contact_count(height)
         if terminal.contacts:
