@@ -62,9 +62,13 @@ def macro(cell):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in rectangles(pins[port])]
         lines += ["    END", f"  END {port}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in rectangles(obstruction)]
+    upper = cell.canvas.region(layers.METAL2)
+    if not obstruction.is_empty() or not upper.is_empty():
+        lines += ["  OBS"]
+        for name, region in (("Metal1", obstruction), ("Metal2", upper)):
+            if not region.is_empty():
+                lines += [f"    LAYER {name} ;"]
+                lines += [f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in rectangles(region)]
         lines += ["  END"]
     lines += [f"END {name}"]
     return "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@
 # __init__.py  Cell registry of the zolp library
 # ------------------------------------------------------------------------------
 
-from zolp.cells import logic, row
+from zolp.cells import dand2, logic, row
 
 CELLS = {
     "zolp_tap":     row.tap,
@@ -14,4 +14,5 @@ CELLS = {
     "zolp_tielo":   logic.tielo,
     "zolp_inv_1":   logic.inv_1,
     "zolp_buf_2":   logic.buf_2,
+    "zolp_dand2_1": dand2.dand2_1,
 }

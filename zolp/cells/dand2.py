@@ -1,3 +1,165 @@
 # ------------------------------------------------------------------------------
 # dand2.py  PS0 dual-rail domino AND2 stage
 # ------------------------------------------------------------------------------
+
+from zolp import layers, rules, template
+from zolp.cells.frame import Cell, frame
+from zolp.pcells import keeper, stack
+from zolp.pcells.mos import Finger, Terminal, chain, finger_row, gate_contact, join_gate
+
+SITES      = 20
+N_LENGTH   = template.NMOS_LENGTH
+P_LENGTH   = template.PMOS_LENGTH
+HALF       = rules.CNT_A / 2
+
+# Metal1 tracks between the bands
+TRACK_LOW  = 1.81
+TRACK_MID  = 2.15
+TRACK_HIGH = 2.49
+
+# Gate columns, left island (rail 0) and right island (control and rail 1)
+COLUMNS_LEFT  = [0.72, 1.625, 2.53, 3.36]
+COLUMNS_RIGHT = [4.70, 5.53, 6.36, 7.06, 7.965, 8.87]
+PRECHARGE     = [2.53, 7.06]
+
+
+def wire(canvas, left, bottom, right, top):
+    canvas.rect(layers.METAL1, left, bottom, right, top)
+
+
+def track(y):
+    return y - HALF, y + HALF
+
+
+def pad(canvas, x, y, left, right, gate):
+    """Gate contact with a horizontal Metal1 pad from left to right, its
+    ends at least M1.c1 beyond the contact, and GatPoly up from the gate."""
+    low, high = track(y)
+    left = min(left, x - HALF - rules.M1_C1)
+    right = max(right, x + HALF + rules.M1_C1)
+    if gate[4] < y:
+        canvas.rect(layers.GATPOLY, gate[1], gate[4] - rules.GAT_C, gate[2], y)
+    return gate_contact(canvas, x, y, gate[1], gate[2], pad=(left, low, right, high))
+
+
+# Drawing
+def dand2_1(layout):
+    canvas, width = frame(layout, "zolp_dand2_1", SITES)
+
+    # NMOS rows: output, keeper and pull-down of rail 0, then control, foot and rail 1
+    left_nmos = chain([Terminal("Z0"), Finger("X0", 1.00, N_LENGTH)],
+                      keeper.nmos("Z0", "X0"),
+                      stack.parallel(("A0", "B0"), "X0", "F"))
+    right_nmos = chain([Terminal("PHI"), Finger("PC", 1.00, N_LENGTH)],
+                       stack.foot("PHI", "F")[::-1],
+                       stack.series(("B1", "A1"), "F", "X1"),
+                       keeper.nmos("Z1", "X1", reverse=True),
+                       [Finger("X1", 1.00, N_LENGTH), Terminal("Z1")])
+    n_left = finger_row(canvas, "n", 0, left_nmos, COLUMNS_LEFT)
+    n_right = finger_row(canvas, "n", 0, right_nmos, COLUMNS_RIGHT)
+
+    # PMOS rows: output, keeper and precharge of rail 0, then control, precharge, keeper and output of rail 1
+    left_pmos = chain([Terminal("Z0"), Finger("X0", 1.50, P_LENGTH)],
+                      keeper.pmos("Z0", "X0"),
+                      [Finger("PHI", 1.50, P_LENGTH), Terminal("VDD")])
+    right_pmos = chain([Terminal("PHI"), Finger("PC", 1.50, P_LENGTH), Terminal("VDD"), Finger("PHI", 1.50, P_LENGTH)],
+                       keeper.pmos("Z1", "X1", reverse=True),
+                       [Finger("X1", 1.50, P_LENGTH), Terminal("Z1")])
+    p_left = finger_row(canvas, "p", 0, left_pmos, COLUMNS_LEFT[:2] + [PRECHARGE[0]])
+    p_right = finger_row(canvas, "p", 0, right_pmos, [COLUMNS_RIGHT[0], PRECHARGE[1]] + COLUMNS_RIGHT[4:])
+
+    # Gate columns shared by both rows
+    join_gate(canvas, n_left.gates[0], p_left.gates[0], 2.64)
+    join_gate(canvas, n_left.gates[1], p_left.gates[1], 2.30)
+    join_gate(canvas, n_right.gates[0], p_right.gates[0], 2.30)
+    join_gate(canvas, n_right.gates[4], p_right.gates[2], 2.30)
+    join_gate(canvas, n_right.gates[5], p_right.gates[3], 2.64)
+
+    # Precharge gates joined above the PMOS band
+    bar_low, bar_high = 4.71, 4.91
+    first, second = p_left.gates[2], p_right.gates[1]
+    canvas.rect(layers.GATPOLY, first[1], first[4] - rules.GAT_C, first[2], bar_high)
+    canvas.rect(layers.GATPOLY, second[1], second[4] - rules.GAT_C, second[2], bar_high)
+    canvas.rect(layers.GATPOLY, first[1], bar_low, second[2], bar_high)
+
+    # Rail 0 output Z0, keeper gate and its route
+    z0_left = 0.145
+    z0 = (n_left.columns[0], p_left.columns[0])
+    wire(canvas, z0_left, z0[0][3], max(z0[0][2], z0[1][2]), z0[1][4])
+    pad(canvas, COLUMNS_LEFT[1], TRACK_LOW, z0_left, COLUMNS_LEFT[1] + HALF, n_left.gates[1])
+
+    # Rail 0 dynamic node X0, its inverter gate and the second drain
+    x0 = (n_left.columns[2], p_left.columns[2])
+    x0_left, x0_right = min(x0[0][1], x0[1][1]), max(x0[0][2], x0[1][2])
+    wire(canvas, x0_left, x0[0][3], x0_right, x0[1][4])
+    pad(canvas, COLUMNS_LEFT[0], TRACK_HIGH, COLUMNS_LEFT[0] - HALF, x0_right, n_left.gates[0])
+    drain = n_left.columns[4]
+    wire(canvas, drain[1], drain[3], drain[2], track(TRACK_MID)[1])
+    wire(canvas, x0_left, track(TRACK_MID)[0], drain[2], track(TRACK_MID)[1])
+
+    # Inputs A0 and B0
+    pad(canvas, COLUMNS_LEFT[2], TRACK_LOW, 2.385, 2.955, n_left.gates[2])
+    pad(canvas, COLUMNS_LEFT[3], TRACK_HIGH, 3.13, 3.70, n_left.gates[3])
+    canvas.pin("A0", 2.385, track(TRACK_LOW)[0], 2.955, track(TRACK_LOW)[1])
+    canvas.pin("B0", 3.13, track(TRACK_HIGH)[0], 3.70, track(TRACK_HIGH)[1])
+
+    # Evaluation foot F, joined on Metal2 across the islands
+    for column in (n_left.columns[3], n_right.columns[2]):
+        centre = (column[1] + column[2]) / 2
+        via(canvas, centre, 1.08)
+    canvas.rect(layers.METAL2, n_left.columns[3][1] - 0.065, 0.98, n_right.columns[2][2] + 0.065, 1.18)
+
+    # Control PHI, from the PC inverter to the foot and the precharge gates
+    phi = (n_right.columns[0], p_right.columns[0])
+    phi_left, phi_right = min(phi[0][1], phi[1][1]), max(phi[0][2], phi[1][2])
+    wire(canvas, phi_left, phi[0][3], phi_right, phi[1][4])
+    pad(canvas, COLUMNS_RIGHT[1], TRACK_LOW, phi_left, COLUMNS_RIGHT[1] + HALF, n_right.gates[1])
+    precharge = p_right.gates[1]
+    pad(canvas, PRECHARGE[1], TRACK_HIGH, phi_left, PRECHARGE[1] + HALF, precharge)
+    canvas.rect(layers.GATPOLY, precharge[1], TRACK_HIGH, precharge[2], precharge[3] + rules.GAT_C)
+
+    # Input PC
+    pad(canvas, COLUMNS_RIGHT[0], TRACK_MID, 4.57, 5.15, n_right.gates[0])
+    canvas.pin("PC", 4.57, track(TRACK_MID)[0], 5.15, track(TRACK_MID)[1])
+
+    # Inputs B1 and A1
+    pad(canvas, COLUMNS_RIGHT[2], TRACK_MID, 6.10, 6.67, n_right.gates[2])
+    pad(canvas, COLUMNS_RIGHT[3], TRACK_LOW, 6.57, 7.14, n_right.gates[3])
+    canvas.pin("B1", 6.10, track(TRACK_MID)[0], 6.67, track(TRACK_MID)[1])
+    canvas.pin("A1", 6.57, track(TRACK_LOW)[0], 7.14, track(TRACK_LOW)[1])
+
+    # Rail 1 dynamic node X1 and its inverter gate
+    x1 = (n_right.columns[3], p_right.columns[2])
+    x1_left, x1_right = min(x1[0][1], x1[1][1]), max(x1[0][2], x1[1][2])
+    wire(canvas, x1_left, x1[0][3], x1_right, x1[1][4])
+    pad(canvas, COLUMNS_RIGHT[5], TRACK_HIGH, x1_left, COLUMNS_RIGHT[5] + HALF, n_right.gates[5])
+
+    # Rail 1 output Z1 and keeper gate
+    z1_right = 9.455
+    z1 = (n_right.columns[5], p_right.columns[4])
+    z1_left = min(z1[0][1], z1[1][1])
+    wire(canvas, z1_left, z1[0][3], z1_right, z1[1][4])
+    pad(canvas, COLUMNS_RIGHT[4], TRACK_LOW, COLUMNS_RIGHT[4] - HALF, z1_right, n_right.gates[4])
+
+    # Supplies
+    for column in (n_left.columns[1], n_right.columns[1], n_right.columns[4]):
+        wire(canvas, column[1], 0, column[2], column[4])
+    for column in (p_left.columns[1], p_left.columns[3], p_right.columns[1], p_right.columns[3]):
+        wire(canvas, column[1], column[3], column[2], template.ROW_HEIGHT)
+
+    # Output labels
+    canvas.pin("Z0", z0_left, z0[0][3], max(z0[0][2], z0[1][2]), z0[1][4])
+    canvas.pin("Z1", z1_left, z1[0][3], z1_right, z1[1][4])
+
+    ports = {"A0": "INPUT", "A1": "INPUT", "B0": "INPUT", "B1": "INPUT", "PC": "INPUT",
+             "Z0": "OUTPUT", "Z1": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    devices = [("n", item.net, item.width, item.length) for item in left_nmos[1::2] + right_nmos[1::2]]
+    devices += [("p", item.net, item.width, item.length) for item in left_pmos[1::2] + right_pmos[1::2]]
+    return Cell(canvas, width, "CORE", ports, devices)
+
+
+def via(canvas, x, y):
+    """Via1 with Metal1 widened around it to V1.c and V1.c1."""
+    half = rules.V1_A / 2
+    canvas.rect(layers.VIA1, x - half, y - half, x + half, y + half)
+    canvas.rect(layers.METAL1, x - half - 0.01, y - half - rules.V1_C1, x + half + 0.01, y + half + rules.V1_C1)

@@ -211,3 +211,20 @@ def join_gate(canvas, nmos_gate, pmos_gate, jog):
     _, p_left, p_right, p_bottom, _ = pmos_gate
     canvas.rect(layers.GATPOLY, n_left, n_top - rules.GAT_C, n_right, jog)
     canvas.rect(layers.GATPOLY, p_left, jog, p_right, p_bottom + rules.GAT_C)
+
+
+# Chains of fingers
+def chain(*parts):
+    """Join item lists that share their end terminals into one row."""
+    items = []
+    for part in parts:
+        part = list(part)
+        if items and isinstance(items[-1], Terminal) and part and isinstance(part[0], Terminal):
+            last, first = items[-1], part[0]
+            if last.net != first.net:
+                raise rules.RuleError(f"cannot join terminal {last.net} to terminal {first.net}")
+            counts = [count for count in (last.contacts, first.contacts) if count]
+            items[-1] = Terminal(last.net, min(counts) if counts else 0, last.contacted and first.contacted)
+            part = part[1:]
+        items += part
+    return items

@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# test_cells.py  Drawing and LEF of every registered cell
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from conftest import DBU, fresh_layout
+from zolp import layers, lef, template
+from zolp.cells import CELLS
+from zolp.cells.frame import Cell, frame
+
+NAMES = sorted(CELLS)
+
+
+def draw(name):
+    cell = CELLS[name](fresh_layout())
+    cell.canvas.merge()
+    return cell
+
+
+@pytest.fixture(scope="module", params=NAMES)
+def drawn(request):
+    return request.param, draw(request.param)
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+def test_cell_draws(drawn):
+    name, cell = drawn
+    assert isinstance(cell, Cell)
+    assert cell.canvas.name == name
+    assert {"VDD", "VSS"} <= set(cell.ports)
+
+
+def test_width_in_whole_sites(drawn):
+    name, cell = drawn
+    sites = cell.width / template.SITE_WIDTH
+    assert cell.width > 0
+    assert sites == pytest.approx(round(sites), abs=1e-9), f"{name} is {cell.width} um wide, {sites:.4f} sites"
+
+
+def test_boundary_matches_width(drawn):
+    name, cell = drawn
+    region = cell.canvas.region(layers.PRBOUNDARY)
+    assert region.count() == 1 and region.is_box(), f"{name} boundary is not one rectangle"
+    boundary = region.bbox().to_dtype(DBU)
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert boundary.right == pytest.approx(cell.width, abs=1e-9)
+    assert boundary.top == pytest.approx(template.ROW_HEIGHT, abs=1e-9)
+
+
+def test_devices_in_template(drawn):
+    name, cell = drawn
+    for kind, net, width, length in cell.devices:
+        assert isinstance(net, str) and net
+        if kind == "n":
+            template.check_nmos(width, length)
+        else:
+            assert kind == "p", f"{name} lists a device of kind {kind!r}"
+            template.check_pmos(width, length)
+
+
+# ------------------------------------------------------------------------------
+# LEF
+# ------------------------------------------------------------------------------
+
+def test_lef_names_every_port(drawn):
+    name, cell = drawn
+    text = lef.cell_lef(cell)
+    pins = re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)
+    assert sorted(pins) == sorted(cell.ports)
+    for port, direction in cell.ports.items():
+        block = text.split(f"  PIN {port}\n", 1)[1].split(f"  END {port}\n", 1)[0]
+        assert f"DIRECTION {direction} ;" in block
+        assert re.search(r"RECT [-\d.]+ [-\d.]+ [-\d.]+ [-\d.]+ ;", block), f"{name} pin {port} has no shape"
+
+
+def test_lef_macro(drawn):
+    name, cell = drawn
+    text = lef.cell_lef(cell)
+    assert text.startswith(lef.HEADER)
+    assert f"MACRO {name}\n" in text
+    assert re.findall(r"^END (\S+)$", text, re.MULTILINE) == [name, "LIBRARY"], f"{name} macro closed under another name"
+    assert f"  CLASS {cell.kind} ;" in text
+    assert f"  SIZE {cell.width:.2f} BY 5.04 ;" in text
+    assert "  SITE zolp_site ;" in text
+    assert text.rstrip().endswith("END LIBRARY")
+
+
+def test_site_lef():
+    text = lef.site_lef()
+    assert "SITE zolp_site" in text and "SIZE 0.48 BY 5.04 ;" in text and "SYMMETRY Y ;" in text
+
+
+# Ports without a label on Metal1
+PORTS = {"A": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def test_label_off_metal_raises(layout):
+    canvas, width = frame(layout, "zolp_trial", 3)
+    canvas.text(layers.METAL1_TEXT, "A", 0.72, 2.31)          # between the rails, on no Metal1
+    cell = Cell(canvas, width, "CORE", PORTS, [])
+    with pytest.raises(ValueError, match="zolp_trial: label A is not on Metal1"):
+        lef.cell_lef(cell)
+
+
+def test_label_on_metal2_only_raises(layout):
+    canvas, width = frame(layout, "zolp_trial", 3)
+    canvas.rect(layers.METAL2, 0.62, 2.00, 0.82, 2.60)
+    canvas.text(layers.METAL1_TEXT, "A", 0.72, 2.31)
+    cell = Cell(canvas, width, "CORE", PORTS, [])
+    with pytest.raises(ValueError, match="label A is not on Metal1"):
+        lef.cell_lef(cell)
+
+
+def test_port_without_label_raises(layout):
+    canvas, width = frame(layout, "zolp_trial", 3)
+    canvas.rect(layers.METAL1, 0.64, 2.00, 0.80, 2.60)
+    cell = Cell(canvas, width, "CORE", PORTS, [])
+    with pytest.raises(ValueError, match=r"ports \['A'\] have no label on Metal1"):
+        lef.cell_lef(cell)
+
+
+def test_label_on_metal_passes(layout):
+    canvas, width = frame(layout, "zolp_trial", 3)
+    canvas.pin("A", 0.64, 2.00, 0.80, 2.60)
+    cell = Cell(canvas, width, "CORE", PORTS, [])
+    assert "  PIN A\n" in lef.cell_lef(cell)
