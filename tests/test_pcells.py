@@ -104,15 +104,7 @@ GARBLED = [
 ]
 GARBLED_IDS = ["empty", "terminal-only", "even-two", "even-four", "starts-on-gate", "no-gate", "gates-abut"]
 
-# finger_row checks each odd item's W and L before layout_x checks the
-# order, so a Terminal in a gate's place fails on its missing width.
-TERMINAL_AS_GATE = pytest.mark.xfail(strict=True, raises=AttributeError,
-                                     reason="finger_row reads Terminal.width before layout_x checks the item order")
-
-
-@pytest.mark.parametrize("items, rule", [
-    pytest.param(*case, marks=TERMINAL_AS_GATE) if name in ("starts-on-gate", "no-gate") else case
-    for case, name in zip(GARBLED, GARBLED_IDS)], ids=GARBLED_IDS)
+@pytest.mark.parametrize("items, rule", GARBLED, ids=GARBLED_IDS)
 def test_garbled_items(canvas, contacts, items, rule):
     with pytest.raises(rules.RuleError, match=rule):
         finger_row(canvas, "n", 0, items)
@@ -132,8 +124,6 @@ def test_wrong_device_kind(canvas, contacts, kind):
     assert contacts() == []
 
 
-@pytest.mark.xfail(strict=True, reason="finger_row checks and draws an unknown kind as a PMOS row when trial "
-                                       "limits are given, so kind 'x' with limits (0.30, 1.58, 1.28) draws unchecked")
 def test_wrong_device_kind_with_trial_limits(canvas):
     limits = (template.WELL_TIE_NMOS_BOTTOM, template.NMOS_TOP, template.WELL_TIE_NMOS_MAX_W)
     with pytest.raises(rules.RuleError, match="is neither n nor p"):

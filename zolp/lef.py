@@ -65,9 +65,9 @@ def macro(cell):
     upper = cell.canvas.region(layers.METAL2)
     if not obstruction.is_empty() or not upper.is_empty():
         lines += ["  OBS"]
-        for name, region in (("Metal1", obstruction), ("Metal2", upper)):
+        for layer, region in (("Metal1", obstruction), ("Metal2", upper)):
             if not region.is_empty():
-                lines += [f"    LAYER {name} ;"]
+                lines += [f"    LAYER {layer} ;"]
                 lines += [f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in rectangles(region)]
         lines += ["  END"]
     lines += [f"END {name}"]

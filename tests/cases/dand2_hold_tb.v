@@ -31,7 +31,7 @@ module dand2_hold_tb;
     end
   endtask
 
-  // Inputs as operand words, spacer 00
+  // Operands as {rail 1, rail 0}, spacer 00
   task apply;
     input [1:0] a;
     input [1:0] b;

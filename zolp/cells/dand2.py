@@ -18,9 +18,12 @@ TRACK_MID  = 2.15
 TRACK_HIGH = 2.49
 
 # Gate columns, left island (rail 0) and right island (control and rail 1)
-COLUMNS_LEFT  = [0.72, 1.625, 2.53, 3.36]
-COLUMNS_RIGHT = [4.70, 5.53, 6.36, 7.06, 7.965, 8.87]
-PRECHARGE     = [2.53, 7.06]
+COLUMNS_LEFT  = [0.72, 1.625, 2.53, 3.365]
+COLUMNS_RIGHT = [4.705, 5.535, 6.365, 7.065, 7.97, 8.875]
+PRECHARGE     = [2.53, 7.065]
+
+# B0 contact above the mid tracks, beside the PMOS rows
+B0_CONTACT    = 3.20
 
 
 def wire(canvas, left, bottom, right, top):
@@ -75,13 +78,6 @@ def dand2_1(layout):
     join_gate(canvas, n_right.gates[4], p_right.gates[2], 2.30)
     join_gate(canvas, n_right.gates[5], p_right.gates[3], 2.64)
 
-    # Precharge gates joined above the PMOS band
-    bar_low, bar_high = 4.71, 4.91
-    first, second = p_left.gates[2], p_right.gates[1]
-    canvas.rect(layers.GATPOLY, first[1], first[4] - rules.GAT_C, first[2], bar_high)
-    canvas.rect(layers.GATPOLY, second[1], second[4] - rules.GAT_C, second[2], bar_high)
-    canvas.rect(layers.GATPOLY, first[1], bar_low, second[2], bar_high)
-
     # Rail 0 output Z0, keeper gate and its route
     z0_left = 0.145
     z0 = (n_left.columns[0], p_left.columns[0])
@@ -99,9 +95,9 @@ def dand2_1(layout):
 
     # Inputs A0 and B0
     pad(canvas, COLUMNS_LEFT[2], TRACK_LOW, 2.385, 2.955, n_left.gates[2])
-    pad(canvas, COLUMNS_LEFT[3], TRACK_HIGH, 3.13, 3.70, n_left.gates[3])
+    pad(canvas, COLUMNS_LEFT[3], B0_CONTACT, 3.18, 3.75, n_left.gates[3])
     canvas.pin("A0", 2.385, track(TRACK_LOW)[0], 2.955, track(TRACK_LOW)[1])
-    canvas.pin("B0", 3.13, track(TRACK_HIGH)[0], 3.70, track(TRACK_HIGH)[1])
+    canvas.pin("B0", 3.18, track(B0_CONTACT)[0], 3.75, track(B0_CONTACT)[1])
 
     # Evaluation foot F, joined on Metal2 across the islands
     for column in (n_left.columns[3], n_right.columns[2]):
@@ -114,13 +110,16 @@ def dand2_1(layout):
     phi_left, phi_right = min(phi[0][1], phi[1][1]), max(phi[0][2], phi[1][2])
     wire(canvas, phi_left, phi[0][3], phi_right, phi[1][4])
     pad(canvas, COLUMNS_RIGHT[1], TRACK_LOW, phi_left, COLUMNS_RIGHT[1] + HALF, n_right.gates[1])
-    precharge = p_right.gates[1]
-    pad(canvas, PRECHARGE[1], TRACK_HIGH, phi_left, PRECHARGE[1] + HALF, precharge)
-    canvas.rect(layers.GATPOLY, precharge[1], TRACK_HIGH, precharge[2], precharge[3] + rules.GAT_C)
+    for precharge in (p_left.gates[2], p_right.gates[1]):
+        centre = (precharge[1] + precharge[2]) / 2
+        pad(canvas, centre, TRACK_HIGH, centre, centre, precharge)
+        canvas.rect(layers.GATPOLY, precharge[1], TRACK_HIGH, precharge[2], precharge[3] + rules.GAT_C)
+    low, high = track(TRACK_HIGH)
+    wire(canvas, PRECHARGE[0] - HALF - rules.M1_C1, low, PRECHARGE[1] + HALF + rules.M1_C1, high)
 
     # Input PC
-    pad(canvas, COLUMNS_RIGHT[0], TRACK_MID, 4.57, 5.15, n_right.gates[0])
-    canvas.pin("PC", 4.57, track(TRACK_MID)[0], 5.15, track(TRACK_MID)[1])
+    pad(canvas, COLUMNS_RIGHT[0], TRACK_MID, 4.575, 5.155, n_right.gates[0])
+    canvas.pin("PC", 4.575, track(TRACK_MID)[0], 5.155, track(TRACK_MID)[1])
 
     # Inputs B1 and A1
     pad(canvas, COLUMNS_RIGHT[2], TRACK_MID, 6.10, 6.67, n_right.gates[2])

@@ -16,9 +16,10 @@ def tap(layout):
     half = rules.CNT_A / 2
     left, right = template.TIE_INSET, width - template.TIE_INSET
 
-    # Substrate tie under VSS
+    # Substrate tie under VSS, its implant edge to edge so that taps of
+    # neighbouring rows on the site grid merge or stand 0.48 apart (pSD.b)
     canvas.rect(layers.ACTIV, left, -template.TIE_HALF, right, template.TIE_HALF)
-    canvas.rect(layers.PSD, left - rules.PSD_C1, -template.TIE_PSD_HALF, right + rules.PSD_C1, template.TIE_PSD_HALF)
+    canvas.rect(layers.PSD, 0, -template.TIE_PSD_HALF, width, template.TIE_PSD_HALF)
     canvas.rect(layers.CONT, centre - half, -half, centre + half, half)
 
     # NWell tie under VDD

@@ -71,17 +71,22 @@ def terminal_length(item, end):
     return rules.ACT_C if end else rules.GAT_B1
 
 
-def layout_x(items, x, centres=None):
-    """Left edge of each item and the Activ's right edge.
-
-    With centres, each gate is centred there and terminals take the room
-    between; without, the row is packed from x."""
+def validate(items):
+    """Raise unless the items alternate terminals and fingers, ends on terminals."""
     if len(items) < 3 or len(items) % 2 == 0:
         raise rules.RuleError("a finger row alternates terminals and gates, starting and ending on a terminal")
     for index, item in enumerate(items):
         wanted = Terminal if index % 2 == 0 else Finger
         if not isinstance(item, wanted):
             raise rules.RuleError(f"item {index} of a finger row must be a {wanted.__name__}")
+
+
+def layout_x(items, x, centres=None):
+    """Left edge of each item and the Activ's right edge.
+
+    With centres, each gate is centred there and terminals take the room
+    between; without, the row is packed from x."""
+    validate(items)
     fingers = items[1::2]
     if centres is None:
         centres, cursor = [], x + terminal_length(items[0], True)
@@ -107,6 +112,8 @@ def finger_row(canvas, kind, x, items, centres=None, limits=None):
     """Draw Activ, GatPoly, contacts and their Metal1 for one row.
 
     limits = (bottom, top, largest W) replaces the template's band, for trials."""
+    band(kind)
+    validate(items)
     for item in items[1::2]:
         check(kind, item, limits)
     rules.on_grid(x, "row origin")

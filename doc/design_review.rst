@@ -1,0 +1,287 @@
+=====================================
+zolp design review and its coverage
+=====================================
+
+1. Findings of the design review
+================================
+
+The design review of the architecture found nine faults in the plan, R1 to
+R9, and the plan was fixed before any cell was drawn. This section lists each
+finding with the test or run that covers it. The library grows in the steps
+of the architecture, section 1, which are listed in the following table.
+
+====  ==============================================================
+Step  Content
+====  ==============================================================
+1     row template, row cells and ``zolp_dand2_1``, drawn
+2     characterisation, Liberty, Verilog, datasheets, routed block
+3     lookahead twin ``zolp_dand2la_1``
+4     completion parts ``zolp_or2_1``, ``zolp_c2_1``, ``zolp_ac2_1``
+5     the four FIFOs and the timing and area study
+====  ==============================================================
+
+Step 1 has built the drawn cells, which ``signoff run`` checks by drc,
+abutment, lvs, pex, lef and original. It has also built the two LVS faults of
+``zolp_dand2_1`` (the evaluation foot's gate cut and the keeper drain's only
+contact removed), the area floor test tests/test_area.py and the Icarus test
+of the gate's Verilog model, tests/test_verilog.py.
+
+The findings are listed in the following table. The last column marks each
+item that exists now as built, and each other item with the step that brings
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 8 29 25 25
+
+   * - Id
+     - Kind
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - operation, limits
+     - serious
+     - Nothing fixed the state at power-up. A one-rail trial at tt settled
+       with Z at 1 and PC low, so both rails of a bit could read 1 and the
+       right end would see an illegal word before any token. At ss the rail
+       settled near mid-rail. An asymmetric
+       C-element that starts at 1 deadlocks LP2/2. A bench ``.ic`` would hide
+       a layout fault.
+     - RESET is held high from t = 0 and merged into every PC by one
+       ``zolp_or2_1``, so the operating point is unique (the architecture,
+       section 4.2). Its area is counted.
+     - Step 5. The phantom rows of every FIFO (``ps0_phantom`` and the
+       like, at most 0 tokens) and the highest X and Z before release, at
+       both corners. A patch that holds RESET low must fail them.
+   * - R2
+     - operation
+     - serious
+     - The left end sent the next token only after D(1) fell, as in PS0.
+       In LP3/1 that left the environment about 300 ps plus d slower than a
+       stage at tt, so LP3/1 would measure near the PS0 cycle time.
+     - Each end keeps the style's own protocol, the left end as stage 0 and
+       the right end as stages 11 and 12 (the architecture, section 4.3).
+     - Step 5. ``cycle_ns`` stays within 1 % when the end delays are
+       shortened slightly, and the environment flag reads 0. Section 2.1
+       replaces the plan's run at 2d.
+   * - R3
+     - limits
+     - serious
+     - A single short end delay d gave stage 10 a precharge window of d
+       plus one inverter, less than T_PRECH at ss, and stage 9 a takeover
+       margin near -0.4 ns at d = 0.15 ns. Stage 10's own margin read d and
+       hid both.
+     - No end event comes sooner than a real stage would make it at that
+       corner (the architecture, section 4.3). A precharge-window margin is
+       measured at every stage (section 4.6).
+     - Step 5. At ss with the end delays just under their bounds, the
+       precharge-window rows (``lp31_precharge_window``,
+       ``lp21_precharge_window``) and the token rows fail, and at the stated
+       delays they pass. Section 2.1 restates the right end's bound.
+   * - R4
+     - limits
+     - serious
+     - In LP2/2 and LP2/1 a stage is enabled again about 0.43 to 0.55 ns
+       after its done rises, while its input-side OR2s and C-elements fall
+       only 0.59 to 0.69 ns after. The asymmetric C-element still sees the
+       old word, the done rises again, and stage N-1 precharges over its
+       next token.
+     - An input-reset margin is measured at every stage and must be
+       positive. If the drawn cells confirm a negative margin, the design
+       changes and its cycle cost is reported (the architecture,
+       section 4.6).
+     - Step 5. The rows ``lp22_input_reset`` and ``lp21_input_reset`` at
+       both corners, beside a hand calculation from the measured stage
+       delays. The margin takes the sign of section 2.2.
+   * - R5
+     - limits
+     - moderate
+     - With the foot's gate cut no token arrives. On the empty log the
+       order and error counts read as passes, and ``cycle_ns`` has fewer
+       than two tokens, so the script crashes (no catch) or passes.
+     - ``tokens_delivered`` (at least 64) is printed, ``cycle_ns`` only from
+       two tokens or more, and its row fails when it is absent (the
+       architecture, section 4.4).
+     - Built. The foot's patch fails lvs in the faults of ``signoff run``.
+       Step 5. Post-processing tests with an empty log, 63 tokens, two
+       swapped tokens, an extra token and a truncated line. The same patch
+       fails the PS0 token row on ``tokens_delivered`` = 0 with no script
+       error.
+   * - R6
+     - limits
+     - moderate
+     - The gate's Liberty and Verilog functions were combinational. In a
+       pipeline Z1 stays at 1 for about 0.8 ns after B1 returns to 0 with PC
+       low, so gate-level simulation and OpenSTA saw the output fall a phase
+       early.
+     - The Verilog model holds each rail as the keeper does, and Liberty
+       uses a statetable where the logic check of ``signoff`` accepts it
+       (the architecture, section 3.2). The ``precharge`` and ``legal`` keys
+       go in the sign-off configuration.
+     - Built. tests/test_verilog.py runs the model through precharge,
+       evaluate, the spacer with PC low and precharge again. Step 2. The
+       ``keeper_hold`` row, a bench that drops B1 during evaluate and keeps
+       Z1 above 90 % of VDD at ss through the longest stall of the FIFO
+       benches. Step 5. The PS0 FIFO carries 64 tokens in a gate-level
+       Icarus run of the models.
+   * - R7
+     - budgets
+     - serious
+     - The plan's 220 core-minutes took 110 minutes on 2 cores, against the
+       60 that CI must keep. Stopping at the first missed token shortened
+       only the runs that fail.
+     - The budget is set for 2 cores. Runs stop at 64 x 1.3 cycles plus
+       fill, use KLU and a step limit chosen by comparing results at 50 ps
+       and 15 ps. A miss of 60 minutes is written down with its measured
+       time (the architecture, section 9).
+     - Step 5. ``taskset -c 0,1 make check`` is timed, with each check's
+       time read from report.json, and the times are recorded with the
+       project's figures.
+   * - R8
+     - budgets
+     - serious
+     - The foot fault needs two entries and a spec fault runs at both
+       corners, so there are four FIFO fault runs, not two. A stalled run
+       has no missed token to stop at and runs its whole window, about
+       800 ns at ss, past the 30-minute bench limit. A time-out is no catch.
+     - A stalled run stops at the same time as a passing one, every FIFO
+       bench sets ``minutes``, and four fault runs are budgeted (the
+       architecture, section 9).
+     - Built. The two LVS faults of ``zolp_dand2_1`` run in the faults of
+       ``signoff run``. Step 5. ``signoff run signoff/zolp.toml --only
+       faults -v`` shows each FIFO fault caught by its row, with its log
+       time within the budget.
+   * - R9
+     - budgets
+     - serious
+     - The first targets of 75 to 85 um2 per bit-stage lay below the
+       template's floor. With one 0.96 um gate column per NMOS, PS0 needed
+       at least 87.7 um2 per bit-stage before keepers and reset.
+     - The targets were restated from the floors as PS0 95, LP3/1 100,
+       LP2/2 97 and LP2/1 102 um2 per bit-stage, all overheads counted (the
+       architecture, section 5).
+     - Built. tests/test_area.py computes each drawn cell's floor from its
+       device list and fails if a target lies below it. Step 5. The area
+       rows (``ps0_area`` and the like) compare the LEF areas with the
+       targets. Section 2.3 finds the plan's floor formula short.
+
+2. Second review
+================
+
+A second review of the architecture, issue 7 of the project, worked the six
+cases below. A verdict of "holds" means that the fault stands against the
+plan as written. Each case sets a rule for the part that is not built yet,
+and each stands on the pending list under its own row until that part is
+built and meets the rule.
+
+The cases are listed in the following table.
+
+====  ==========================================  =============  ==========================  ====  ============================
+Case  Title                                       Architecture   Verdict                     Step  Pending row
+====  ==========================================  =============  ==========================  ====  ============================
+1     right end slower than a real stage          4.3            holds                       5     plan:fifo_environment
+2     input-reset margin sign reversed            4.6            holds                       5     plan:input_reset_sign
+3     area targets below the floor once keepers   5              holds for the plan's        3, 4  plan:area_targets
+      and every NMOS are counted                                 formula, partly fixed in
+                                                                 step 1
+4     lookahead stages re-enabled before          3.3, 4.1, 4.6  holds as an estimate        3     plan:precharge_window_budget
+      precharge completes
+5     LP2/1 re-enabled by EVALB before the input  4.6            holds                       5     plan:lp21_evalb_race
+      rail falls
+6     margins checked without the routed          4.4, 4.6, 7    holds                       5     plan:fifo_routed_parasitics
+      block's wires
+====  ==========================================  =============  ==========================  ====  ============================
+
+2.1 Right end slower than a real stage
+--------------------------------------
+
+In a real pipeline the detectors of stages 11 and 12 work in parallel, so
+D(12) follows D(11) by one T_EVAL. The right end of the architecture,
+section 4.3, makes D(12) lag D(11) by T_EVAL + T_DETECT. That adds one
+T_DETECT to the loop through stage 10, so the environment sets the cycle
+time, and the run with the end delays doubled can never stay within 1 %.
+
+The case holds for the plan. The right end comes in step 5 and follows this
+rule. D(12) lags D(11) by T_EVAL as measured at the corner. The environment's
+influence is tested by shortening d slightly, with ``cycle_ns`` within 1 % of
+the run at d, and not by doubling d.
+
+2.2 Input-reset margin sign reversed
+------------------------------------
+
+The locked rows ``lp22_input_reset`` and ``lp21_input_reset`` measure the
+time from the asymmetric C-element's data input falling to PC falling. A
+stage is safe when PC(N) falls after the last data input has fallen, so that
+difference must be positive. The formula of the architecture, section 4.6,
+has the opposite sign, and a stale word would pass it.
+
+The case holds. The margin is built in step 5 by the following rule, and
+must be positive.
+
+::
+
+    margin = t(PC(N) falls) - t(last data input of the stage's zolp_ac2_1 falls)
+
+The estimate of -0.13 ns at tt in the architecture, section 4.6, is
+recomputed with this sign before any circuit changes.
+
+2.3 Area targets below the floor once keepers and every NMOS are counted
+------------------------------------------------------------------------
+
+The floors per bit-stage in the architecture, section 5, leave out the
+longer keepers, about 6.7 um2 per bit. With the keepers and every NMOS
+counted by the plan's formula of one 0.96 um gate column per NMOS, the floor
+of each style lies above its target.
+
+The case holds for the plan's formula and is partly fixed in step 1.
+``zolp_dand2_1`` is drawn with uncontacted gates inside each series stack and
+its columns at the least contacted pitch, instead of one 0.96 um column per
+NMOS. The area floor test takes its devices from the drawn cells' device
+lists.
+
+FIGURES: lead fills
+
+The completion parts (step 4) and the twin (step 3) are not built, so the
+style totals stay on the pending list.
+
+2.4 Lookahead stages re-enabled before precharge completes
+----------------------------------------------------------
+
+In LP3/1 and LP2/1 stage N starts to precharge one OR2 delay after D(N+1)
+rises. EVALB falls one inverter delay after D(N+2) rises, about one T_EVAL
+later, and that enables the stage again (the architecture, sections 3.3 and
+4.1). The precharge window is therefore about
+T_EVAL + t_inv - t_OR2 - T_PRECH, which is negative with the trial figures of
+the architecture, section 9. The precharge-window margin of section 4.6 would
+catch this only after the FIFOs are built.
+
+The case holds as an estimate. It is settled in step 3, before the twin's
+area is fixed. The precharge window is budgeted before ``zolp_dand2la_1`` is
+drawn, by delaying EVALB or by speeding the path from PC to X, and the cost
+of the choice in area and cycle time is given with it.
+
+2.5 LP2/1 re-enabled by EVALB before the input rail falls
+---------------------------------------------------------
+
+In LP2/1 the gate evaluates as soon as EVALB falls, whatever PC(N) does. The
+gate can therefore be enabled while an input rail of the previous word is
+still high. The input-reset margin of the architecture, section 4.6, looks
+only at PC(N) and does not see this.
+
+The case holds. The LP2/1 bench of step 5 also measures, at every stage and
+for every token, t(phi rises at the gate) - t(the gate's last input rail
+falls), and this margin must be positive.
+
+2.6 Margins checked without the routed block's wires
+----------------------------------------------------
+
+The token, margin and cycle-time runs of the architecture, sections 4.4 and
+4.6, use the extracted cells, while the nets between the cells are wires of
+the routed block of section 7. The one-sided margins are then measured
+without the delay and load of those wires.
+
+The case holds. The FIFO decks of step 5 for the token, margin and
+cycle-time runs include the routed block's extracted net parasitics at both
+corners.

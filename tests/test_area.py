@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# test_area.py  Template area floors against the bit-stage targets
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from conftest import fresh_layout
+from zolp import area, rules, template
+from zolp.cells import CELLS
+from zolp.pcells import keeper
+from zolp.pcells.mos import Finger, Terminal, row_width
+
+N, P = template.NMOS_LENGTH, template.PMOS_LENGTH
+WEAK = (keeper.WIDTH, keeper.LENGTH)
+
+
+# ------------------------------------------------------------------------------
+# Plan data
+# ------------------------------------------------------------------------------
+
+# Device lists of cells not drawn yet, (kind, gate net, W, L). Only the NMOS
+# lengths and count enter the floor; the widths are the planned ones.
+PLANS = {
+    "zolp_or2_1": [                                   # NOR2 and inverter
+        ("n", "A", 0.60, N), ("n", "B", 0.60, N), ("n", "X", 1.00, N),
+        ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "X", 1.50, P),
+    ],
+    "zolp_c2_1": [                                    # two stacks of A and B, weak feedback inverter
+        ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "Q", *WEAK),
+        ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "Q", *WEAK),
+    ],
+    "zolp_ac2_1": [                                   # as zolp_c2_1, with the PC input
+        ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "PC", 1.00, N),
+        ("n", "Q", *WEAK),
+        ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "PC", 1.50, P),
+        ("p", "Q", *WEAK),
+    ],
+}
+PLANNED_NMOS = {"zolp_or2_1": 3, "zolp_c2_1": 5, "zolp_ac2_1": 6}
+
+# Cells of one stage over four bits (architecture, section 4.1). Five OR2:
+# four over the rails, one for PC(N) = D(N+1) OR RESET.
+SHARED = {"zolp_or2_1": 5, "zolp_tiehi": 1, "zolp_tielo": 1}
+STAGES = {
+    "PS0":   {"zolp_dand2_1": 4,   "zolp_c2_1": 3, **SHARED},
+    "LP3/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 3, **SHARED, "zolp_inv_1": 1},
+    "LP2/2": {"zolp_dand2_1": 4,   "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED},
+    "LP2/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED, "zolp_inv_1": 1},
+}
+TARGETS = {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}     # um2 per bit-stage
+
+
+# ------------------------------------------------------------------------------
+# Device lists
+# ------------------------------------------------------------------------------
+
+DRAWN = {}
+
+
+def lookahead(devices):
+    """zolp_dand2_1's list with the control inverter made a NAND2 of PC and EVALB."""
+    control = sorted(device[0] for device in devices if device[1] == "PC")
+    if control != ["n", "p"]:
+        pytest.fail(f"zolp_dand2_1 has {control or 'no'} devices on PC, not one control inverter")
+    result = []
+    for device in devices:
+        result.append(tuple(device))
+        if device[1] == "PC":
+            result.append((device[0], "EVALB", device[2], device[3]))
+    return result
+
+
+def devices_of(name):
+    """A drawn cell's device list, else the lookahead twin's or a plan's."""
+    if name in CELLS:
+        if name not in DRAWN:
+            DRAWN[name] = CELLS[name](fresh_layout()).devices
+        return DRAWN[name]
+    if name == "zolp_dand2la_1":
+        return lookahead(devices_of("zolp_dand2_1"))
+    if name in PLANS:
+        return PLANS[name]
+    pytest.fail(f"{name} is not in zolp.cells.CELLS and has no planned device list, so its floor is unknown")
+
+
+def nmos_count(devices):
+    return sum(1 for device in devices if device[0] == "n")
+
+
+# ------------------------------------------------------------------------------
+# Targets against the floors (design review, finding R9)
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("style", list(STAGES))
+def test_target_not_below_floor(style):
+    counts = STAGES[style]
+    lists = {name: devices_of(name) for name in counts}
+    floor = area.bit_stage_floor(counts, lists)
+    cells = ", ".join(f"{count} x {name} {area.floor_width(lists[name]):.2f} um" for name, count in counts.items())
+    assert TARGETS[style] >= floor, (f"{style} target {TARGETS[style]} um2 lies below the floor "
+                                     f"{floor:.2f} um2 per bit-stage ({cells})")
+
+
+def test_plans_hold_planned_nmos():
+    assert {name: nmos_count(devices) for name, devices in PLANS.items()} == PLANNED_NMOS
+
+
+def test_lookahead_twin_one_nmos_more():
+    gate = devices_of("zolp_dand2_1")
+    twin = devices_of("zolp_dand2la_1")
+    assert nmos_count(twin) == nmos_count(gate) + 1
+    assert [device for device in twin if device[1] != "EVALB"] == [tuple(device) for device in gate]
+
+
+# Only taps and fills hold no NMOS and have no floor
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_drawn_cell_not_below_floor(name):
+    cell = CELLS[name](fresh_layout())
+    if not nmos_count(cell.devices):
+        assert cell.kind in ("CORE WELLTAP", "CORE SPACER"), f"{name} has no NMOS"
+        return
+    assert cell.width >= area.floor_width(cell.devices) - 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Floor function
+# ------------------------------------------------------------------------------
+
+def nmos(*lengths, width=1.00):
+    return [("n", f"G{index}", width, length) for index, length in enumerate(lengths)]
+
+
+@pytest.mark.parametrize("devices, width", [
+    (nmos(0.45),                      1.44),      # 1.44 um, exactly three sites
+    (nmos(0.455),                     1.92),      # 1.445 um, just past the third site
+    (nmos(0.45, 0.45, 0.45),          3.36),      # 3.10 um
+    (nmos(0.45, 0.45, 0.45, 0.45, 0.45, 0.45, 0.45, 0.45, 0.60, 0.60), 9.60),   # 9.21 um
+], ids=["on-boundary", "past-boundary", "three", "ten-with-keepers"])
+def test_floor_width(devices, width):
+    assert area.floor_width(devices) == pytest.approx(width, abs=1e-9)
+    assert area.floor_area(devices) == pytest.approx(width * template.ROW_HEIGHT, abs=1e-6)
+
+
+def test_floor_just_past_boundary():
+    sites = 4
+    length = sites * template.SITE_WIDTH - 2 * area.SIDE - 2 * area.ROW_END      # one gate filling four sites
+    assert area.floor_width(nmos(round(length, 3))) == pytest.approx(1.92)
+    assert area.floor_width(nmos(round(length + rules.GRID, 3))) == pytest.approx(2.40)
+
+
+# Order and kind of devices
+UNEQUAL = [("n", "X", 1.00, 0.45), ("n", "K", 0.30, 0.60), ("p", "X", 1.50, 0.40), ("n", "A", 0.60, 0.90)]
+
+
+@pytest.mark.parametrize("devices", [UNEQUAL, UNEQUAL[::-1], UNEQUAL[2:] + UNEQUAL[:2]],
+                         ids=["forward", "reverse", "pmos-first"])
+def test_floor_ignores_order(devices):
+    assert area.floor_width(devices) == pytest.approx(area.floor_width(UNEQUAL))
+    assert area.floor_width(devices) == pytest.approx(3.84)                     # 3.70 um
+
+
+@pytest.mark.parametrize("shorter, longer", [
+    (nmos(0.45), nmos(0.45, 0.60)),
+    (nmos(0.60), nmos(0.60, 0.45)),
+    (nmos(0.45, 0.45, 0.45), nmos(0.45, 0.45, 0.45) + [("p", "G", 1.50, 0.40)] * 3),
+], ids=["longer-appended", "shorter-appended", "pmos-only-added"])
+def test_floor_never_falls_with_more_devices(shorter, longer):
+    assert area.floor_width(longer) >= area.floor_width(shorter)
+    assert area.floor_width(longer[::-1]) == pytest.approx(area.floor_width(longer))
+
+
+# Series pairs
+@pytest.mark.parametrize("series, width", [(0, 3.36), (1, 3.36), (2, 2.88)])    # 3.10, 2.97, 2.84 um
+def test_floor_with_series_pairs(series, width):
+    assert area.floor_width(nmos(0.45, 0.45, 0.45), series) == pytest.approx(width)
+
+
+@pytest.mark.parametrize("series", [-1, 3, 1.0, True, None])
+def test_series_pairs_out_of_range(series):
+    with pytest.raises(rules.RuleError, match="series pairs in a row of 3 NMOS"):
+        area.floor_width(nmos(0.45, 0.45, 0.45), series)
+
+
+# The floor agrees with a packed PCell row
+@pytest.mark.parametrize("lengths, contacted", [
+    ((0.45,),                  []),
+    ((0.45, 0.60, 0.45),       [True, True]),
+    ((0.45, 0.45, 0.45, 0.90), [False, True, False]),
+], ids=["one", "contacted", "series"])
+def test_floor_matches_packed_row(lengths, contacted):
+    items = [Terminal("S")]
+    for index, length in enumerate(lengths):
+        middle = index < len(contacted)
+        items += [Finger(f"G{index}", 1.00, length), Terminal(f"M{index}", contacted=contacted[index] if middle else True)]
+    packed = row_width(items) + 2 * template.ACTIV_INSET
+    sites = math.ceil(round(packed / template.SITE_WIDTH, 6))
+    floor = area.floor_width(nmos(*lengths), contacted.count(False))
+    assert floor == pytest.approx(sites * template.SITE_WIDTH)
+
+
+# Empty and garbled lists
+@pytest.mark.parametrize("devices, rule", [
+    ([],                                          "at least one"),
+    (None,                                        "at least one"),
+    ("n G 1.00 0.45",                             "at least one"),
+    ([("n", "G", 1.00)],                          "not a \\(kind, gate net, W, L\\)"),
+    ([("n", "G", 1.00, 0.45, "extra")],           "not a \\(kind, gate net, W, L\\)"),
+    (["nmos"],                                    "not a \\(kind, gate net, W, L\\)"),
+    ([("x", "G", 1.00, 0.45)],                    "neither n nor p"),
+    ([("N", "G", 1.00, 0.45)],                    "neither n nor p"),
+    ([("n", "", 1.00, 0.45)],                     "no gate net"),
+    ([("n", None, 1.00, 0.45)],                   "no gate net"),
+    ([("n", "G", "1.00", 0.45)],                  "not numbers"),
+    ([("n", "G", 1.00, True)],                    "not numbers"),
+    ([("n", "G", 1.005, 0.45)],                   "above the NMOS band"),
+    ([("n", "G", 1.00, 0.445)],                   "under Gat.a3"),
+    ([("p", "G", 1.50, 0.395), ("n", "G", 1.00, 0.45)], "under Gat.a4"),
+    ([("n", "G", 0.503, 0.45)],                   "manufacturing grid"),
+    ([("p", "G", 1.50, 0.40)],                    "without NMOS"),
+], ids=["empty", "none", "string", "three-fields", "five-fields", "bare-name", "kind-x", "kind-upper",
+        "net-empty", "net-none", "width-text", "length-bool", "width-above", "nmos-short", "pmos-short",
+        "off-grid", "pmos-only"])
+def test_garbled_device_list(devices, rule):
+    with pytest.raises(rules.RuleError, match=rule):
+        area.floor_width(devices)
+
+
+def test_stage_without_device_list():
+    with pytest.raises(rules.RuleError, match="no device list for zolp_c2_1"):
+        area.bit_stage_floor({"zolp_inv_1": 1, "zolp_c2_1": 1}, {"zolp_inv_1": nmos(0.45)})
+
+
+def test_bit_stage_floor():
+    lists = {"one": nmos(0.45), "three": nmos(0.45, 0.45, 0.45)}
+    expected = (2 * 1.44 + 1 * 3.36) * template.ROW_HEIGHT / 4
+    assert area.bit_stage_floor({"one": 2, "three": 1}, lists) == pytest.approx(expected)

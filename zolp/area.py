@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# area.py  Template floors of cell width and stage area
+# ------------------------------------------------------------------------------
+
+from numbers import Real
+
+from zolp import rules, template
+
+# One NMOS row, in microns
+CONTACTED_GAP = rules.CNT_F + rules.CNT_A + rules.CNT_F    # 0.38, contact between gates
+SERIES_GAP    = rules.GAT_B1                               # 0.25, bare node between gates
+ROW_END       = rules.CNT_C + rules.CNT_A + rules.CNT_F    # 0.34, contacted row end
+SIDE          = template.ACTIV_INSET                       # 0.155, each side edge
+
+
+def nanometres(value):
+    return round(value * 1000)
+
+
+def nmos_lengths(devices):
+    """Gate lengths of a device list's NMOS, after checking every device."""
+    if not isinstance(devices, (list, tuple)) or not devices:
+        raise rules.RuleError("a device list holds at least one (kind, gate net, W, L)")
+    lengths = []
+    for index, device in enumerate(devices):
+        if not isinstance(device, (list, tuple)) or len(device) != 4:
+            raise rules.RuleError(f"device {index} is {device!r}, not a (kind, gate net, W, L)")
+        kind, net, width, length = device
+        if not isinstance(net, str) or not net:
+            raise rules.RuleError(f"device {index} has no gate net")
+        if not all(isinstance(value, Real) and not isinstance(value, bool) for value in (width, length)):
+            raise rules.RuleError(f"device {index} has W = {width!r} and L = {length!r}, not numbers")
+        if kind == "n":
+            template.check_nmos(width, length)
+            lengths.append(length)
+        elif kind == "p":
+            template.check_pmos(width, length)
+        else:
+            raise rules.RuleError(f"device {index} kind {kind!r} is neither n nor p")
+    if not lengths:
+        raise rules.RuleError("a device list without NMOS sets no floor in the NMOS band")
+    return lengths
+
+
+def floor_width(devices, series=0):
+    """Least width of a cell whose NMOS all sit in one row of the band, um.
+
+    Each gate takes its length, neighbours stand one contacted gap apart
+    (Cnt.f + Cnt.a + Cnt.f, 0.38 um), both row ends hold a contact
+    (Cnt.c + Cnt.a + Cnt.f, 0.34 um), and the Activ keeps 0.155 um from
+    each side edge. The sum is rounded up to whole sites.
+
+    Uncontacted series gates could lower the floor, because a bare node
+    between two gates of a stack needs only Gat.b1 (0.25 um). series is the
+    number of such neighbour pairs; 0 takes every gap as contacted."""
+    lengths = nmos_lengths(devices)
+    gaps = len(lengths) - 1
+    if isinstance(series, bool) or not isinstance(series, int) or not 0 <= series <= gaps:
+        raise rules.RuleError(f"{series!r} series pairs in a row of {len(lengths)} NMOS")
+
+    # Row and side keep-outs
+    width = (2 * nanometres(SIDE) + 2 * nanometres(ROW_END) + sum(nanometres(length) for length in lengths)
+             + (gaps - series) * nanometres(CONTACTED_GAP) + series * nanometres(SERIES_GAP))
+
+    # Whole sites
+    site = nanometres(template.SITE_WIDTH)
+    return -(-width // site) * site / 1000
+
+
+def floor_area(devices, series=0):
+    """Floor of a cell's area, um2."""
+    return round(floor_width(devices, series) * template.ROW_HEIGHT, 6)
+
+
+def bit_stage_floor(counts, devices, bits=4):
+    """Floor of one pipeline stage's cell area per bit, um2.
+
+    counts gives each cell of the stage with its number of instances,
+    devices gives each cell's device list."""
+    missing = sorted(set(counts) - set(devices))
+    if missing:
+        raise rules.RuleError(f"no device list for {', '.join(missing)}")
+    return sum(count * floor_area(devices[name]) for name, count in counts.items()) / bits
