@@ -241,7 +241,24 @@ its columns at the least contacted pitch, instead of one 0.96 um column per
 NMOS. The area floor test takes its devices from the drawn cells' device
 lists.
 
-FIGURES: lead fills
+``zolp_dand2_1`` is 9.60 um wide (20 sites, 48.38 um2), against 10.08 um
+(50.80 um2) by the plan's formula (signoff run of 2026-12-19, report
+build/signoff/zolp/report.json, figure zolp_dand2_1.area_um2). The floors per
+bit-stage that the area floor test computes from the drawn cells and from the
+planned device lists of the cells not yet drawn are given in the following
+table (tests/test_area.py, run by ``make check`` of 2026-12-19).
+
+=======  ==================  ===================
+Style    Floor, um2 per bit  Target, um2 per bit
+=======  ==================  ===================
+PS0      93.14               95
+LP3/1    97.37               100
+LP2/2    93.74               97
+LP2/1    97.98               102
+=======  ==================  ===================
+
+These floors count planned keepers of 0.30/0.60 um in the C-elements and
+every NMOS of the twin. They are not the drawn areas, which step 5 measures.
 
 The completion parts (step 4) and the twin (step 3) are not built, so the
 style totals stay on the pending list.

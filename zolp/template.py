@@ -61,11 +61,6 @@ WELL_TIE_NMOS_BOTTOM = 0.30
 WELL_TIE_NMOS_MAX_W  = 1.28
 
 
-def floor_width(nmos_count):
-    """Least cell width with each NMOS in its own contacted column."""
-    return GATE_PITCH * nmos_count + SITE_WIDTH
-
-
 def sites(width):
     """Width rounded up to whole sites."""
     count = int(round(width / SITE_WIDTH + 0.4999999))
