@@ -27,7 +27,11 @@ signoff: gds
 check: gds test signoff
 
 # Row template trial, run by hand, results in doc/row_template.rst
-band-trial: gds
+band-trial:
+	$(PYTHON) -m zolp.trial
+	$(SIGNOFF) run benches/band_trial/trial.toml --only drc,lvs
+	$(SIGNOFF) extract benches/band_trial/trial.toml zolp_trial_railtie zolp_trial_welltie -j 2 \
+	    --out build/band_trial/extract --to build/band_trial/extracted
 	$(PYTHON) benches/band_trial/run.py
 
 clean:
