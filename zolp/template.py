@@ -67,25 +67,30 @@ def sites(width):
     return count
 
 
+# Device limits: band, rule of the least length, least length
+LIMITS = {"NMOS": (NMOS_MAX_W, "pSD.j1 and NW.d1", "Gat.a3", rules.GAT_A3),
+          "PMOS": (PMOS_MAX_W, "NW.c1 and pSD.i1", "Gat.a4", rules.GAT_A4)}
+
+
+def check_device(kind, width, length, largest=None):
+    """Raise for a device outside its band or the kit's rules."""
+    band, band_rules, length_rule, least = LIMITS[kind]
+    largest = band if largest is None else largest
+    rules.on_grid(width, f"{kind} W")
+    rules.on_grid(length, f"{kind} L")
+    if width > largest + 1e-9:
+        raise rules.RuleError(f"{kind} W = {width} um is above the {kind} band ({largest} um, {band_rules})")
+    if width < 2 * rules.CNT_C + rules.CNT_A - 1e-9:
+        raise rules.RuleError(f"{kind} W = {width} um cannot hold a contact (Cnt.a plus twice Cnt.c, 0.30 um)")
+    if length < least - 1e-9:
+        raise rules.RuleError(f"{kind} L = {length} um is under {length_rule} ({least} um)")
+
+
 def check_nmos(width, length, largest=NMOS_MAX_W):
     """Raise for an NMOS outside the band or the kit's rules."""
-    rules.on_grid(width, "NMOS W")
-    rules.on_grid(length, "NMOS L")
-    if width > largest + 1e-9:
-        raise rules.RuleError(f"NMOS W = {width} um is above the NMOS band ({largest} um, pSD.j1 and NW.d1)")
-    if width < 2 * rules.CNT_C + rules.CNT_A - 1e-9:
-        raise rules.RuleError(f"NMOS W = {width} um cannot hold a contact (Cnt.a plus twice Cnt.c, 0.30 um)")
-    if length < rules.GAT_A3 - 1e-9:
-        raise rules.RuleError(f"NMOS L = {length} um is under Gat.a3 ({rules.GAT_A3} um)")
+    check_device("NMOS", width, length, largest)
 
 
 def check_pmos(width, length):
     """Raise for a PMOS outside the band or the kit's rules."""
-    rules.on_grid(width, "PMOS W")
-    rules.on_grid(length, "PMOS L")
-    if width > PMOS_MAX_W + 1e-9:
-        raise rules.RuleError(f"PMOS W = {width} um is above the PMOS band ({PMOS_MAX_W} um, NW.c1 and pSD.i1)")
-    if width < 2 * rules.CNT_C + rules.CNT_A - 1e-9:
-        raise rules.RuleError(f"PMOS W = {width} um cannot hold a contact (Cnt.a plus twice Cnt.c, 0.30 um)")
-    if length < rules.GAT_A4 - 1e-9:
-        raise rules.RuleError(f"PMOS L = {length} um is under Gat.a4 ({rules.GAT_A4} um)")
+    check_device("PMOS", width, length)
