@@ -2,16 +2,24 @@
 # Makefile  Build, views and checks of the zolp library
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+OPENROAD ?= openroad
 
-.PHONY: all gds views test signoff check band-trial clean
+.PHONY: all gds block views test signoff check band-trial clean
 
 # Library
-all: gds
+all: gds block
 
 gds:
 	$(PYTHON) -m zolp --gds build/gds --lef build/lef
+
+# Routed block of every row cell
+block: gds
+	mkdir -p build/block
+	$(OPENROAD) -exit -no_init flow/zolp_rowtest.tcl > build/block/zolp_rowtest.log 2>&1 \
+	    || { tail -n 5 build/block/zolp_rowtest.log; exit 1; }
+	$(PYTHON) flow/merge_gds.py
 
 # Committed LEF from the last build
 views: gds
@@ -21,10 +29,10 @@ views: gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds block
 	$(SIGNOFF) run signoff/zolp.toml
 
-check: gds test signoff
+check: gds block test signoff
 
 # Row template trial, run by hand, results in doc/row_template.rst
 band-trial:

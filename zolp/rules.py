@@ -43,7 +43,9 @@ M1_E    = 0.22    # M1.e    space beside a line wider than 0.30
 # Via1 and Metal2
 V1_A    = 0.19    # V1.a    width
 V1_C1   = 0.05    # V1.c1   Metal1 end cap over Via1
-M2_A    = 0.20    # M2.a    width
+M2_A    = 0.20    # Mn.a    Metal2 width
+M2_C    = 0.005   # Mn.c    Metal2 enclosure of Via1
+M2_C1   = 0.05    # Mn.c1   Metal2 end cap over Via1
 
 # Wells and implants
 NW_C1   = 0.62    # NW.c1   NWell enclosure of thick P+ Activ

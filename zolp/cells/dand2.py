@@ -25,6 +25,18 @@ PRECHARGE     = [2.53, 7.065]
 # B0 contact above the mid tracks, beside the PMOS rows
 B0_CONTACT    = 3.20
 
+# Input pins, (left, bottom, right, top): each leaves room for a Via1 landing
+# on a Metal2 track, 0.29 x 0.21 um, with M1.b around it
+PINS = {"A0": (2.385, 1.73, 2.955, 2.23),
+        "B0": (3.18,  2.95, 3.75,  3.45),
+        "PC": (4.575, 1.85, 5.20,  2.23),
+        "B1": (6.10,  1.73, 6.635, 2.23),
+        "A1": (6.815, 1.73, 7.195, 2.23)}
+
+# Second drain of X0, joined on Metal2 below the foot's jumper
+X0_JUMPER     = 1.50
+F_JUMPER      = 1.08
+
 
 def wire(canvas, left, bottom, right, top):
     canvas.rect(layers.METAL1, left, bottom, right, top)
@@ -90,26 +102,21 @@ def dand2_1(layout):
     wire(canvas, x0_left, x0[0][3], x0_right, x0[1][4])
     pad(canvas, COLUMNS_LEFT[0], TRACK_HIGH, COLUMNS_LEFT[0] - HALF, x0_right, n_left.gates[0])
     drain = n_left.columns[4]
-    wire(canvas, drain[1], drain[3], drain[2], track(TRACK_MID)[1])
-    wire(canvas, x0_left, track(TRACK_MID)[0], drain[2], track(TRACK_MID)[1])
+    jumper(canvas, (x0_left + x0_right) / 2, (drain[1] + drain[2]) / 2, X0_JUMPER)
 
     # Inputs A0 and B0
-    pad(canvas, COLUMNS_LEFT[2], TRACK_LOW, 2.385, 2.955, n_left.gates[2])
-    pad(canvas, COLUMNS_LEFT[3], B0_CONTACT, 3.18, 3.75, n_left.gates[3])
-    canvas.pin("A0", 2.385, track(TRACK_LOW)[0], 2.955, track(TRACK_LOW)[1])
-    canvas.pin("B0", 3.18, track(B0_CONTACT)[0], 3.75, track(B0_CONTACT)[1])
+    pad(canvas, COLUMNS_LEFT[2], TRACK_LOW, PINS["A0"][0], PINS["A0"][2], n_left.gates[2])
+    pad(canvas, COLUMNS_LEFT[3], B0_CONTACT, PINS["B0"][0], PINS["B0"][2], n_left.gates[3])
 
     # Evaluation foot F, joined on Metal2 across the islands
-    for column in (n_left.columns[3], n_right.columns[2]):
-        centre = (column[1] + column[2]) / 2
-        via(canvas, centre, 1.08)
-    canvas.rect(layers.METAL2, n_left.columns[3][1] - 0.065, 0.98, n_right.columns[2][2] + 0.065, 1.18)
+    left, right = n_left.columns[3], n_right.columns[2]
+    jumper(canvas, (left[1] + left[2]) / 2, (right[1] + right[2]) / 2, F_JUMPER)
 
     # Control PHI, from the PC inverter to the foot and the precharge gates
     phi = (n_right.columns[0], p_right.columns[0])
     phi_left, phi_right = min(phi[0][1], phi[1][1]), max(phi[0][2], phi[1][2])
     wire(canvas, phi_left, phi[0][3], phi_right, phi[1][4])
-    pad(canvas, COLUMNS_RIGHT[1], TRACK_LOW, phi_left, COLUMNS_RIGHT[1] + HALF, n_right.gates[1])
+    pad(canvas, COLUMNS_RIGHT[1], TRACK_HIGH, COLUMNS_RIGHT[1], COLUMNS_RIGHT[1], n_right.gates[1])
     for precharge in (p_left.gates[2], p_right.gates[1]):
         centre = (precharge[1] + precharge[2]) / 2
         pad(canvas, centre, TRACK_HIGH, centre, centre, precharge)
@@ -118,14 +125,15 @@ def dand2_1(layout):
     wire(canvas, PRECHARGE[0] - HALF - rules.M1_C1, low, PRECHARGE[1] + HALF + rules.M1_C1, high)
 
     # Input PC
-    pad(canvas, COLUMNS_RIGHT[0], TRACK_MID, 4.575, 5.155, n_right.gates[0])
-    canvas.pin("PC", 4.575, track(TRACK_MID)[0], 5.155, track(TRACK_MID)[1])
+    pad(canvas, COLUMNS_RIGHT[0], TRACK_MID, PINS["PC"][0], PINS["PC"][2], n_right.gates[0])
 
     # Inputs B1 and A1
-    pad(canvas, COLUMNS_RIGHT[2], TRACK_MID, 6.10, 6.67, n_right.gates[2])
-    pad(canvas, COLUMNS_RIGHT[3], TRACK_LOW, 6.57, 7.14, n_right.gates[3])
-    canvas.pin("B1", 6.10, track(TRACK_MID)[0], 6.67, track(TRACK_MID)[1])
-    canvas.pin("A1", 6.57, track(TRACK_LOW)[0], 7.14, track(TRACK_LOW)[1])
+    pad(canvas, COLUMNS_RIGHT[2], TRACK_MID, PINS["B1"][0], PINS["B1"][2], n_right.gates[2])
+    pad(canvas, COLUMNS_RIGHT[3], TRACK_LOW, PINS["A1"][0], PINS["A1"][2], n_right.gates[3])
+
+    # Input pins around their gate contacts
+    for name, box in PINS.items():
+        canvas.pin(name, *box)
 
     # Rail 1 dynamic node X1 and its inverter gate
     x1 = (n_right.columns[3], p_right.columns[2])
@@ -155,6 +163,14 @@ def dand2_1(layout):
     devices = [("n", item.net, item.width, item.length) for item in left_nmos[1::2] + right_nmos[1::2]]
     devices += [("p", item.net, item.width, item.length) for item in left_pmos[1::2] + right_pmos[1::2]]
     return Cell(canvas, width, "CORE", ports, devices)
+
+
+def jumper(canvas, left, right, y):
+    """Metal2 from a Via1 at x = left to one at x = right, both at height y."""
+    for x in (left, right):
+        via(canvas, x, y)
+    half = rules.V1_A / 2
+    canvas.rect(layers.METAL2, left - half - rules.M2_C1, y - half - rules.M2_C, right + half + rules.M2_C1, y + half + rules.M2_C)
 
 
 def via(canvas, x, y):

@@ -1,0 +1,48 @@
+// ------------------------------------------------------------------------------
+// zolp_rowtest.v  Routed test block of every zolp row cell
+// ------------------------------------------------------------------------------
+
+module zolp_rowtest (PC, B0, B1, Z0, Z1, VDD, VSS);
+  input        PC;
+  input  [3:0] B0;
+  input  [3:0] B1;
+  output [3:0] Z0;
+  output [3:0] Z1;
+  inout        VDD;
+  inout        VSS;
+
+  wire         one_true;
+  wire         one_false;
+  wire         precharge_bar;
+  wire         precharge;
+  wire   [3:0] gate_z0;
+  wire   [3:0] gate_z1;
+
+  // Operand A, dual-rail constant 1
+  zolp_tiehi   tie_true  (.HI(one_true),  .VDD(VDD), .VSS(VSS));
+  zolp_tielo   tie_false (.LO(one_false), .VDD(VDD), .VSS(VSS));
+
+  // Precharge buffer
+  zolp_inv_1   pc_inv_a  (.A(PC),            .Y(precharge_bar), .VDD(VDD), .VSS(VSS));
+  zolp_inv_1   pc_inv_b  (.A(precharge_bar), .Y(precharge),     .VDD(VDD), .VSS(VSS));
+
+  // Domino AND2 bits
+  zolp_dand2_1 bit_0     (.A0(one_false), .A1(one_true), .B0(B0[0]), .B1(B1[0]), .PC(precharge),
+                          .Z0(gate_z0[0]), .Z1(gate_z1[0]), .VDD(VDD), .VSS(VSS));
+  zolp_dand2_1 bit_1     (.A0(one_false), .A1(one_true), .B0(B0[1]), .B1(B1[1]), .PC(precharge),
+                          .Z0(gate_z0[1]), .Z1(gate_z1[1]), .VDD(VDD), .VSS(VSS));
+  zolp_dand2_1 bit_2     (.A0(one_false), .A1(one_true), .B0(B0[2]), .B1(B1[2]), .PC(precharge),
+                          .Z0(gate_z0[2]), .Z1(gate_z1[2]), .VDD(VDD), .VSS(VSS));
+  zolp_dand2_1 bit_3     (.A0(one_false), .A1(one_true), .B0(B0[3]), .B1(B1[3]), .PC(precharge),
+                          .Z0(gate_z0[3]), .Z1(gate_z1[3]), .VDD(VDD), .VSS(VSS));
+
+  // Output buffers
+  zolp_buf_2   out_z0_0  (.A(gate_z0[0]), .Y(Z0[0]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z0_1  (.A(gate_z0[1]), .Y(Z0[1]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z0_2  (.A(gate_z0[2]), .Y(Z0[2]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z0_3  (.A(gate_z0[3]), .Y(Z0[3]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z1_0  (.A(gate_z1[0]), .Y(Z1[0]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z1_1  (.A(gate_z1[1]), .Y(Z1[1]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z1_2  (.A(gate_z1[2]), .Y(Z1[2]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z1_3  (.A(gate_z1[3]), .Y(Z1[3]), .VDD(VDD), .VSS(VSS));
+endmodule

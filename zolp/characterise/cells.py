@@ -1,0 +1,187 @@
+# ------------------------------------------------------------------------------
+# cells.py  Pins, functions and side states of the characterised cells
+# ------------------------------------------------------------------------------
+
+import collections
+import dataclasses
+import itertools
+
+
+@dataclasses.dataclass(frozen=True)
+class Change:
+    """One input move from a reachable state, with the shortest way there."""
+
+    path:   tuple   # input vectors from power-up, the last one the state moved from
+    moved:  str
+    before: tuple   # (vector, stored)
+    after:  tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    """An output edge made by one input, with every side state that makes it."""
+
+    cell:    str
+    related: str
+    pin:     str
+    edge:    str     # output edge, "rise" or "fall"
+    sense:   str
+    states:  tuple   # Changes
+
+    @property
+    def name(self):
+        return f"{self.related}-{self.pin}.{self.edge}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Model:
+    """A cell's logic as a machine over input vectors and stored rails."""
+
+    name:       str
+    inputs:     tuple
+    outputs:    tuple
+    drive:      int
+    show:       object                 # (levels, stored) -> {output: level}
+    functions:  dict = None            # Liberty function of each output
+    tables:     tuple = ()             # Liberty statetables, (inputs, node, rows)
+    stored:     tuple = ()
+    update:     object = None          # (levels, stored) -> stored
+    legal:      object = None          # levels -> bool
+    start:      object = None          # levels -> bool, vectors the cell powers up in
+    nodes:      object = None          # (levels, stored) -> {inner node: level}
+
+    def levels(self, vector):
+        return dict(zip(self.inputs, vector))
+
+    def allowed(self, vector):
+        return self.legal is None or self.legal(self.levels(vector))
+
+    def step(self, vector, stored):
+        if self.update is None:
+            return ()
+        levels = self.levels(vector)
+        found = self.update(levels, dict(zip(self.stored, stored)))
+        return tuple(found[name] for name in self.stored)
+
+    def shown(self, state):
+        vector, stored = state
+        return self.show(self.levels(vector), dict(zip(self.stored, stored)))
+
+    def inner(self, state):
+        vector, stored = state
+        return self.nodes(self.levels(vector), dict(zip(self.stored, stored))) if self.nodes else {}
+
+
+# ------------------------------------------------------------------------------
+# State walk
+# ------------------------------------------------------------------------------
+
+def explore(model):
+    """(shortest path to each reachable state, every single-input change), breadth first."""
+    vectors = [vector for vector in itertools.product((0, 1), repeat=len(model.inputs)) if model.allowed(vector)]
+    starts  = [vector for vector in vectors if model.start is None or model.start(model.levels(vector))]
+    paths, queue, changes = {}, collections.deque(), []
+
+    # Power-up
+    for vector in starts:
+        state = (vector, model.step(vector, (0,) * len(model.stored)))
+        if state not in paths:
+            paths[state] = (vector,)
+            queue.append(state)
+
+    # Moves
+    while queue:
+        state = queue.popleft()
+        vector = state[0]
+        for at, pin in enumerate(model.inputs):
+            moved = vector[:at] + (1 - vector[at],) + vector[at + 1:]
+            if not model.allowed(moved):
+                continue
+            end = (moved, model.step(moved, state[1]))
+            if end not in paths:
+                paths[end] = paths[state] + (moved,)
+                queue.append(end)
+            changes.append(Change(paths[state], pin, state, end))
+    return paths, changes
+
+
+def arcs(model):
+    """Every output edge that one input move makes, each with all its side states."""
+    _, changes = explore(model)
+    found = collections.defaultdict(list)
+    for change in changes:
+        before, after = model.shown(change.before), model.shown(change.after)
+        rising = change.after[0][model.inputs.index(change.moved)]
+        for pin in model.outputs:
+            if before[pin] != after[pin]:
+                edge = "rise" if after[pin] else "fall"
+                found[change.moved, pin, edge].append(change)
+
+    # Arcs, in port order
+    result = []
+    for (related, pin, edge), states in found.items():
+        senses = {("positive" if (change.after[0][model.inputs.index(related)] == 1) == (edge == "rise") else "negative")
+                  for change in states}
+        if len(senses) != 1:
+            raise ValueError(f"{model.name}: {related} to {pin} {edge} is not unate")
+        result.append(Arc(model.name, related, pin, edge, f"{senses.pop()}_unate", tuple(states)))
+    order = {name: at for at, name in enumerate(model.inputs + model.outputs)}
+    return sorted(result, key=lambda arc: (order[arc.pin], order[arc.related], arc.edge))
+
+
+def rests(model):
+    """Every reachable state, for leakage."""
+    paths, _ = explore(model)
+    return sorted(paths, key=lambda state: (state[0], state[1]))
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def _inv(levels, stored):
+    return {"Y": 1 - levels["A"]}
+
+
+def _buf(levels, stored):
+    return {"Y": levels["A"]}
+
+
+# PS0 gate: each rail is set while PC is low and its pull-down conducts, cleared
+# while PC is high, and held by its keeper otherwise.
+def _dand2_update(levels, stored):
+    if levels["PC"]:
+        return {"IQ0": 0, "IQ1": 0}
+    return {"IQ0": stored["IQ0"] | levels["A0"] | levels["B0"],
+            "IQ1": stored["IQ1"] | (levels["A1"] & levels["B1"])}
+
+
+def _dand2_show(levels, stored):
+    return {"Z0": stored["IQ0"], "Z1": stored["IQ1"]}
+
+
+def _dand2_legal(levels):
+    return not (levels["A0"] and levels["A1"]) and not (levels["B0"] and levels["B1"])
+
+
+def _dand2_nodes(levels, stored):
+    return {"x0": 1 - stored["IQ0"], "x1": 1 - stored["IQ1"], "phi": 1 - levels["PC"]}
+
+
+DAND2_TABLES = (
+    ("PC A1 B1", "IQ1", ("H - - : - : L", "L H H : - : H", "L L - : - : N", "L H L : - : N")),
+    ("PC A0 B0", "IQ0", ("H - - : - : L", "L H - : - : H", "L L H : - : H", "L L L : - : N")),
+)
+
+MODELS = {
+    "zolp_tiehi":   Model("zolp_tiehi", (), ("HI",), 1, lambda levels, stored: {"HI": 1}, {"HI": "1"}),
+    "zolp_tielo":   Model("zolp_tielo", (), ("LO",), 1, lambda levels, stored: {"LO": 0}, {"LO": "0"}),
+    "zolp_inv_1":   Model("zolp_inv_1", ("A",), ("Y",), 1, _inv, {"Y": "!A"}),
+    "zolp_buf_2":   Model("zolp_buf_2", ("A",), ("Y",), 2, _buf, {"Y": "A"}),
+    "zolp_dand2_1": Model("zolp_dand2_1", ("A0", "A1", "B0", "B1", "PC"), ("Z0", "Z1"), 1, _dand2_show,
+                          tables=DAND2_TABLES, stored=("IQ0", "IQ1"), update=_dand2_update,
+                          legal=_dand2_legal, start=lambda levels: levels["PC"] == 1, nodes=_dand2_nodes),
+}
+
+# Cells with no logic, listed in Liberty with their area alone
+PHYSICAL = ("zolp_tap", "zolp_fill_1", "zolp_fill_2", "zolp_fill_4", "zolp_fill_8")

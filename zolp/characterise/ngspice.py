@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# ngspice.py  Batch ngspice runs and the files they write
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from zolp.characterise import CharacteriseError, corners
+
+# Lines of a log that void a run
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                    r"no such command|unable to open|could not find|undefined|gmin stepping failed|"
+                    r"source stepping failed|is not a valid", re.I | re.M)
+
+
+def run(deck, folder):
+    """Run a deck in its worker's folder and return the log's text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text(corners.spiceinit())
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=environment, check=False)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise CharacteriseError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    if found := ERRORS.search(text):
+        raise CharacteriseError(f"{deck.name}: ngspice said '{found.group(0).strip()}'; see {log}")
+    return text
+
+
+def wave(path, names, deck):
+    """Columns of a wrdata file by name, time in ns and currents in mA."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CharacteriseError(f"{deck}: ngspice wrote no {path.name}")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    wanted = ["time", *names.values()]
+    if header != wanted:
+        raise CharacteriseError(f"{deck}: {path.name} has columns {' '.join(header)}, not {' '.join(wanted)}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise CharacteriseError(f"{deck}: {path.name} holds a line that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(wanted) or len(rows) < 3:
+        raise CharacteriseError(f"{deck}: {path.name} is cut off or has ragged lines")
+    steps = np.diff(rows[:, 0])
+    if (steps < 0).any():
+        raise CharacteriseError(f"{deck}: the time in {path.name} goes back")
+
+    # Repeated time points at breakpoints, the last one kept
+    rows = rows[np.append(steps > 0, True)]
+    found = {"time": rows[:, 0] * 1e9}
+    for at, (key, probe) in enumerate(names.items(), 1):
+        found[key] = rows[:, at] * (1e3 if probe.startswith("i(") else 1)
+    return found
+
+
+def values(text, names, deck):
+    """Printed 'name = number' values of a log, each exactly once."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(matches) != 1:
+            raise CharacteriseError(f"{deck}: the log prints {name} {len(matches)} times")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise CharacteriseError(f"{deck}: {name} = {matches[0]} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise CharacteriseError(f"{deck}: {name} is not finite")
+    return found
