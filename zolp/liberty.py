@@ -70,10 +70,14 @@ def _statement(words, index):
         raise LibertyError("the file ends inside a statement")
     name, index = words[index], index + 1
     if words[index] == ":":
-        if index + 1 >= len(words):
+        values, index = [], index + 1
+        while index < len(words) and words[index] not in (";", "}"):
+            if words[index] != ",":
+                values.append(unquote(words[index]))
+            index += 1
+        if not values:
             raise LibertyError(f"attribute {name} has no value")
-        value, index = unquote(words[index + 1]), index + 2
-        return (name, value), _expect(words, index, ";")
+        return (name, ", ".join(values)), _expect(words, index, ";")
     index = _expect(words, index, "(")
     values = []
     while index < len(words) and words[index] != ")":
