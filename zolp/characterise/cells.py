@@ -44,6 +44,7 @@ class Model:
     show:       object                 # (levels, stored) -> {output: level}
     functions:  dict = None            # Liberty function of each output
     tables:     tuple = ()             # Liberty statetables, (inputs, node, rows)
+    held:       dict = None            # output: its statetable node
     stored:     tuple = ()
     update:     object = None          # (levels, stored) -> stored
     legal:      object = None          # levels -> bool
@@ -111,7 +112,6 @@ def arcs(model):
     found = collections.defaultdict(list)
     for change in changes:
         before, after = model.shown(change.before), model.shown(change.after)
-        rising = change.after[0][model.inputs.index(change.moved)]
         for pin in model.outputs:
             if before[pin] != after[pin]:
                 edge = "rise" if after[pin] else "fall"
@@ -179,7 +179,7 @@ MODELS = {
     "zolp_inv_1":   Model("zolp_inv_1", ("A",), ("Y",), 1, _inv, {"Y": "!A"}),
     "zolp_buf_2":   Model("zolp_buf_2", ("A",), ("Y",), 2, _buf, {"Y": "A"}),
     "zolp_dand2_1": Model("zolp_dand2_1", ("A0", "A1", "B0", "B1", "PC"), ("Z0", "Z1"), 1, _dand2_show,
-                          tables=DAND2_TABLES, stored=("IQ0", "IQ1"), update=_dand2_update,
+                          tables=DAND2_TABLES, held={"Z0": "IQ0", "Z1": "IQ1"}, stored=("IQ0", "IQ1"), update=_dand2_update,
                           legal=_dand2_legal, start=lambda levels: levels["PC"] == 1, nodes=_dand2_nodes),
 }
 

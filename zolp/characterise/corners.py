@@ -9,7 +9,7 @@ import tomllib
 
 LIMITS = pathlib.Path("signoff/zolp.limits.toml")
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
-OSDI   = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+OSDI   = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -53,5 +53,6 @@ def model_lines(corner):
 
 
 def spiceinit():
-    """One thread per run, a fixed seed, and the PSP model."""
-    return "\n".join(["set num_threads=1", "set rndseed=1", "set ng_nomodcheck", f"osdi '{pdk_root() / OSDI}'", ""])
+    """One thread per run, a fixed seed, and the kit's compiled models."""
+    models = [f"osdi '{path}'" for path in sorted((pdk_root() / OSDI).glob("*.osdi"))]
+    return "\n".join(["set num_threads=1", "set rndseed=1", "set ng_nomodcheck", *models, ""])

@@ -7,12 +7,10 @@ import re
 
 from zolp.characterise import corners, grid
 
-# Gear integration with a tight truncation error. Looser settings moved a
-# 2 ps delay by more than the 2 ps that sign-off allows.
-OPTIONS   = ".option method=gear reltol=1e-5 chgtol=1e-16 trtol=1 seed=1"
-MAX_STEPS = 100          # least number of time points across the measured window
-
-SUPPLIES = {"VDD": "vdd", "VSS": "0"}
+# Hold reltol at 1e-5. Against reference runs at 1e-6, the inverter's delays
+# then used 0.15 of sign-off's 5 % or 2 ps; reltol 1e-4 with trtol 3 used 0.55.
+OPTIONS   = ".option method=gear reltol=1e-5 chgtol=1e-16 seed=1"
+MAX_STEPS = 20           # least number of time points across the measured window
 
 
 @dataclasses.dataclass(frozen=True)
@@ -78,7 +76,7 @@ def header(title, corner, netlist):
 
 def circuit(cell, ports, inputs, outputs, vdd):
     lines = [f"xdut {' '.join(node(port) for port in ports)} {cell}"]
-    lines += [f"v{name} {name} 0 {vdd if level == 'vdd' else 0}" for port, level in SUPPLIES.items() for name in [node(port)]]
+    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     lines += [f"vin_{node(pin)} {node(pin)} 0 0" for pin in inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
     return lines

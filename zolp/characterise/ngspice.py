@@ -18,22 +18,24 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 
 
 def run(deck, folder):
-    """Run a deck in its worker's folder and return the log's text."""
+    """Run a deck in its worker's folder and return what it printed."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text(corners.spiceinit())
-    log = deck.with_suffix(".log")
+    log, messages = deck.with_suffix(".log"), deck.with_suffix(".err")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=environment, check=False)
+
+    # Messages apart, so that none lands inside a printed number
+    with open(log, "w") as out, open(messages, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err, env=environment, check=False)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise CharacteriseError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
-    if found := ERRORS.search(text):
-        raise CharacteriseError(f"{deck.name}: ngspice said '{found.group(0).strip()}'; see {log}")
+    for line in (text + "\n" + messages.read_text(errors="replace")).split("\n"):
+        if ERRORS.search(line):
+            raise CharacteriseError(f"{deck.name}: ngspice said '{line.strip()[:160]}'; see {log}")
     return text
 
 
@@ -47,12 +49,15 @@ def wave(path, names, deck):
     wanted = ["time", *names.values()]
     if header != wanted:
         raise CharacteriseError(f"{deck}: {path.name} has columns {' '.join(header)}, not {' '.join(wanted)}")
+    words = [line.split() for line in lines[1:] if line.strip()]
+    if len(words) < 3 or any(len(row) != len(wanted) for row in words):
+        raise CharacteriseError(f"{deck}: {path.name} is cut off or has ragged lines")
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        rows = np.array([[float(word) for word in row] for row in words])
     except ValueError:
         raise CharacteriseError(f"{deck}: {path.name} holds a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != len(wanted) or len(rows) < 3:
-        raise CharacteriseError(f"{deck}: {path.name} is cut off or has ragged lines")
+    if not np.isfinite(rows).all():
+        raise CharacteriseError(f"{deck}: {path.name} holds a value that is not finite")
     steps = np.diff(rows[:, 0])
     if (steps < 0).any():
         raise CharacteriseError(f"{deck}: the time in {path.name} goes back")

@@ -17,28 +17,31 @@ class Workers:
 
     def __init__(self, root, count):
         self.root, self.count = pathlib.Path(root), count
-        self.local, self.numbers = threading.local(), itertools.count()
+        self.local, self.numbers, self.lock = threading.local(), itertools.count(), threading.Lock()
         self.runs = 0
 
     def folder(self):
         if not hasattr(self.local, "folder"):
-            self.local.folder = self.root / f"worker{next(self.numbers)}"
+            with self.lock:
+                self.local.folder = self.root / f"worker{next(self.numbers)}"
             self.local.folder.mkdir(parents=True, exist_ok=True)
         return self.local.folder
 
     def map(self, function, jobs):
-        """Results in the order of jobs; the first failure cancels what has not started."""
+        """Results in the order of jobs. The first failure cancels every job not yet started."""
         with concurrent.futures.ThreadPoolExecutor(self.count) as pool:
             futures = [pool.submit(self._one, function, job) for job in jobs]
-            try:
-                return [future.result() for future in futures]
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
+            _, waiting = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+            for future in waiting:
+                future.cancel()
+        failed = [future.exception() for future in futures if not future.cancelled() and future.exception()]
+        if failed:
+            raise failed[0]
+        return [future.result() for future in futures]
 
     def _one(self, function, job):
-        self.runs += 1
+        with self.lock:
+            self.runs += 1
         return function(job, self.folder())
 
 

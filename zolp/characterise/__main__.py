@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# __main__.py  Characterise every cell at every corner into Liberty
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import time
+
+from zolp.characterise import CharacteriseError, corners, plan, sweeps
+
+
+def extract(config, folder, work, jobs):
+    """The netlists that sign-off simulates, written by signoff itself."""
+    command = ["signoff", "extract", str(config), "--to", str(folder), "--out", str(work / "extract"), "-j", str(jobs)]
+    done = subprocess.run(command, capture_output=True, text=True, check=False)
+    if done.returncode != 0:
+        raise CharacteriseError(f"signoff extract failed:\n{done.stdout}{done.stderr}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zolp.characterise")
+    parser.add_argument("--config",    default="signoff/zolp.toml")
+    parser.add_argument("--limits",    default=str(corners.LIMITS))
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--work",      default="build/characterise")
+    parser.add_argument("--lef",       default="lef")
+    parser.add_argument("--out",       default="build/lib", help="make views copies it into lib")
+    parser.add_argument("--jobs",      type=int, default=len(os.sched_getaffinity(0)), help="workers, default as nproc")
+    parser.add_argument("--corners",   nargs="*")
+    parser.add_argument("--no-extract", action="store_true", help="use the netlists already in --extracted")
+    args = parser.parse_args(argv)
+    work, extracted, out = pathlib.Path(args.work), pathlib.Path(args.extracted), pathlib.Path(args.out)
+    begun = time.monotonic()
+
+    try:
+        # Netlists
+        if not args.no_extract:
+            extract(args.config, extracted, work, args.jobs)
+
+        # Fresh worker folders
+        for folder in work.glob("worker*"):
+            shutil.rmtree(folder)
+        chosen = [corner for corner in corners.read(args.limits) if not args.corners or corner.name in args.corners]
+        work_plan = plan.Plan(chosen, extracted, pathlib.Path(args.lef))
+
+        # Runs
+        pool = sweeps.Workers(work, args.jobs)
+        results = work_plan.run(pool)
+
+        # Liberty, written only once every run has been read
+        texts = {corner: work_plan.liberty(corner, results) for corner in chosen}
+        out.mkdir(parents=True, exist_ok=True)
+        for corner, text in texts.items():
+            (out / f"{corner.library}.lib").write_text(text)
+    except (CharacteriseError, FileNotFoundError, ValueError) as error:
+        sys.exit(f"characterise: {error}")
+
+    seconds = time.monotonic() - begun
+    print(f"characterise: {pool.runs} ngspice runs on {args.jobs} workers, {seconds / 60:.1f} minutes")
+    for corner in chosen:
+        print(f"characterise: wrote {out / (corner.library + '.lib')}")
+
+
+if __name__ == "__main__":
+    main()
