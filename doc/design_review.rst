@@ -24,7 +24,9 @@ Step 1 has built the drawn cells, which ``signoff run`` checks by drc,
 abutment, lvs, pex, lef and original. It has also built the two LVS faults of
 ``zolp_dand2_1`` (the evaluation foot's gate cut and the keeper drain's only
 contact removed), the area floor test tests/test_area.py and the Icarus test
-of the gate's Verilog model, tests/test_verilog.py.
+of the gate's Verilog model, tests/test_verilog.py. Step 2 has built the
+Liberty files at tt and ss, the Verilog models with their specify delays, the
+datasheets, the ``keeper_hold`` bench and the routed block ``zolp_rowtest``.
 
 The findings are listed in the following table. The last column marks each
 item that exists now as built, and each other item with the step that brings
@@ -121,10 +123,12 @@ it.
        (the architecture, section 3.2). The ``precharge`` and ``legal`` keys
        go in the sign-off configuration.
      - Built. tests/test_verilog.py runs the model through precharge,
-       evaluate, the spacer with PC low and precharge again. Step 2. The
-       ``keeper_hold`` row, a bench that drops B1 during evaluate and keeps
-       Z1 above 90 % of VDD at ss through the longest stall of the FIFO
-       benches. Step 5. The PS0 FIFO carries 64 tokens in a gate-level
+       evaluate, the spacer with PC low and precharge again. The Liberty
+       files describe ``zolp_dand2_1`` with a statetable, which the logic
+       check of ``signoff`` accepts at both corners. The ``keeper_hold`` row
+       (benches/keeper_hold.sp) drops B1 during evaluate and holds Z1 at
+       VDD for 1 us, over three times the longest FIFO run at ss, at both
+       corners. Step 5. The PS0 FIFO carries 64 tokens in a gate-level
        Icarus run of the models.
    * - R7
      - budgets

@@ -2,7 +2,8 @@
 
 zolp is a thick-oxide standard-cell library for IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V) and the
 study built on it, which compares the lookahead dynamic pipelines of Singh and Nowick with Williams' PS0 in area and
-cycle time. The plan is the architecture document; the design review of the plan is kept in doc/design_review.rst.
+cycle time. The plan is the architecture document. The project's table of its design review is doc/design_review.rst,
+the row template's datasheet doc/row_template.rst, and each cell's datasheet doc/cells/CELL.rst.
 
 ## 1. Commands
 
@@ -10,11 +11,12 @@ The two commands are listed in the following table.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into build/gds and writes its LEF into build/lef |
-| `make check` | draws the cells, runs the tests (pytest) and `signoff run signoff/zolp.toml` |
+| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, and places and routes the block zolp_rowtest |
+| `make check` | all of `make`, the tests (pytest) and `signoff run signoff/zolp.toml` |
 
-`make views` copies the built LEF into lef/, which is committed. `make band-trial` repeats the row template's band
-trial (doc/row_template.rst) and is not part of `make check`.
+`make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/cells/, which
+are committed; `signoff run` checks that the committed views equal the built ones. `make band-trial` repeats the
+row template's band trial and is not part of `make check`.
 
 ## 2. Tools
 
@@ -23,8 +25,9 @@ The project needs the machine's `signoff` command, the sign-off of this library.
 open items, which also names every cell, row and fault of the plan not built yet. No release is cut while it holds
 a row.
 
-It also needs Python 3 with the `klayout` module and pytest, ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout,
-and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and calls `make check`.
+It also needs Python 3 with the `klayout` module, numpy and pytest, ngspice, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout and OpenROAD, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and calls
+`make check`.
 
 ## 3. Layout of the project
 
@@ -32,10 +35,15 @@ The folders are listed in the following table.
 
 | folder | content |
 |---|---|
-| zolp/ | the package: layers, rules, template, pcells/, cells/, lef |
+| zolp/ | the package: layers, rules, template, pcells/, cells/, lef, characterise/, verilog, datasheet |
 | cells/ | hand-written CDL schematics |
-| lef/, verilog/ | committed views |
-| benches/ | ngspice decks and their post-processing |
+| lef/, lib/, verilog/ | committed views; verilog/function/ holds the hand-written function models |
+| benches/ | ngspice decks, the band trial |
+| flow/ | OpenROAD and KLayout scripts of the routed block |
 | signoff/ | zolp.toml, the locked zolp.limits.toml, pending |
 | tests/ | pytest, tests/cases, tests/fixtures, tests/faults |
-| doc/ | row template, design review |
+| doc/ | row template, design review, cell datasheets |
+
+## 4. Run times
+
+RUNTIMES: lead fills
