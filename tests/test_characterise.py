@@ -12,7 +12,7 @@ import sys
 import numpy as np
 import pytest
 
-from zolp.characterise import CharacteriseError, cells, corners, deck, grid, liberty, measure, ngspice, plan, sweeps
+from zolp.characterise import CharacteriseError, cells, corners, deck, grid, liberty, measure, ngspice, plan, screen, sweeps
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
@@ -162,6 +162,111 @@ def test_liberty_cell_takes_slowest_side_state(states):
     timing = next(timing for output in cell.outputs if output.name == "Z1" for timing in output.timing if timing.related == "B1")
     assert (timing.delay["rise"].values == 0.3).all()
     assert (timing.slew["rise"].values == 0.6).all()
+
+
+# ------------------------------------------------------------------------------
+# Screen of the side states
+# ------------------------------------------------------------------------------
+
+CENTRE = (3, 3)
+
+
+def screened(delays, slews=None):
+    """Screening results of side states at one point, by their delays and slews in ns."""
+    slews = slews or [2 * delay for delay in delays]
+    return [{CENTRE: measure.Point(delay, slew, 0.05, 0.01)} for delay, slew in zip(delays, slews)]
+
+
+def test_screen_points_are_the_corners_and_centre():
+    assert screen.points(grid.SLEWS, grid.loads(1)) == [(0, 0), (0, 6), (3, 3), (6, 0), (6, 6)]
+
+
+@pytest.mark.parametrize("field", ["delay", "slew"])
+@pytest.mark.parametrize("slowest, margin", [(0.4, 0.012), (0.04, 0.002)], ids=["relative", "absolute"])
+def test_screen_keeps_the_margin_and_drops_past_it(field, slowest, margin):
+    within, past = slowest - margin * (1 - 1e-6), slowest - margin * (1 + 1e-6)
+    values, other = [past, slowest, within, 0.5 * slowest], [0.01, 0.1, 0.01, 0.01]
+    found = screened(values, other) if field == "delay" else screened(other, values)
+    assert screen.margin(slowest) == pytest.approx(margin)
+    assert screen.kept(found, [CENTRE]) == [1, 2]
+
+
+@pytest.mark.parametrize("delays", [(0.2, 0.3), (0.3, 0.2)])
+def test_screen_keeps_the_slower_in_either_order(delays):
+    assert screen.kept(screened(delays), [CENTRE]) == [delays.index(0.3)]
+
+
+@pytest.mark.parametrize("delays", [(0.3, 0.2985, 0.299), (0.2985, 0.299, 0.3)])
+def test_screen_keeps_the_slowest_alone_where_states_are_alike(delays):
+    assert screen.kept(screened(delays), [CENTRE]) == [delays.index(0.3)]
+
+
+def test_screen_keeps_ties_where_states_are_alike():
+    slowest = 0.3
+    delays = (slowest, slowest - screen.TIE * (1 - 1e-6), slowest - screen.TIE * (1 + 1e-6), 0.299)
+    assert screen.kept(screened(delays), [CENTRE]) == [0, 1]
+
+
+def test_screen_keeps_a_state_slowest_at_one_point_in_slew_alone():
+    found = screened([0.3, 0.2])
+    found[0][0, 0] = measure.Point(0.1, 0.1, 0.05, 0.01)
+    found[1][0, 0] = measure.Point(0.05, 0.5, 0.05, 0.01)
+    assert screen.kept(found, [(0, 0), CENTRE]) == [0, 1]
+
+
+def test_liberty_cell_leaves_out_unswept_states():
+    model = cells.MODELS["zolp_dand2_1"]
+    work = plan.Plan([TT], ROOT / "build" / "extracted", ROOT / "lef", models={model.name: model}, physical=())
+    results = fake_results(model, work.arcs[model.name], TT, "B1-Z1.rise", (0.2, 0.3))
+
+    # State 1 screened alone, slow at the first point only
+    key = ("sweep", TT.name, model.name, "B1-Z1.rise", 1)
+    results["screen", *key[1:]] = {(0, 0): measure.Point(0.3, 0.6, 0.05, 0.03)}
+    del results[key]
+    cell = work.cell(TT, model.name, results)
+    timing = next(timing for output in cell.outputs if output.name == "Z1" for timing in output.timing if timing.related == "B1")
+    assert (timing.delay["rise"].values == 0.2).all()
+
+    # Its input charge still counts
+    assert cell.inputs["B1"] > cell.inputs["A1"]
+
+
+def netlists(folder, dand2):
+    """Stand-in netlists of every characterised cell, the domino gate's as given."""
+    folder.mkdir()
+    for name, model in cells.MODELS.items():
+        ports = " ".join((*model.inputs, *model.outputs, "VDD", "VSS"))
+        body = dand2 if name == "zolp_dand2_1" else "".join(f"r{pin} {pin} VSS 1k\n" for pin in model.outputs)
+        (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\n{body}.ends\n")
+    return folder
+
+
+SCREEN_DECK = r"zolp_dand2_1\.tt\.[\w-]+\.(rise|fall)\.s\d+\.screen\.sp"
+
+
+def test_failing_screening_run_stops_the_build(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = netlists(tmp_path / "extracted", "m1 Z0 A0 VSS VSS no_such_model w=1u l=1u\n")
+    run = subprocess.run([sys.executable, "-m", "zolp.characterise", "--no-extract", "--extracted", str(folder),
+                          "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--corners", "tt", "--jobs", "2"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert re.search(rf"^characterise: {SCREEN_DECK}: ngspice", run.stderr, re.M), run.stderr
+    assert all(".screen." in path.name for path in tmp_path.glob("work/worker*/*.sp"))
+    assert not list(tmp_path.glob("lib/*.lib"))
+
+
+def test_unreadable_screening_run_stops_the_build(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = netlists(tmp_path / "extracted", "r0 Z0 VSS 1k\nr1 Z1 VSS 1k\n")
+    work = plan.Plan([TT], folder, ROOT / "lef", physical=())
+    pool = sweeps.Workers(tmp_path / "work", 2)
+    with pytest.raises(CharacteriseError, match=rf"^{SCREEN_DECK}: at slew [\d.]+ ns and load [\d.]+ pF"):
+        work.run(pool)
+    assert pool.runs <= len(work.screens())
+    assert all(".screen." in path.name for path in tmp_path.glob("work/worker*/*.sp"))
 
 
 # ------------------------------------------------------------------------------

@@ -51,6 +51,10 @@ def main(argv=None):
         pool = sweeps.Workers(work, args.jobs)
         results = work_plan.run(pool)
 
+        # Side states swept after the screen
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "screen.txt").write_text(work_plan.summary())
+
         # Liberty, written only once every run has been read
         texts = {corner: work_plan.liberty(corner, results) for corner in chosen}
         out.mkdir(parents=True, exist_ok=True)
@@ -60,7 +64,9 @@ def main(argv=None):
         sys.exit(f"characterise: {error}")
 
     seconds = time.monotonic() - begun
-    print(f"characterise: {pool.runs} ngspice runs on {args.jobs} workers, {seconds / 60:.1f} minutes")
+    print(f"characterise: {pool.runs} ngspice runs, {work_plan.screened} of them screening, on {args.jobs} workers, "
+          f"{seconds / 60:.1f} minutes")
+    print(f"characterise: side states swept listed in {work / 'screen.txt'}")
     for corner in chosen:
         print(f"characterise: wrote {out / (corner.library + '.lib')}")
 

@@ -15,13 +15,15 @@ MAX_STEPS = 20           # least number of time points across the measured windo
 
 @dataclasses.dataclass(frozen=True)
 class Sweep:
-    """One arc in one side state at one corner, over the whole grid."""
+    """One arc in one side state at one corner, over the whole grid or some of its points."""
 
     arc:     object
     state:   int
     corner:  object
     netlist: str
     ports:   tuple
+    points:  tuple = None    # (row, column) of the grid, None for all
+    screen:  bool  = False
 
     @property
     def change(self):
@@ -29,7 +31,8 @@ class Sweep:
 
     @property
     def stem(self):
-        return f"{self.arc.cell}.{self.corner.name}.{self.arc.related}-{self.arc.pin}.{self.arc.edge}.s{self.state}"
+        stem = f"{self.arc.cell}.{self.corner.name}.{self.arc.related}-{self.arc.pin}.{self.arc.edge}.s{self.state}"
+        return stem + ".screen" if self.screen else stem
 
 
 def ports(netlist, cell):
@@ -90,16 +93,16 @@ def sweep_deck(sweep, model, slews, loads):
     probes = f"v({node(arc.related)}) v({node(arc.pin)}) i(vvdd) i(vin_{node(arc.related)})"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {probes}"]
     points = []
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            found, start, end = sources(model.inputs, sweep.change, slew, load, model.drive, vdd)
-            data = f"{sweep.stem}.{row}_{column}.txt"
-            lines += [f"alter @{name}[pwl] = [ {text} ]" for name, text in found.items()]
-            lines += [f"alter cload_{node(pin)} = {load * 1e-12:.6g}" for pin in model.outputs]
-            window = end - start
-            lines += [f"tran {window / MAX_STEPS * 1e-9 / 10:.6g} {end * 1e-9:.9g} {start * 1e-9:.9g} {window / MAX_STEPS * 1e-9:.6g}",
-                      f"wrdata {data} {probes}", "destroy all"]
-            points.append((slew, load, data, start, end))
+    for row, column in sweep.points or grid.points(slews, loads):
+        slew, load = slews[row], loads[column]
+        found, start, end = sources(model.inputs, sweep.change, slew, load, model.drive, vdd)
+        data = f"{sweep.stem}.{row}_{column}.txt"
+        lines += [f"alter @{name}[pwl] = [ {text} ]" for name, text in found.items()]
+        lines += [f"alter cload_{node(pin)} = {load * 1e-12:.6g}" for pin in model.outputs]
+        window = end - start
+        lines += [f"tran {window / MAX_STEPS * 1e-9 / 10:.6g} {end * 1e-9:.9g} {start * 1e-9:.9g} {window / MAX_STEPS * 1e-9:.6g}",
+                  f"wrdata {data} {probes}", "destroy all"]
+        points.append((slew, load, data, start, end))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), points
 

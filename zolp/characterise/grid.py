@@ -44,3 +44,8 @@ def loads(drive):
     if drive not in LOADS:
         raise ValueError(f"no load index for drive {drive}")
     return LOADS[drive]
+
+
+def points(slews, loads):
+    """Every (row, column) of a slew by load table, row by row."""
+    return [(row, column) for row in range(len(slews)) for column in range(len(loads))]

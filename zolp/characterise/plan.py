@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from zolp.characterise import cells, deck, grid, liberty, sweeps
+from zolp.characterise import cells, deck, grid, liberty, screen, sweeps
 
 
 def area(folder, cell):
@@ -18,6 +18,19 @@ def area(folder, cell):
     if not found:
         raise ValueError(f"{folder}/{cell}.lef states no SIZE")
     return float(found[1]) * float(found[2])
+
+
+def dearest(jobs):
+    """Dearest first, so that long runs start early; ties keep their order."""
+    return sorted(jobs, key=lambda item: -item[2])
+
+
+def first(results, key):
+    """The first grid point of a side state, from its sweep or else its screen."""
+    found = results.get(key) or results.get(("screen", *key[1:]))
+    if found is None or (0, 0) not in found:
+        raise ValueError(f"no run of {' '.join(map(str, key[1:]))} at the first grid point")
+    return found[0, 0]
 
 
 def when(model, vector):
@@ -42,6 +55,7 @@ class Plan:
         self.models, self.physical = models, physical
         self.arcs  = {name: cells.arcs(model) for name, model in models.items()}
         self.rests = {name: cells.rests(model) for name, model in models.items()}
+        self.kept, self.screened = {}, 0
 
     def netlist(self, cell):
         path = (self.extracted / f"{cell}.spice").resolve()
@@ -49,30 +63,78 @@ class Plan:
             raise FileNotFoundError(f"{path} is missing; run signoff extract first")
         return path
 
-    def jobs(self):
-        """[(key, job, cost)], dearest first, so that long runs start early."""
+    def subcircuit(self, name):
+        """(netlist, port order, line count) of a cell."""
+        netlist = self.netlist(name)
+        return netlist, deck.ports(netlist, name), len(netlist.read_text().splitlines())
+
+    def screens(self):
+        """[(key, job, cost)] of the screening runs, a run per side state of each arc with several."""
         found = []
         for corner in self.corners:
             for name, model in self.models.items():
-                netlist = self.netlist(name)
-                ports, size = deck.ports(netlist, name), len(netlist.read_text().splitlines())
+                netlist, ports, size = self.subcircuit(name)
+                at = tuple(screen.points(grid.SLEWS, grid.loads(model.drive)))
                 for arc in self.arcs[name]:
+                    if len(arc.states) < 2:
+                        continue
                     for state, change in enumerate(arc.states):
+                        found.append((("screen", corner.name, name, arc.name, state),
+                                      deck.Sweep(arc, state, corner, str(netlist), ports, at, True),
+                                      size * len(change.path) * len(at)))
+        return dearest(found)
+
+    def jobs(self, screened):
+        """[(key, job, cost)] of the sweeps of the kept side states, and of the leakage runs."""
+        found = []
+        for corner in self.corners:
+            for name, model in self.models.items():
+                netlist, ports, size = self.subcircuit(name)
+                every = grid.points(grid.SLEWS, grid.loads(model.drive))
+                at    = screen.points(grid.SLEWS, grid.loads(model.drive))
+                for arc in self.arcs[name]:
+                    keys = [("screen", corner.name, name, arc.name, state) for state in range(len(arc.states))]
+                    if len(arc.states) < 2:
+                        chosen = [0]
+                    else:
+                        chosen = screen.kept([screened[key] for key in keys], at)
+                    self.kept[corner.name, name, arc.name] = tuple(chosen)
+
+                    # The points a state was screened at are not run again
+                    for state in chosen:
+                        rest = tuple(point for point in every if point not in screened.get(keys[state], {}))
                         found.append((("sweep", corner.name, name, arc.name, state),
-                                      deck.Sweep(arc, state, corner, str(netlist), ports), size * len(change.path)))
+                                      deck.Sweep(arc, state, corner, str(netlist), ports, rest),
+                                      size * len(arc.states[state].path) * len(rest)))
                 found.append((("leakage", corner.name, name), (name, model, self.rests[name], corner, str(netlist), ports), 0))
-        return sorted(found, key=lambda item: -item[2])
+        return dearest(found)
+
+    def one(self, job, folder):
+        if isinstance(job, deck.Sweep):
+            return sweeps.run_sweep(job, self.models[job.arc.cell], folder)
+        return sweeps.run_leakage(job, folder)
 
     def run(self, pool):
-        jobs = self.jobs()
+        """Screen every side state, then sweep the kept ones; no sweep starts before the screen is read."""
+        screens = self.screens()
+        results = dict(zip([key for key, _, _ in screens], pool.map(self.one, [job for _, job, _ in screens])))
+        self.screened = len(screens)
 
-        def one(job, folder):
-            if isinstance(job, deck.Sweep):
-                return sweeps.run_sweep(job, self.models[job.arc.cell], folder)
-            return sweeps.run_leakage(job, folder)
+        # Sweeps, each joined to its state's screening points
+        jobs = self.jobs(results)
+        for (key, _, _), found in zip(jobs, pool.map(self.one, [job for _, job, _ in jobs])):
+            results[key] = {**results.get(("screen", *key[1:]), {}), **found} if key[0] == "sweep" else found
+        return results
 
-        results = pool.map(one, [job for _, job, _ in jobs])
-        return {key: result for (key, _, _), result in zip(jobs, results)}
+    def summary(self):
+        """A line per screened arc: the side states swept over the whole grid."""
+        lines = []
+        for (corner, name, arc), chosen in self.kept.items():
+            total = len(next(item for item in self.arcs[name] if item.name == arc).states)
+            if total > 1:
+                states = " ".join(f"s{state}" for state in chosen)
+                lines.append(f"{corner:4} {name:14} {arc:12} swept {len(chosen):2} of {total:2}: {states}")
+        return "\n".join(lines) + "\n"
 
     # --------------------------------------------------------------------------
     # Liberty
@@ -89,11 +151,13 @@ class Plan:
         # Arcs, each at its slowest side state
         timings, charges = {}, collections.defaultdict(list)
         for arc in self.arcs[name]:
-            states = [results["sweep", corner.name, name, arc.name, state] for state in range(len(arc.states))]
+            keys   = [("sweep", corner.name, name, arc.name, state) for state in range(len(arc.states))]
+            swept  = [state for state, key in enumerate(keys) if key in results]
+            states = [results[keys[state]] for state in swept]
             delay, _ = sweeps.worst([table(points, "delay", *shape) for points in states])
             slew, _  = sweeps.worst([table(points, "slew", *shape) for points in states])
-            energy   = np.mean([internal(model, change, table(points, "energy", *shape), loads, vdd)
-                                for change, points in zip(arc.states, states)], axis=0)
+            energy   = np.mean([internal(model, arc.states[state], table(points, "energy", *shape), loads, vdd)
+                                for state, points in zip(swept, states)], axis=0)
             timing = timings.get((arc.pin, arc.related))
             if timing is None:
                 timing = timings[arc.pin, arc.related] = liberty.Timing(arc.related, arc.sense, {}, {}, {})
@@ -101,7 +165,9 @@ class Plan:
             timing.delay[arc.edge]  = liberty.Table(slews, loads, delay)
             timing.slew[arc.edge]   = liberty.Table(slews, loads, slew)
             timing.energy[arc.edge] = liberty.Table(slews, loads, energy)
-            charges[arc.related] += [abs(points[0, 0].charge) for points in states]
+
+            # Input charge of every side state at the first point, which the screen holds too
+            charges[arc.related] += [abs(first(results, key).charge) for key in keys]
 
         # Pins and leakage
         inputs = {pin: float(np.mean(charges[pin])) / vdd for pin in model.inputs}
