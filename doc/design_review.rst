@@ -140,9 +140,10 @@ it.
        fill, use KLU and a step limit chosen by comparing results at 50 ps
        and 15 ps. A miss of 60 minutes is written down with its measured
        time (the architecture, section 9).
-     - Step 5. ``taskset -c 0,1 make check`` is timed, with each check's
-       time read from report.json, and the times are recorded with the
-       project's figures.
+     - Built for steps 1 and 2. ``taskset -c 0,1 bash .ci/run`` on a
+       clean clone took 12 min 12 s, 10.3 min of it characterisation, with
+       each check's time read from report.json and recorded in the README.
+       Step 5. The FIFO benches, which are the bulk of the budget.
    * - R8
      - budgets
      - serious
@@ -278,10 +279,33 @@ T_EVAL + t_inv - t_OR2 - T_PRECH, which is negative with the trial figures of
 the architecture, section 9. The precharge-window margin of section 4.6 would
 catch this only after the FIFOs are built.
 
-The case holds as an estimate. It is settled in step 3, before the twin's
-area is fixed. The precharge window is budgeted before ``zolp_dand2la_1`` is
-drawn, by delaying EVALB or by speeding the path from PC to X, and the cost
-of the choice in area and cycle time is given with it.
+The case holds, and step 3 measured it. The bench precharge_window
+(benches/precharge_window.sp) drives stage N's PC through a reset OR2 and its
+EVALB through one ``zolp_inv_1`` from the done of a twin that evaluates one
+T_EVAL after D(N+1). It measures t(EVALB falls) - t(X has risen through 90 %)
+against a copy of stage N whose precharge is left to finish. The OR2 is a
+schematic stand-in until ``zolp_or2_1`` is drawn, and the twins and the
+inverter are extracted. The figures from signoff sim of 2026-12-20 are given
+in the following table, with EVALB taken through one, three and five
+inverters (the last two from copies of the deck, not committed).
+
+===========  ============  ============  ===================================
+EVALB        Window at tt  Window at ss  Stage N's precharge
+===========  ============  ============  ===================================
+1 inverter   -151 ps       -251 ps       cut short, X peaks at 11 % and 5 %
+3 inverters  -67 ps        -126 ps       completes through the keeper flip
+5 inverters  +21 ps        +6 ps         completes
+===========  ============  ============  ===================================
+
+With the single inverter of the plan the precharge is cut short at both
+corners, and the stage hands on its old word. EVALB therefore needs about
+260 ps more delay at ss than one inverter gives, with margin beyond that.
+Four more inverters per stage would cost 29 um2 per stage (7.3 um2 per bit)
+and add their delay to the lookahead styles' cycle. The twin itself is drawn
+as the plan says, because the delay belongs to the stage's EVALB path, which
+step 5 builds. The pending row plan:evalb_delay keeps the rule: the FIFOs of
+LP3/1 and LP2/1 give EVALB enough delay for the locked precharge-window rows,
+and the area study counts it.
 
 2.5 LP2/1 re-enabled by EVALB before the input rail falls
 ---------------------------------------------------------

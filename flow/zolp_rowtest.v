@@ -2,12 +2,13 @@
 // zolp_rowtest.v  Routed test block of every zolp row cell
 // ------------------------------------------------------------------------------
 
-module zolp_rowtest (PC, B0, B1, Z0, Z1, VDD, VSS);
+module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, VDD, VSS);
   input        PC;
-  input  [3:0] B0;
-  input  [3:0] B1;
-  output [3:0] Z0;
-  output [3:0] Z1;
+  input        EVALB;
+  input  [4:0] B0;
+  input  [4:0] B1;
+  output [4:0] Z0;
+  output [4:0] Z1;
   inout        VDD;
   inout        VSS;
 
@@ -15,8 +16,8 @@ module zolp_rowtest (PC, B0, B1, Z0, Z1, VDD, VSS);
   wire         one_false;
   wire         precharge_bar;
   wire         precharge;
-  wire   [3:0] gate_z0;
-  wire   [3:0] gate_z1;
+  wire   [4:0] gate_z0;
+  wire   [4:0] gate_z1;
 
   // Operand A, dual-rail constant 1
   zolp_tiehi   tie_true  (.HI(one_true),  .VDD(VDD), .VSS(VSS));
@@ -36,6 +37,10 @@ module zolp_rowtest (PC, B0, B1, Z0, Z1, VDD, VSS);
   zolp_dand2_1 bit_3     (.A0(one_false), .A1(one_true), .B0(B0[3]), .B1(B1[3]), .PC(precharge),
                           .Z0(gate_z0[3]), .Z1(gate_z1[3]), .VDD(VDD), .VSS(VSS));
 
+  // Lookahead twin bit, EVALB from a port
+  zolp_dand2la_1 bit_4   (.A0(one_false), .A1(one_true), .B0(B0[4]), .B1(B1[4]), .PC(precharge), .EVALB(EVALB),
+                          .Z0(gate_z0[4]), .Z1(gate_z1[4]), .VDD(VDD), .VSS(VSS));
+
   // Output buffers
   zolp_buf_2   out_z0_0  (.A(gate_z0[0]), .Y(Z0[0]), .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_z0_1  (.A(gate_z0[1]), .Y(Z0[1]), .VDD(VDD), .VSS(VSS));
@@ -45,4 +50,6 @@ module zolp_rowtest (PC, B0, B1, Z0, Z1, VDD, VSS);
   zolp_buf_2   out_z1_1  (.A(gate_z1[1]), .Y(Z1[1]), .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_z1_2  (.A(gate_z1[2]), .Y(Z1[2]), .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_z1_3  (.A(gate_z1[3]), .Y(Z1[3]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z0_4  (.A(gate_z0[4]), .Y(Z0[4]), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_z1_4  (.A(gate_z1[4]), .Y(Z1[4]), .VDD(VDD), .VSS(VSS));
 endmodule

@@ -232,16 +232,16 @@ def test_liberty_cell_leaves_out_unswept_states():
 
 
 def netlists(folder, dand2):
-    """Stand-in netlists of every characterised cell, the domino gate's as given."""
+    """Stand-in netlists of every characterised cell, the domino gates' as given."""
     folder.mkdir()
     for name, model in cells.MODELS.items():
         ports = " ".join((*model.inputs, *model.outputs, "VDD", "VSS"))
-        body = dand2 if name == "zolp_dand2_1" else "".join(f"r{pin} {pin} VSS 1k\n" for pin in model.outputs)
+        body = dand2 if name.startswith("zolp_dand2") else "".join(f"r{pin} {pin} VSS 1k\n" for pin in model.outputs)
         (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\n{body}.ends\n")
     return folder
 
 
-SCREEN_DECK = r"zolp_dand2_1\.tt\.[\w-]+\.(rise|fall)\.s\d+\.screen\.sp"
+SCREEN_DECK = r"zolp_dand2(la)?_1\.tt\.[\w-]+\.(rise|fall)\.s\d+\.screen\.sp"
 
 
 def test_failing_screening_run_stops_the_build(tmp_path):

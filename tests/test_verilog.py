@@ -9,8 +9,10 @@ import subprocess
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "tests" / "cases" / "dand2_hold_tb.v"
-MODEL = ROOT / "verilog" / "zolp_dand2_1.v"
+
+# Bench, model and summary line of each domino gate
+BENCHES = {"dand2_hold":   ("dand2_hold_tb.v", "zolp_dand2_1.v"),
+           "dand2la_hold": ("dand2la_hold_tb.v", "zolp_dand2la_1.v")}
 
 
 def tool(name):
@@ -20,10 +22,14 @@ def tool(name):
     return path
 
 
-def test_dand2_holds_as_keeper(tmp_path):
+@pytest.mark.parametrize("name", sorted(BENCHES))
+def test_domino_model_holds_as_keeper(tmp_path, name):
+    bench, model = BENCHES[name]
+
     # Compile
-    binary = tmp_path / "dand2_hold.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2005", "-o", str(binary), str(BENCH), str(MODEL)],
+    binary = tmp_path / f"{name}.vvp"
+    compiled = subprocess.run([tool("iverilog"), "-g2005", "-o", str(binary), str(ROOT / "tests" / "cases" / bench),
+                               str(ROOT / "verilog" / model)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
 
@@ -35,4 +41,4 @@ def test_dand2_holds_as_keeper(tmp_path):
     # Verdict
     failed = [line for line in lines if line.startswith("FAIL")]
     assert not failed, "\n".join(failed)
-    assert any(line.startswith("PASS dand2_hold:") for line in lines), "no summary PASS line:\n" + run.stdout
+    assert any(line.startswith(f"PASS {name}:") for line in lines), "no summary PASS line:\n" + run.stdout

@@ -48,6 +48,19 @@ CELLS["zolp_dand2_1"] = (
     "may rise once and return to the spacer, and A0 with A1, or B0 with B1, must never be high together. The "
     "keeper_hold bench holds Z1 above 90 % of VDD for 1 us after B1 returns to the spacer, at "
     "both corners.")
+CELLS["zolp_dand2la_1"] = (
+    "Lookahead dual-rail domino AND2 stage",
+    "zolp_dand2la_1 is the stage gate of Singh and Nowick's LP3/1 and LP2/1 pipelines. It is zolp_dand2_1 with its "
+    "control inverter replaced by a NAND2, phi = NAND(PC, EVALB). It precharges only while PC and EVALB are both "
+    "high, and evaluates as soon as either falls. EVALB is the inverted done of stage N+2, so the stage evaluates "
+    "early, before PC falls. Its operands, rails, keepers and outputs are those of zolp_dand2_1.",
+    "The NAND2 takes two sites more than the inverter, so the twin is 10.56 um wide against 9.60 um, 4.84 um2 more "
+    "than zolp_dand2_1. EVALB sits next to PHI in the NAND's NMOS stack, so that EVALB falling cuts the stack's inner "
+    "node off. With PC there, the early path was 3.7 % slower than the PC path in a first drawing. The bench "
+    "twin_early (signoff sim of 2026-12-20, extracted netlist, A1 and B1 high, 200 ps control ramps, 10 fF loads) "
+    "measures the delay to Z1 rising from EVALB falling with PC high against that from PC falling with EVALB high: "
+    "304.7 against 316.2 ps at tt, and 445.9 against 462.2 ps at ss. The row twin_early_not_slower keeps the ratio "
+    "at most 1. The statetable holds each rail as in zolp_dand2_1, with PC & EVALB in place of PC.")
 for count in (1, 2, 4, 8):
     CELLS[f"zolp_fill_{count}"] = (f"Filler, {count} site{'s' if count > 1 else ''}",
                                    f"zolp_fill_{count} carries the rails, wells, implant and oxide of the row "

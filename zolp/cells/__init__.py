@@ -14,5 +14,6 @@ CELLS = {
     "zolp_tielo":   logic.tielo,
     "zolp_inv_1":   logic.inv_1,
     "zolp_buf_2":   logic.buf_2,
-    "zolp_dand2_1": dand2.dand2_1,
+    "zolp_dand2_1":   dand2.dand2_1,
+    "zolp_dand2la_1": dand2.dand2la_1,
 }

@@ -173,6 +173,23 @@ DAND2_TABLES = (
     ("PC A0 B0", "IQ0", ("H - - : - : L", "L H - : - : H", "L L H : - : H", "L L L : - : N")),
 )
 
+# Lookahead twin: as the PS0 gate, but it precharges only while PC and EVALB
+# are both high, and evaluates as soon as either falls.
+def _dand2la_update(levels, stored):
+    return _dand2_update(dict(levels, PC=levels["PC"] & levels["EVALB"]), stored)
+
+
+def _dand2la_nodes(levels, stored):
+    return _dand2_nodes(dict(levels, PC=levels["PC"] & levels["EVALB"]), stored)
+
+
+DAND2LA_TABLES = (
+    ("PC EVALB A1 B1", "IQ1", ("H H - - : - : L", "L - H H : - : H", "H L H H : - : H", "L - L - : - : N",
+                               "L - H L : - : N", "H L L - : - : N", "H L H L : - : N")),
+    ("PC EVALB A0 B0", "IQ0", ("H H - - : - : L", "L - H - : - : H", "H L H - : - : H", "L - L H : - : H",
+                               "H L L H : - : H", "L - L L : - : N", "H L L L : - : N")),
+)
+
 MODELS = {
     "zolp_tiehi":   Model("zolp_tiehi", (), ("HI",), 1, lambda levels, stored: {"HI": 1}, {"HI": "1"}),
     "zolp_tielo":   Model("zolp_tielo", (), ("LO",), 1, lambda levels, stored: {"LO": 0}, {"LO": "0"}),
@@ -181,6 +198,10 @@ MODELS = {
     "zolp_dand2_1": Model("zolp_dand2_1", ("A0", "A1", "B0", "B1", "PC"), ("Z0", "Z1"), 1, _dand2_show,
                           tables=DAND2_TABLES, held={"Z0": "IQ0", "Z1": "IQ1"}, stored=("IQ0", "IQ1"), update=_dand2_update,
                           legal=_dand2_legal, start=lambda levels: levels["PC"] == 1, nodes=_dand2_nodes),
+    "zolp_dand2la_1": Model("zolp_dand2la_1", ("A0", "A1", "B0", "B1", "PC", "EVALB"), ("Z0", "Z1"), 1, _dand2_show,
+                            tables=DAND2LA_TABLES, held={"Z0": "IQ0", "Z1": "IQ1"}, stored=("IQ0", "IQ1"),
+                            update=_dand2la_update, legal=_dand2_legal,
+                            start=lambda levels: levels["PC"] == 1 and levels["EVALB"] == 1, nodes=_dand2la_nodes),
 }
 
 # Cells with no logic, listed in Liberty with their area alone

@@ -46,4 +46,13 @@ The folders are listed in the following table.
 
 ## 4. Run times
 
-RUNTIMES: lead fills
+CI must end within 60 minutes, also on a machine with 2 cores (finding R7 of the design review). The measured runs
+of `.ci/run` on a clean clone with an empty HOME are listed in the following table.
+
+| run | commit | cores | `.ci/run` | `make check` | characterisation |
+|---|---|---|---|---|---|
+| 2026-12-20 | 62292a7 | 8 | 3 min 32 s | 3 min 29 s | |
+| 2026-12-20 | 62292a7 | 2 (`taskset -c 0,1`) | 12 min 12 s | 12 min 9 s | 10.3 min |
+
+The checks' own times in the 2-core run, from build/signoff/zolp/report.json, were 90 s for arcs, 74 s for logic,
+59 s for routed, 51 s for drc, 37 s for abutment, 38 s for spec, 10 s for faults and under 6 s for each other check.
