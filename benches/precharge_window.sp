@@ -6,16 +6,6 @@
 * Supply
 vvdd vdd 0 {vdd}
 
-* Reset OR2, a schematic stand-in until zolp_or2_1 is drawn (step 4)
-.subckt or2_standin a b y vdd vss
-xmn1 yb a vss vss sg13_hv_nmos w=1.0u l=0.45u
-xmn2 yb b vss vss sg13_hv_nmos w=1.0u l=0.45u
-xmp1 yb a m vdd sg13_hv_pmos w=1.5u l=0.40u
-xmp2 m b vdd vdd sg13_hv_pmos w=1.5u l=0.40u
-xmn3 y yb vss vss sg13_hv_nmos w=1.0u l=0.45u
-xmp3 y yb vdd vdd sg13_hv_pmos w=1.5u l=0.40u
-.ends
-
 * Reset until 0.5 ns, then D(N+1) rises at 6 ns and D(N+2) follows one
 * evaluation of a twin later, that twin precharged until 4 ns
 vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.7n 0)
@@ -24,7 +14,7 @@ vpc2 pc2 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 xnext2 0 d1 0 d1 pc2 vdd nc0 d2 vdd 0 zolp_dand2la_1
 
 * Stage N control: PC from the reset OR2, EVALB from one inverter
-xor d1 reset pc vdd 0 or2_standin
+xor d1 reset pc vdd 0 zolp_or2_1
 xinv d2 evalb vdd 0 zolp_inv_1
 
 * Stage N, evaluated with A1 = B1 = 1, then back at the spacer before D(N+1)

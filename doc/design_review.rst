@@ -265,6 +265,25 @@ LP2/1    97.98               102
 These floors count planned keepers of 0.30/0.60 um in the C-elements and
 every NMOS of the twin. They are not the drawn areas, which step 5 measures.
 
+Steps 3 and 4 have since drawn every central cell. The stage areas that the
+cells' LEF sizes give (``make`` of 2026-12-20) are listed in the following
+table, with the stage's cells as the architecture, section 4.1, lists them
+and before any delay on EVALB.
+
+=======  ==================  ===================
+Style    Cells, um2 per bit  Target, um2 per bit
+=======  ==================  ===================
+PS0      89.51               95
+LP3/1    96.16               100
+LP2/2    91.32               97
+LP2/1    97.98               102
+=======  ==================  ===================
+
+Every style meets its target on these figures. The EVALB delay that
+section 2.4 calls for is not counted yet. Six more ``zolp_inv_1`` per stage
+would add 10.9 um2 per bit, which would put LP3/1 and LP2/1 over their
+targets.
+
 The completion parts (step 4) and the twin (step 3) are not built, so the
 style totals stay on the pending list.
 
@@ -279,33 +298,37 @@ T_EVAL + t_inv - t_OR2 - T_PRECH, which is negative with the trial figures of
 the architecture, section 9. The precharge-window margin of section 4.6 would
 catch this only after the FIFOs are built.
 
-The case holds, and step 3 measured it. The bench precharge_window
-(benches/precharge_window.sp) drives stage N's PC through a reset OR2 and its
-EVALB through one ``zolp_inv_1`` from the done of a twin that evaluates one
-T_EVAL after D(N+1). It measures t(EVALB falls) - t(X has risen through 90 %)
-against a copy of stage N whose precharge is left to finish. The OR2 is a
-schematic stand-in until ``zolp_or2_1`` is drawn, and the twins and the
-inverter are extracted. The figures from signoff sim of 2026-12-20 are given
-in the following table, with EVALB taken through one, three and five
-inverters (the last two from copies of the deck, not committed).
+The case holds, and steps 3 and 4 measured it. The bench precharge_window
+(benches/precharge_window.sp) drives stage N's PC through ``zolp_or2_1`` as
+the reset OR2 and its EVALB through one ``zolp_inv_1`` from the done of a
+twin that evaluates one T_EVAL after D(N+1). It measures t(EVALB falls) -
+t(X has risen through 90 %) against a copy of stage N whose precharge is left
+to finish. All cells are extracted. The figures from signoff sim of
+2026-12-20 are given in the following table, with EVALB taken through one,
+three, five and seven inverters (the last three from copies of the deck, not
+committed).
 
-===========  ============  ============  ===================================
+===========  ============  ============  ======================================
 EVALB        Window at tt  Window at ss  Stage N's precharge
-===========  ============  ============  ===================================
-1 inverter   -151 ps       -251 ps       cut short, X peaks at 11 % and 5 %
-3 inverters  -67 ps        -126 ps       completes through the keeper flip
-5 inverters  +21 ps        +6 ps         completes
-===========  ============  ============  ===================================
+===========  ============  ============  ======================================
+1 inverter   -185 ps       -292 ps       cut short, X peaks under 1 % of VDD
+3 inverters  -102 ps       -168 ps       completes at tt, cut short at ss
+5 inverters  -15 ps        -37 ps        completes through the keeper's flip
+7 inverters  +73 ps        +94 ps        completes
+===========  ============  ============  ======================================
 
 With the single inverter of the plan the precharge is cut short at both
 corners, and the stage hands on its old word. EVALB therefore needs about
-260 ps more delay at ss than one inverter gives, with margin beyond that.
-Four more inverters per stage would cost 29 um2 per stage (7.3 um2 per bit)
-and add their delay to the lookahead styles' cycle. The twin itself is drawn
-as the plan says, because the delay belongs to the stage's EVALB path, which
-step 5 builds. The pending row plan:evalb_delay keeps the rule: the FIFOs of
-LP3/1 and LP2/1 give EVALB enough delay for the locked precharge-window rows,
-and the area study counts it.
+330 ps more delay at ss than one inverter gives before the locked
+precharge-window rows can pass. Six more inverters per stage would cost
+43.5 um2 per stage (10.9 um2 per bit), which would put LP3/1 and LP2/1 over
+their targets, and they add their delay to the lookahead styles' cycle. A
+slower delay element in one cell, such as the matched-delay cell of step 6,
+would cost less. The twin itself is drawn as the plan says, because the delay
+belongs to the stage's EVALB path, which step 5 builds. The pending row
+plan:evalb_delay keeps the rule: the FIFOs of LP3/1 and LP2/1 give EVALB
+enough delay for the locked precharge-window rows, and the area study counts
+it.
 
 2.5 LP2/1 re-enabled by EVALB before the input rail falls
 ---------------------------------------------------------

@@ -2,13 +2,14 @@
 // zolp_rowtest.v  Routed test block of every zolp row cell
 // ------------------------------------------------------------------------------
 
-module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, VDD, VSS);
+module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, DONE, VDD, VSS);
   input        PC;
   input        EVALB;
   input  [4:0] B0;
   input  [4:0] B1;
   output [4:0] Z0;
   output [4:0] Z1;
+  output       DONE;
   inout        VDD;
   inout        VSS;
 
@@ -18,6 +19,9 @@ module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, VDD, VSS);
   wire         precharge;
   wire   [4:0] gate_z0;
   wire   [4:0] gate_z1;
+  wire   [2:0] bit_done;
+  wire         pair_done;
+  wire         early_done;
 
   // Operand A, dual-rail constant 1
   zolp_tiehi   tie_true  (.HI(one_true),  .VDD(VDD), .VSS(VSS));
@@ -52,4 +56,14 @@ module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, VDD, VSS);
   zolp_buf_2   out_z1_3  (.A(gate_z1[3]), .Y(Z1[3]), .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_z0_4  (.A(gate_z0[4]), .Y(Z0[4]), .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_z1_4  (.A(gate_z1[4]), .Y(Z1[4]), .VDD(VDD), .VSS(VSS));
+
+  // Completion, one OR2 across each bit's rails
+  zolp_or2_1   done_0    (.A(gate_z0[0]), .B(gate_z1[0]), .Y(bit_done[0]), .VDD(VDD), .VSS(VSS));
+  zolp_or2_1   done_1    (.A(gate_z0[1]), .B(gate_z1[1]), .Y(bit_done[1]), .VDD(VDD), .VSS(VSS));
+  zolp_or2_1   done_2    (.A(gate_z0[2]), .B(gate_z1[2]), .Y(bit_done[2]), .VDD(VDD), .VSS(VSS));
+
+  // Completion tree, reset by the precharge net
+  zolp_c2_1    done_pair (.A(bit_done[0]), .B(bit_done[1]), .Q(pair_done), .VDD(VDD), .VSS(VSS));
+  zolp_ac2_1   done_all  (.A(pair_done), .B(bit_done[2]), .PC(precharge), .Q(early_done), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_done  (.A(early_done), .Y(DONE), .VDD(VDD), .VSS(VSS));
 endmodule

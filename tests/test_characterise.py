@@ -2,6 +2,7 @@
 # test_characterise.py  Characteriser figures, side states and failed runs
 # ------------------------------------------------------------------------------
 
+import itertools
 import os
 import pathlib
 import re
@@ -231,17 +232,17 @@ def test_liberty_cell_leaves_out_unswept_states():
     assert cell.inputs["B1"] > cell.inputs["A1"]
 
 
-def netlists(folder, dand2):
-    """Stand-in netlists of every characterised cell, the domino gates' as given."""
+def netlists(folder, held=None):
+    """Stand-in netlists of every characterised cell, a resistor on each output, or as given in cells that hold state."""
     folder.mkdir()
     for name, model in cells.MODELS.items():
         ports = " ".join((*model.inputs, *model.outputs, "VDD", "VSS"))
-        body = dand2 if name.startswith("zolp_dand2") else "".join(f"r{pin} {pin} VSS 1k\n" for pin in model.outputs)
+        body = held if model.stored and held is not None else "".join(f"r{pin} {pin} VSS 1k\n" for pin in model.outputs)
         (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\n{body}.ends\n")
     return folder
 
 
-SCREEN_DECK = r"zolp_dand2(la)?_1\.tt\.[\w-]+\.(rise|fall)\.s\d+\.screen\.sp"
+SCREEN_DECK = r"zolp_(dand2(la)?|a?c2)_1\.tt\.[\w-]+\.(rise|fall)\.s\d+\.screen\.sp"
 
 
 def test_failing_screening_run_stops_the_build(tmp_path):
@@ -260,13 +261,161 @@ def test_failing_screening_run_stops_the_build(tmp_path):
 def test_unreadable_screening_run_stops_the_build(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    folder = netlists(tmp_path / "extracted", "r0 Z0 VSS 1k\nr1 Z1 VSS 1k\n")
+    folder = netlists(tmp_path / "extracted")
     work = plan.Plan([TT], folder, ROOT / "lef", physical=())
     pool = sweeps.Workers(tmp_path / "work", 2)
     with pytest.raises(CharacteriseError, match=rf"^{SCREEN_DECK}: at slew [\d.]+ ns and load [\d.]+ pF"):
         work.run(pool)
     assert pool.runs <= len(work.screens())
     assert all(".screen." in path.name for path in tmp_path.glob("work/worker*/*.sp"))
+
+
+# ------------------------------------------------------------------------------
+# State-holding cells
+# ------------------------------------------------------------------------------
+
+# Condition of each arc, as levels of the other inputs and of the state before the move
+WHEN = {
+    "zolp_c2_1":  {"A-Q.rise": {"B": 1, "IQ": 0}, "B-Q.rise": {"A": 1, "IQ": 0},
+                   "A-Q.fall": {"B": 0, "IQ": 1}, "B-Q.fall": {"A": 0, "IQ": 1}},
+    "zolp_ac2_1": {"A-Q.rise": {"B": 1, "PC": 0, "IQ": 0}, "B-Q.rise": {"A": 1, "PC": 0, "IQ": 0},
+                   "PC-Q.rise": {"A": 1, "B": 1, "IQ": 0}, "PC-Q.fall": {"IQ": 1}},
+}
+CELEMENTS = sorted(WHEN)
+
+
+def meets(model, condition, state):
+    vector, stored = state
+    levels = {**model.levels(vector), **dict(zip(model.stored, stored))}
+    return all(levels[pin] == level for pin, level in condition.items())
+
+
+def moves_from(arc):
+    """Level of the arc's input before its move."""
+    rising = (arc.edge == "rise") == (arc.sense == "positive_unate")
+    return 0 if rising else 1
+
+
+def stand_in_lef(folder, name, width=4.32):
+    folder.mkdir()
+    (folder / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE {width:.2f} BY 5.04 ;\nEND {name}\n")
+    return folder
+
+
+def next_level(table, levels, stored):
+    """The state a Liberty statetable gives, from its first matching row."""
+    inputs, node, rows = table
+    for row in rows:
+        words = row.replace(":", " ").split()
+        if all(word == "-" or (word == "H") == bool(levels[pin]) for pin, word in zip(inputs.split(), words)):
+            return {"L": 0, "H": 1, "N": stored[node]}[words[-1]]
+    raise AssertionError(f"no row of {node} matches {levels}")
+
+
+def test_completion_arcs_and_side_states():
+    found = {name: {arc.name: (arc.sense, len(arc.states)) for arc in cells.arcs(cells.MODELS[name])}
+             for name in ("zolp_or2_1", *CELEMENTS)}
+    assert found == {
+        "zolp_or2_1": {"A-Y.rise": ("positive_unate", 1), "A-Y.fall": ("positive_unate", 1),
+                       "B-Y.rise": ("positive_unate", 1), "B-Y.fall": ("positive_unate", 1)},
+        "zolp_c2_1":  {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
+                       "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1)},
+        "zolp_ac2_1": {"A-Q.rise": ("positive_unate", 1), "B-Q.rise": ("positive_unate", 1),
+                       "PC-Q.rise": ("negative_unate", 1), "PC-Q.fall": ("negative_unate", 4)},
+    }
+
+
+@pytest.mark.parametrize("name, start", [("zolp_c2_1", {"A": 0, "B": 0}), ("zolp_ac2_1", {"A": 0, "B": 0, "PC": 1})])
+def test_celement_powers_up_with_q_low(name, start):
+    model = cells.MODELS[name]
+    paths, _ = cells.explore(model)
+    powered = [state for state, path in paths.items() if len(path) == 1]
+    assert powered == [(tuple(start[pin] for pin in model.inputs), (0,))]
+    assert model.shown(powered[0]) == {"Q": 0}
+    assert all(path[0] == powered[0][0] for path in paths.values())
+
+
+@pytest.mark.parametrize("name", [*CELEMENTS, "zolp_dand2_1", "zolp_dand2la_1"])
+def test_statetable_rows_match_the_model(name):
+    model = cells.MODELS[name]
+    for vector in filter(model.allowed, itertools.product((0, 1), repeat=len(model.inputs))):
+        for stored in itertools.product((0, 1), repeat=len(model.stored)):
+            found = dict(zip(model.stored, model.step(vector, stored)))
+            for table in model.tables:
+                assert next_level(table, model.levels(vector), dict(zip(model.stored, stored))) == found[table[1]]
+
+
+@pytest.mark.parametrize("name", CELEMENTS)
+def test_side_states_are_every_state_the_condition_allows(name):
+    model = cells.MODELS[name]
+    found = {arc.name: arc for arc in cells.arcs(model)}
+    assert set(found) == set(WHEN[name])
+    for arc_name, condition in WHEN[name].items():
+        arc, at = found[arc_name], model.inputs.index(found[arc_name].related)
+        allowed = {state for state in cells.rests(model) if state[0][at] == moves_from(arc) and meets(model, condition, state)}
+        assert {change.before for change in arc.states} == allowed, arc_name
+
+
+@pytest.mark.parametrize("name", CELEMENTS)
+def test_state_the_condition_excludes_is_never_simulated(tmp_path, name):
+    model = cells.MODELS[name]
+    work = plan.Plan([TT], netlists(tmp_path / "extracted"), ROOT / "lef", models={name: model}, physical=())
+    screens = work.screens()
+    at = screen.points(grid.SLEWS, grid.loads(model.drive))
+    screened = {key: {point: measure.Point(0.1, 0.2, 0.05, 0.01) for point in at} for key, _, _ in screens}
+    runs = [job for _, job, _ in [*screens, *work.jobs(screened)] if isinstance(job, deck.Sweep)]
+
+    # Every run moves its arc's input from a state the condition allows
+    assert runs
+    for job in runs:
+        change = job.change
+        assert change.moved == job.arc.related
+        assert change.before[0][model.inputs.index(change.moved)] == moves_from(job.arc)
+        assert meets(model, WHEN[name][job.arc.name], change.before), job.stem
+
+    # A data input moving while PC holds the state at 0 is no arc
+    if "PC" in model.inputs:
+        assert not [job for job in runs if job.change.moved != "PC" and job.change.before[0][model.inputs.index("PC")]]
+
+
+@pytest.mark.parametrize("name, arc, state", [("zolp_c2_1", "A-Q.rise", 0), ("zolp_c2_1", "B-Q.fall", 0),
+                                              ("zolp_ac2_1", "PC-Q.rise", 0), ("zolp_ac2_1", "PC-Q.fall", 0),
+                                              ("zolp_ac2_1", "PC-Q.fall", 3)])
+def test_missing_side_state_fails(tmp_path, name, arc, state):
+    model = cells.MODELS[name]
+    work = plan.Plan([TT], ROOT / "build" / "extracted", stand_in_lef(tmp_path / "lef", name), models={name: model}, physical=())
+    count = len(next(item for item in work.arcs[name] if item.name == arc).states)
+    results = fake_results(model, work.arcs[name], TT, arc, (0.2,) * count)
+    del results["sweep", TT.name, name, arc, state]
+    with pytest.raises(ValueError, match="no run of|no side state"):
+        work.cell(TT, name, results)
+
+
+@pytest.mark.parametrize("delays", [(0.2, 0.3, 0.25, 0.1), (0.1, 0.25, 0.3, 0.2)])
+def test_ac2_precharge_fall_takes_the_slowest_side_state(tmp_path, delays):
+    name, arc = "zolp_ac2_1", "PC-Q.fall"
+    model = cells.MODELS[name]
+    work = plan.Plan([TT], netlists(tmp_path / "extracted"), stand_in_lef(tmp_path / "lef", name),
+                     models={name: model}, physical=())
+    results = fake_results(model, work.arcs[name], TT, arc, delays)
+
+    # Screen every side state, then sweep the kept ones alone
+    at = screen.points(grid.SLEWS, grid.loads(model.drive))
+    screened = {key: {point: results["sweep", *key[1:]][point] for point in at} for key, _, _ in work.screens()}
+    work.jobs(screened)
+    assert work.kept[TT.name, name, arc] == (delays.index(0.3),)
+    for state in range(len(delays)):
+        key = ("sweep", TT.name, name, arc, state)
+        results["screen", *key[1:]] = screened["screen", *key[1:]]
+        if state not in work.kept[TT.name, name, arc]:
+            del results[key]
+
+    # Table of the slowest state
+    cell = work.cell(TT, name, results)
+    timing = next(timing for output in cell.outputs for timing in output.timing if timing.related == "PC")
+    assert (timing.delay["fall"].values == 0.3).all()
+    assert (timing.slew["fall"].values == 0.6).all()
+    assert (timing.delay["rise"].values == 0.1).all()
 
 
 # ------------------------------------------------------------------------------

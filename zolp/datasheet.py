@@ -61,6 +61,45 @@ CELLS["zolp_dand2la_1"] = (
     "measures the delay to Z1 rising from EVALB falling with PC high against that from PC falling with EVALB high: "
     "304.7 against 316.2 ps at tt, and 445.9 against 462.2 ps at ss. The row twin_early_not_slower keeps the ratio "
     "at most 1. The statetable holds each rail as in zolp_dand2_1, with PC & EVALB in place of PC.")
+CELLS["zolp_or2_1"] = (
+    "OR2, drive 1",
+    "zolp_or2_1 is a static OR2, Y = A | B, made of a NOR2 into an inverter. The NOR2 has NMOS of 0.60/0.45 um in "
+    "parallel and PMOS of 1.50/0.40 um in series, and the inverter an NMOS of 1.00/0.45 um and a PMOS of 1.50/0.40 um. "
+    "In the pipelines one joins the two rails of each dual-rail bit into its completion signal, and one per stage "
+    "makes PC(N) = D(N+1) OR RESET.",
+    "")
+CELLS["zolp_c2_1"] = (
+    "Muller C-element",
+    "zolp_c2_1 is a static Muller C-element. Q rises when A and B are both high, falls when both are low, and holds "
+    "its value while they differ. The state node X = NOT Q is pulled down by A and B in series (NMOS 1.00/0.45 um) "
+    "and up by A and B in series (PMOS 1.50/0.40 um), and an inverter drives Q from it. In the pipelines a tree of "
+    "three joins the completion signals of a stage's four bits into its done signal.",
+    "While A and B differ, neither stack conducts and a weak keeper (0.30/0.60 um) from Q back to X holds the state. "
+    "The Liberty files describe this with a statetable on the node IQ. Q is set while A & B, cleared while !A & !B "
+    "and held otherwise. Plain functions would lose the held value. A to Q rising is timed with B high, and A to Q "
+    "falling with B low, and B likewise. At power-up with A and B at 0 the PMOS stack conducts, so Q settles at 0. "
+    "The bench celement_startup (signoff sim of 2026-12-20, extracted netlist, VDD ramped from 0 V in 10 ns and in "
+    "100 us, A and B at 0, 10 fF load) reads Q at most 1.4 nV at tt and 72 nV at ss 1 us after the ramp, and the row "
+    "c2_startup_q keeps Q at most 0.1 VDD at both corners. With A and B apart at power-up the state is not defined, "
+    "so both inputs must be held at 0 from t = 0, as RESET does in the pipelines.")
+CELLS["zolp_ac2_1"] = (
+    "Asymmetric C-element",
+    "zolp_ac2_1 is a static asymmetric C-element. Q rises when A and B are both high while PC is low, falls when PC "
+    "is high, and holds its value otherwise. PC clears Q whatever A and B do. An inverter makes ENABLE = NOT PC. The "
+    "state node X = NOT Q is pulled down by A, B and ENABLE in series (NMOS 1.00/0.45 um) and up by one PMOS "
+    "(1.50/0.40 um) on ENABLE, and an inverter drives Q from it. In the LP2/2 and LP2/1 pipelines it makes a stage's "
+    "early done signal from two zolp_c2_1, with PC on the stage's PC(N).",
+    "While PC is low and A and B are not both high, a weak keeper (0.30/0.60 um) from Q back to X holds the state. "
+    "The Liberty files describe this with a statetable on the node IQ over PC, A and B. Q is cleared while PC is "
+    "high, set while !PC & A & B and held otherwise. A or B falling never moves Q, so the only arcs are A and B to Q "
+    "rising, each with the other input high and PC low, and PC to Q in both directions. PC to Q rising is timed with "
+    "A and B high, and PC to Q falling at the slowest of its four side states, A and B at either level. At power-up "
+    "with PC high the NMOS stack is cut and the PMOS on ENABLE conducts, so Q settles at 0. The bench "
+    "celement_startup (signoff sim of 2026-12-20, extracted netlist, VDD ramped from 0 V in 10 ns and in 100 us, A "
+    "and B at 0, PC on VDD, 10 fF load) reads Q at most 1.6 nV at tt and 72 nV at ss 1 us after the ramp, and the "
+    "row ac2_startup_q keeps Q at most 0.1 VDD at both corners. With PC low at power-up and A and B not both high the "
+    "state is not defined, and a C-element that powers up at 1 deadlocks LP2/2, so PC must be held high from t = 0, "
+    "as RESET does in the pipelines.")
 for count in (1, 2, 4, 8):
     CELLS[f"zolp_fill_{count}"] = (f"Filler, {count} site{'s' if count > 1 else ''}",
                                    f"zolp_fill_{count} carries the rails, wells, implant and oxide of the row "

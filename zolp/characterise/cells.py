@@ -190,11 +190,51 @@ DAND2LA_TABLES = (
                                "H L L H : - : H", "L - L L : - : N", "H L L L : - : N")),
 )
 
+# Muller C-element: the state node is set while A and B are both high,
+# cleared while both are low, and held by the keeper otherwise.
+def _c2_update(levels, stored):
+    if levels["A"] == levels["B"]:
+        return {"IQ": levels["A"]}
+    return stored
+
+
+def _c2_show(levels, stored):
+    return {"Q": stored["IQ"]}
+
+
+def _c2_nodes(levels, stored):
+    return {"x": 1 - stored["IQ"]}
+
+
+# Asymmetric C-element: PC clears the state node whatever A and B do, and
+# with PC low it is set while A and B are both high.
+def _ac2_update(levels, stored):
+    if levels["PC"]:
+        return {"IQ": 0}
+    return {"IQ": stored["IQ"] | (levels["A"] & levels["B"])}
+
+
+def _ac2_nodes(levels, stored):
+    return {"x": 1 - stored["IQ"], "enable": 1 - levels["PC"]}
+
+
+C2_TABLES  = (("A B", "IQ", ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")),)
+AC2_TABLES = (("PC A B", "IQ", ("H - - : - : L", "L H H : - : H", "L L - : - : N", "L H L : - : N")),)
+
 MODELS = {
     "zolp_tiehi":   Model("zolp_tiehi", (), ("HI",), 1, lambda levels, stored: {"HI": 1}, {"HI": "1"}),
     "zolp_tielo":   Model("zolp_tielo", (), ("LO",), 1, lambda levels, stored: {"LO": 0}, {"LO": "0"}),
     "zolp_inv_1":   Model("zolp_inv_1", ("A",), ("Y",), 1, _inv, {"Y": "!A"}),
     "zolp_buf_2":   Model("zolp_buf_2", ("A",), ("Y",), 2, _buf, {"Y": "A"}),
+    "zolp_or2_1":   Model("zolp_or2_1", ("A", "B"), ("Y",), 1, lambda levels, stored: {"Y": levels["A"] | levels["B"]},
+                          {"Y": "A | B"}),
+    "zolp_c2_1":    Model("zolp_c2_1", ("A", "B"), ("Q",), 1, _c2_show, tables=C2_TABLES, held={"Q": "IQ"},
+                          stored=("IQ",), update=_c2_update, start=lambda levels: not levels["A"] and not levels["B"],
+                          nodes=_c2_nodes),
+    "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC"), ("Q",), 1, _c2_show, tables=AC2_TABLES, held={"Q": "IQ"},
+                          stored=("IQ",), update=_ac2_update,
+                          start=lambda levels: levels["PC"] == 1 and not levels["A"] and not levels["B"],
+                          nodes=_ac2_nodes),
     "zolp_dand2_1": Model("zolp_dand2_1", ("A0", "A1", "B0", "B1", "PC"), ("Z0", "Z1"), 1, _dand2_show,
                           tables=DAND2_TABLES, held={"Z0": "IQ0", "Z1": "IQ1"}, stored=("IQ0", "IQ1"), update=_dand2_update,
                           legal=_dand2_legal, start=lambda levels: levels["PC"] == 1, nodes=_dand2_nodes),

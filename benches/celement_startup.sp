@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* celement_startup.sp  C-elements settle at Q = 0 as the supply comes up
+* ------------------------------------------------------------------------------
+.title celement_startup zolp_c2_1 zolp_ac2_1
+
+* Supply ramps from 0 V, as a hot plug and as a slow regulator
+.param fast = 10n
+.param slow = 100u
+.param hold = 1u
+.param stop = {slow + hold}
+
+vfast vfast 0 pwl(0 0 {fast} {vdd})
+vslow vslow 0 pwl(0 0 {slow} {vdd})
+
+* Inputs at 0, PC on the supply as RESET holds it from t = 0
+xc2f  0 0 qc2f vfast 0 zolp_c2_1
+xc2s  0 0 qc2s vslow 0 zolp_c2_1
+xac2f 0 0 vfast qac2f vfast 0 zolp_ac2_1
+xac2s 0 0 vslow qac2s vslow 0 zolp_ac2_1
+
+* Loads, 10 fF as in the other benches
+cc2f  qc2f  0 10f
+cc2s  qc2s  0 10f
+cac2f qac2f 0 10f
+cac2s qac2s 0 10f
+
+.tran 10n {stop}
+
+* Q at the end, in V
+.meas tran c2_fast_v  find v(qc2f)  at={stop}
+.meas tran c2_slow_v  find v(qc2s)  at={stop}
+.meas tran ac2_fast_v find v(qac2f) at={stop}
+.meas tran ac2_slow_v find v(qac2s) at={stop}
+
+* Figures, Q over VDD at the worse ramp. Take Q's distance from VSS, so that
+* a Q just below 0 V never meets the bound only by being negative.
+.meas tran c2_q_over_vdd  param='max(abs(c2_fast_v), abs(c2_slow_v)) / vdd'
+.meas tran ac2_q_over_vdd param='max(abs(ac2_fast_v), abs(ac2_slow_v)) / vdd'
+.end

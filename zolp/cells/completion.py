@@ -1,0 +1,195 @@
+# ------------------------------------------------------------------------------
+# completion.py  Completion OR2 and Muller C-elements
+# ------------------------------------------------------------------------------
+
+from zolp import layers, rules, template
+from zolp.cells.dand2 import pad, wire
+from zolp.cells.frame import Cell, frame
+from zolp.cells.logic import to_rail
+from zolp.pcells import celement, keeper
+from zolp.pcells.mos import Finger, Terminal, chain, finger_row, gate_contact, join_gate
+
+N_LENGTH = template.NMOS_LENGTH
+P_LENGTH = template.PMOS_LENGTH
+JOG      = 2.30    # gate columns step from the NMOS to the PMOS length
+
+# Metal1 tracks between the bands
+TRACK_LOW  = 1.81
+TRACK_HIGH = 2.49
+
+# Output strips on the site centre x = 0.24
+OUTPUT_LEFT = 0.135
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def input_pin(canvas, name, box, gate):
+    """Gate contact centred in its pin box. Each box holds a Via1 landing
+    on a Metal2 track, 0.29 x 0.21 um, with M1.b around it."""
+    left, bottom, right, top = box
+    x = round((gate[1] + gate[2]) / 2, 3)
+    y = round((bottom + top) / 2, 3)
+    if gate[4] < top:
+        canvas.rect(layers.GATPOLY, gate[1], gate[4] - rules.GAT_C, gate[2], y)
+    gate_contact(canvas, x, y, gate[1], gate[2], pad=box)
+    canvas.pin(name, *box)
+
+
+def output_strip(canvas, name, nmos_column, pmos_column):
+    """Output from the NMOS to the PMOS drain, widened over the site centre."""
+    right = max(nmos_column[2], pmos_column[2])
+    canvas.pin(name, OUTPUT_LEFT, nmos_column[3], right, pmos_column[4])
+
+
+def column_strip(canvas, nmos_column, pmos_column):
+    """Join an NMOS and a PMOS drain above each other."""
+    left = min(nmos_column[1], pmos_column[1])
+    right = max(nmos_column[2], pmos_column[2])
+    wire(canvas, left, nmos_column[3], right, pmos_column[4])
+    return left, right
+
+
+def fingers(items, kind):
+    """Device list entries of a row's gates."""
+    return [(kind, item.net, item.width, item.length) for item in items if isinstance(item, Finger)]
+
+
+def supplies(canvas, nmos, pmos):
+    """Strap every supply column of the rows to its rail."""
+    for column in nmos.columns:
+        if column[0] == "VSS":
+            to_rail(canvas, column, "VSS")
+    for row in pmos:
+        for column in row.columns:
+            if column[0] == "VDD":
+                to_rail(canvas, column, "VDD")
+
+
+# ------------------------------------------------------------------------------
+# zolp_or2_1, NOR2 into an inverter
+# ------------------------------------------------------------------------------
+
+OR2_SITES   = 7
+OR2_COLUMNS = [0.72, 1.55, 2.64]    # inverter, A, B
+OR2_NOR_N   = 0.60                  # narrow, so that the input contacts sit just above
+OR2_PINS    = {"A": (1.42,  1.24, 1.825, 1.56),
+               "B": (2.495, 1.24, 2.785, 1.56)}
+OR2_NODE    = 2.15                  # NOR output to the inverter gate
+
+
+def or2_1(layout):
+    canvas, width = frame(layout, "zolp_or2_1", OR2_SITES)
+
+    # Rows: inverter, then the NOR, its output between A and B below and at the row end above
+    nmos = [Terminal("Y"), Finger("X", 1.00, N_LENGTH), Terminal("VSS"), Finger("A", OR2_NOR_N, N_LENGTH),
+            Terminal("X"), Finger("B", OR2_NOR_N, N_LENGTH), Terminal("VSS")]
+    pmos = [Terminal("Y"), Finger("X", 1.50, P_LENGTH), Terminal("VDD"), Finger("A", 1.50, P_LENGTH),
+            Terminal("X_A", contacted=False), Finger("B", 1.50, P_LENGTH), Terminal("X")]
+    n = finger_row(canvas, "n", 0, nmos, OR2_COLUMNS)
+    p = finger_row(canvas, "p", 0, pmos, OR2_COLUMNS)
+    for index in range(3):
+        join_gate(canvas, n.gates[index], p.gates[index], JOG)
+
+    # Inputs
+    for index, name in ((1, "A"), (2, "B")):
+        input_pin(canvas, name, OR2_PINS[name], n.gates[index])
+
+    # NOR output X, both drains to the inverter gate
+    below, above = n.columns[2], p.columns[2]
+    wire(canvas, below[1], below[3], below[2], OR2_NODE + rules.CNT_A / 2)
+    wire(canvas, above[1], OR2_NODE - rules.CNT_A / 2, above[2], above[4])
+    pad(canvas, OR2_COLUMNS[0], OR2_NODE, OR2_COLUMNS[0], above[2], n.gates[0])
+
+    # Output and supplies
+    output_strip(canvas, "Y", n.columns[0], p.columns[0])
+    supplies(canvas, n, [p])
+    ports = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    return Cell(canvas, width, "CORE", ports, fingers(nmos, "n") + fingers(pmos, "p"))
+
+
+# ------------------------------------------------------------------------------
+# zolp_c2_1 and zolp_ac2_1, static C-elements with a weak keeper
+# ------------------------------------------------------------------------------
+
+# Gate columns: output inverter, keeper, A, B, then the enable and the PC inverter
+C2_SITES    = 9
+C2_COLUMNS  = [0.72, 1.625, 2.64, 3.60]
+C2_PINS     = {"A": (2.495, 1.69, 2.785, 2.01),
+               "B": (3.455, 1.69, 3.745, 2.01)}
+
+AC2_SITES   = 12
+AC2_COLUMNS = [0.72, 1.625, 2.53, 3.23, 3.93, 4.76]
+AC2_PINS    = {"A":  (2.40,  1.70, 2.785, 2.00),
+               "B":  (2.975, 2.20, 3.36,  2.50),
+               "PC": (4.415, 1.75, 4.87,  2.05)}
+AC2_RUN       = 3.40    # state node over A and B, in the PMOS band
+AC2_RUN_WIDTH = 0.20
+
+
+def c2_1(layout):
+    return draw_celement(layout, "zolp_c2_1", enable=False)
+
+
+def ac2_1(layout):
+    return draw_celement(layout, "zolp_ac2_1", enable=True)
+
+
+def draw_celement(layout, name, enable):
+    """The C-element, Q = NOT X. The stacks drive X and the keeper holds it.
+    With enable, a PC inverter drives ENABLE, the stack's third NMOS and the
+    lone pull-up, so that A and B never lift X and PC alone clears Q."""
+    columns = AC2_COLUMNS if enable else C2_COLUMNS
+    pins = AC2_PINS if enable else C2_PINS
+    canvas, width = frame(layout, name, AC2_SITES if enable else C2_SITES)
+    stack_n, stack_p = celement.stacks(("A", "B"), "X", "ENABLE" if enable else None)
+
+    # NMOS row: output inverter, keeper, stack, PC inverter
+    nmos = chain([Terminal("Q"), Finger("X", 1.00, N_LENGTH)], keeper.nmos("Q", "X"), stack_n,
+                 [Finger("PC", 1.00, N_LENGTH), Terminal("ENABLE")] if enable else [])
+    n = finger_row(canvas, "n", 0, nmos, columns)
+
+    # PMOS rows: output inverter and keeper, then the pull-up and PC inverter beyond A and B
+    left_pmos = chain([Terminal("Q"), Finger("X", 1.50, P_LENGTH)], keeper.pmos("Q", "X"))
+    if enable:
+        right_pmos = chain(stack_p, [Finger("PC", 1.50, P_LENGTH), Terminal("ENABLE")])
+        rows = [finger_row(canvas, "p", 0, left_pmos, columns[:2]),
+                finger_row(canvas, "p", 0, right_pmos, columns[4:])]
+        pmos = left_pmos + right_pmos
+        pmos_gates = rows[0].gates + [None, None] + rows[1].gates
+    else:
+        pmos = chain(left_pmos, stack_p)
+        rows = [finger_row(canvas, "p", 0, pmos, columns)]
+        pmos_gates = rows[0].gates
+    for nmos_gate, pmos_gate in zip(n.gates, pmos_gates):
+        if pmos_gate is not None:
+            join_gate(canvas, nmos_gate, pmos_gate, JOG)
+
+    # Inputs
+    input_pin(canvas, "A", pins["A"], n.gates[2])
+    input_pin(canvas, "B", pins["B"], n.gates[3])
+
+    # State node X, keeper drains to the inverter gate
+    state_left, state_right = column_strip(canvas, n.columns[2], rows[0].columns[2])
+    pad(canvas, columns[0], TRACK_HIGH, columns[0], state_right, n.gates[0])
+
+    # Output Q to the keeper gate
+    output_strip(canvas, "Q", n.columns[0], rows[0].columns[0])
+    pad(canvas, columns[1], TRACK_LOW, OUTPUT_LEFT, columns[1], n.gates[1])
+
+    if enable:
+        # State node on to the pull-up, over A and B
+        pull_up = rows[1].columns[0]
+        wire(canvas, state_left, AC2_RUN, pull_up[2], AC2_RUN + AC2_RUN_WIDTH)
+
+        # PC inverter, its output ENABLE back to the third NMOS and the pull-up
+        input_pin(canvas, "PC", pins["PC"], n.gates[5])
+        _, enable_right = column_strip(canvas, n.columns[4], rows[1].columns[2])
+        pad(canvas, columns[4], TRACK_HIGH, columns[4], enable_right, n.gates[4])
+
+    supplies(canvas, n, rows)
+    ports = {"A": "INPUT", "B": "INPUT"}
+    ports.update({"PC": "INPUT"} if enable else {})
+    ports.update({"Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+    return Cell(canvas, width, "CORE", ports, fingers(nmos, "n") + fingers(pmos, "p"))
