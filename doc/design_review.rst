@@ -27,6 +27,9 @@ contact removed), the area floor test tests/test_area.py and the Icarus test
 of the gate's Verilog model, tests/test_verilog.py. Step 2 has built the
 Liberty files at tt and ss, the Verilog models with their specify delays, the
 datasheets, the ``keeper_hold`` bench and the routed block ``zolp_rowtest``.
+Steps 3 and 4 have built the lookahead twin and the completion parts with
+the same views, the twin's early-path bench, the C-elements' start-up bench
+and the precharge-window budget of section 2.4.
 
 The findings are listed in the following table. The last column marks each
 item that exists now as built, and each other item with the step that brings
@@ -54,9 +57,12 @@ it.
      - RESET is held high from t = 0 and merged into every PC by one
        ``zolp_or2_1``, so the operating point is unique (the architecture,
        section 4.2). Its area is counted.
-     - Step 5. The phantom rows of every FIFO (``ps0_phantom`` and the
-       like, at most 0 tokens) and the highest X and Z before release, at
-       both corners. A patch that holds RESET low must fail them.
+     - Built. The rows ``c2_startup_q`` and ``ac2_startup_q`` hold both
+       C-elements at Q = 0 after power-up with their inputs low (PC high for
+       ``zolp_ac2_1``), at both corners. Step 5. The phantom rows of every
+       FIFO (``ps0_phantom`` and the like, at most 0 tokens) and the highest
+       X and Z before release, at both corners. A patch that holds RESET low
+       must fail them.
    * - R2
      - operation
      - serious
@@ -284,8 +290,8 @@ section 2.4 calls for is not counted yet. Six more ``zolp_inv_1`` per stage
 would add 10.9 um2 per bit, which would put LP3/1 and LP2/1 over their
 targets.
 
-The completion parts (step 4) and the twin (step 3) are not built, so the
-style totals stay on the pending list.
+The area study of step 5 takes these totals from the FIFO netlists with the
+EVALB delay counted, so the style totals stay on the pending list until then.
 
 2.4 Lookahead stages re-enabled before precharge completes
 ----------------------------------------------------------

@@ -35,10 +35,10 @@ The folders are listed in the following table.
 
 | folder | content |
 |---|---|
-| zolp/ | the package: layers, rules, template, pcells/, cells/, lef, characterise/, verilog, datasheet |
+| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, lef, characterise/, liberty, verilog, datasheet, area |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views; verilog/function/ holds the hand-written function models |
-| benches/ | ngspice decks, the band trial |
+| benches/ | ngspice decks behind the specification's rows and the budgets, the band trial |
 | flow/ | OpenROAD and KLayout scripts of the routed block |
 | signoff/ | zolp.toml, the locked zolp.limits.toml, pending |
 | tests/ | pytest, tests/cases, tests/fixtures, tests/faults |
