@@ -146,10 +146,12 @@ it.
        fill, use KLU and a step limit chosen by comparing results at 50 ps
        and 15 ps. A miss of 60 minutes is written down with its measured
        time (the architecture, section 9).
-     - Built for steps 1 and 2. ``taskset -c 0,1 bash .ci/run`` on a
-       clean clone took 12 min 12 s, 10.3 min of it characterisation, with
-       each check's time read from report.json and recorded in the README.
-       Step 5. The FIFO benches, which are the bulk of the budget.
+     - Built for steps 1 to 4. ``taskset -c 0,1 bash .ci/run`` on a
+       clean clone of all 14 cells took 44 min 54 s, 42.2 min of it
+       characterisation, with each check's time read from report.json and
+       recorded in the README. Step 5. The FIFO benches, which the plan
+       budgets at 92 core-minutes, do not fit beside it in 60 minutes on
+       2 cores.
    * - R8
      - budgets
      - serious

@@ -51,8 +51,11 @@ of `.ci/run` on a clean clone with an empty HOME are listed in the following tab
 
 | run | commit | cores | `.ci/run` | `make check` | characterisation |
 |---|---|---|---|---|---|
-| 2026-12-20 | 62292a7 | 8 | 3 min 32 s | 3 min 29 s | |
-| 2026-12-20 | 62292a7 | 2 (`taskset -c 0,1`) | 12 min 12 s | 12 min 9 s | 10.3 min |
+| 2026-12-20 | 62292a7, step-1 cells | 8 | 3 min 32 s | 3 min 29 s | |
+| 2026-12-20 | 62292a7, step-1 cells | 2 (`taskset -c 0,1`) | 12 min 12 s | 12 min 9 s | 10.3 min |
+| 2026-12-20 | e6b67a6, all 14 cells | 8 | 11 min 20 s | 11 min 17 s | |
+| 2026-12-20 | e6b67a6, all 14 cells | 2 (`taskset -c 0,1`) | 44 min 54 s | 44 min 51 s | 42.2 min, 556 ngspice runs |
 
-The checks' own times in the 2-core run, from build/signoff/zolp/report.json, were 90 s for arcs, 74 s for logic,
-59 s for routed, 51 s for drc, 37 s for abutment, 38 s for spec, 10 s for faults and under 6 s for each other check.
+In the 2-core run of e6b67a6 the checks' own times, from build/signoff/zolp/report.json, were 134 s for arcs, 103 s
+for logic, 87 s for spec, 51 s for abutment, 40 s for drc, 29 s for routed, 13 s for faults and under 10 s for each
+other check. Characterisation is nearly all of the time, most of it the side states of the two domino gates.
