@@ -64,19 +64,19 @@ DigiBnd                not drawn                   its relaxed well rules serve 
 
 The devices are given in the following table.
 
-=======================  =========================  ====================================
-Item                     Value                      Reason
-=======================  =========================  ====================================
-NMOS gate length         0.45 um                    Gat.a3
-PMOS gate length         0.40 um                    Gat.a4
-Keeper gate length       0.60 um, W 0.30 um         weak against precharge and pull-down
-Contacted gate pitch     0.83 um least, 0.96 um     0.45 + 2 x 0.11 (Cnt.f) + 0.16 (Cnt.a);
-                         on the site grid           columns may sit off the site grid
-Uncontacted series gate  0.70 um least pitch        0.45 + 0.25 (Gat.b1)
-Gate contacts            between the bands, on      Cnt.e (0.14 um) from both bands
-                         three Metal1 tracks at
-                         y = 1.81, 2.15 and 2.49 um
-=======================  =========================  ====================================
+=======================  ============================  ========================================
+Item                     Value                         Reason
+=======================  ============================  ========================================
+NMOS gate length         0.45 um                       Gat.a3
+PMOS gate length         0.40 um                       Gat.a4
+Keeper gate length       0.60 um, W 0.30 um            weak against precharge and pull-down
+Contacted gate pitch     0.83 um least, 0.96 um        0.45 + 2 x 0.11 (Cnt.f) + 0.16 (Cnt.a),
+                         on the site grid              and columns may sit off the site grid
+Uncontacted series gate  0.70 um least pitch           0.45 + 0.25 (Gat.b1)
+Gate contacts            between the bands, on three   Cnt.e (0.14 um) from both bands
+                         Metal1 tracks at y = 1.81,
+                         2.15 and 2.49 um
+=======================  ============================  ========================================
 
 2. Taps and latch-up
 ====================
@@ -165,7 +165,9 @@ not a floor for this cell; the area floor test uses the packed row instead.
 5. Run times
 ============
 
-The run times on this machine (8 cores) are listed in the following table.
+The run times of step 1 on this machine (8 cores), before characterisation
+and the later cells, are listed in the following table. The README lists the
+later runs of CI.
 
 ==================================  =======  ===========================
 Run                                 Time     Record
