@@ -130,3 +130,21 @@ def test_label_on_metal_passes(layout):
     canvas.pin("A", 0.64, 2.00, 0.80, 2.60)
     cell = Cell(canvas, width, "CORE", PORTS, [])
     assert "  PIN A\n" in lef.cell_lef(cell)
+
+
+# LEF size reader
+def test_lef_size_reads_the_macro(tmp_path):
+    from zolp import lef
+    path = tmp_path / "one.lef"
+    path.write_text("MACRO one\n  SIZE 1.44 BY 5.04 ;\nEND one\n")
+    assert lef.size(path) == (1.44, 5.04)
+
+
+@pytest.mark.parametrize("text", ["MACRO one\nEND one\n", "SIZE 1.44 BY 5.04 ;\nSIZE 0.48 BY 5.04 ;\n",
+                                  "SIZE 1.44 BY ;\n"])
+def test_lef_size_of_a_garbled_file_fails(tmp_path, text):
+    from zolp import lef
+    path = tmp_path / "bad.lef"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="SIZE lines"):
+        lef.size(path)

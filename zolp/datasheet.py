@@ -4,9 +4,8 @@
 
 import argparse
 import pathlib
-import re
 
-from zolp import liberty, template, verilog
+from zolp import lef, liberty, template, verilog
 
 CORNERS = {"tt": "lib/zolp_tt_3p30V_27C.lib", "ss": "lib/zolp_ss_3p00V_125C.lib"}
 EDGES   = {"rise": "rising", "fall": "falling"}
@@ -106,14 +105,6 @@ for count in (1, 2, 4, 8):
                                    "template across a gap in a row. It holds no device.", "")
 
 
-def lef_size(cell_name):
-    text = pathlib.Path(f"lef/{cell_name}.lef").read_text()
-    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
-    if not match:
-        raise liberty.LibertyError(f"lef/{cell_name}.lef has no SIZE")
-    return float(match.group(1)), float(match.group(2))
-
-
 def leakage(library, cell):
     """Cell leakage in nW."""
     scale = {"1pw": 1e-3, "1nw": 1.0, "1uw": 1e3}.get(library.simple.get("leakage_power_unit", "").lower())
@@ -160,7 +151,7 @@ def table(title, header, rows):
 def page(cell_name, libraries, description):
     """The rst text of one datasheet."""
     title, function, special = description
-    width, height = lef_size(cell_name)
+    width, height = lef.size(f"lef/{cell_name}.lef")
     heading = f"{cell_name}, {title.lower()}"
     sources = ", ".join(CORNERS.values())
     cells = {corner: library.one("cell", cell_name) for corner, library in libraries.items()}

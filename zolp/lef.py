@@ -2,6 +2,9 @@
 # lef.py  LEF abstracts written from the drawn cells
 # ------------------------------------------------------------------------------
 
+import pathlib
+import re
+
 import klayout.db as db
 
 from zolp import layers, template
@@ -85,3 +88,12 @@ def cell_lef(cell):
 def site_lef():
     return library(f"SITE zolp_site\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
                    f"  SIZE {template.SITE_WIDTH:.2f} BY {template.ROW_HEIGHT:.2f} ;\nEND zolp_site\n")
+
+
+def size(path):
+    """(width, height) in um of the one MACRO in a LEF file."""
+    text = pathlib.Path(path).read_text()
+    found = re.findall(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{path} states {len(found)} SIZE lines, not one")
+    return float(found[0][0]), float(found[0][1])

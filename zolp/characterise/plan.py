@@ -4,20 +4,17 @@
 
 import collections
 import pathlib
-import re
 
 import numpy as np
 
+from zolp import lef
 from zolp.characterise import cells, deck, grid, liberty, screen, sweeps
 
 
 def area(folder, cell):
     """Width times height of the cell's committed LEF."""
-    text = (pathlib.Path(folder) / f"{cell}.lef").read_text()
-    found = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
-    if not found:
-        raise ValueError(f"{folder}/{cell}.lef states no SIZE")
-    return float(found[1]) * float(found[2])
+    width, height = lef.size(pathlib.Path(folder) / f"{cell}.lef")
+    return width * height
 
 
 def dearest(jobs):
