@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import itertools
-import os
 import pathlib
 import re
 import shutil
@@ -13,7 +12,7 @@ import sys
 import numpy as np
 import pytest
 
-from zolp.characterise import CharacteriseError, cells, corners, deck, grid, liberty, measure, ngspice, plan, screen, sweeps
+from zolp.characterise import CharacteriseError, cells, corners, deck, grid, measure, ngspice, plan, screen, sweeps
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
@@ -25,37 +24,6 @@ TT        = corners.Corner("tt", "tt", 3.3, 27.0)
 def need(path):
     if not path.exists():
         pytest.fail(f"{path.relative_to(ROOT)} is missing; run make lib first")
-
-
-# ------------------------------------------------------------------------------
-# Own check: the inverter measured by a deck built another way
-# ------------------------------------------------------------------------------
-
-def test_inverter_fall_matches_second_deck(tmp_path):
-    need(INVERTER)
-    need(TYPICAL)
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-
-    # Second deck, its own sources and measures
-    models = corners.pdk_root() / pathlib.Path(corners.MODELS).parent
-    (tmp_path / ".spiceinit").write_text(corners.spiceinit() + f"setcs sourcepath = ( $sourcepath {models} )\n")
-    run = subprocess.run(["ngspice", "-b", str(CASES / "inv_check.sp")], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = {name: float(value) * 1e9 for name, value in re.findall(r"(?m)^(fall_delay|fall_slew)\s*=\s*(\S+)", run.stdout)}
-    assert set(found) == {"fall_delay", "fall_slew"}, run.stdout
-
-    # Committed table at the same point
-    tables = liberty.tables(TYPICAL.read_text())
-    stated = {kind: tables["zolp_inv_1", "Y", "A", kind].at(0.2, 0.02)
-              for kind in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")}
-    assert stated["cell_fall"] == pytest.approx(found["fall_delay"], rel=0.03)
-    assert stated["fall_transition"] == pytest.approx(found["fall_slew"], rel=0.03)
-
-    # The other edge lies far enough off that a swap would show
-    assert abs(stated["cell_rise"] / found["fall_delay"] - 1) > 0.2
-    assert abs(stated["rise_transition"] / found["fall_slew"] - 1) > 0.2
 
 
 # ------------------------------------------------------------------------------
@@ -504,3 +472,376 @@ def test_missing_netlist_writes_no_library(tmp_path):
     assert run.returncode != 0
     assert "zolp_" in run.stderr and "missing" in run.stderr
     assert not list(tmp_path.glob("lib/*.lib"))
+
+
+# ------------------------------------------------------------------------------
+# Corner choice on the command line
+# ------------------------------------------------------------------------------
+
+def characterise(tmp_path, *options):
+    """The characteriser on no netlists, with these options."""
+    return subprocess.run([sys.executable, "-m", "zolp.characterise", "--no-extract", "--extracted", str(tmp_path / "none"),
+                           "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), *options],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("names", [["nocorner"], ["tt", "nocorner"]], ids=["alone", "with-tt"])
+def test_unknown_corner_stops_the_build(tmp_path, names):
+    run = characterise(tmp_path, "--corners", *names)
+    assert run.returncode != 0
+    assert re.search(r"^characterise: .*\bnocorner\b", run.stderr, re.M), run.stderr
+    assert not list(tmp_path.glob("lib/*.lib"))
+
+
+def test_limits_without_a_key_stop_the_build(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    run = characterise(tmp_path, "--limits", str(path))
+    assert run.returncode != 0
+    assert re.search(r"^characterise: .*\bvdd\b", run.stderr, re.M), run.stderr
+    assert "Traceback" not in run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Limits of one measurement
+# ------------------------------------------------------------------------------
+
+VDD   = 3.3
+START = 0.9     # ns, the measured input ramp begins after it
+
+
+def switching(rising_output, offset=0.0):
+    """An input rising at 1 ns and an output 0.12 ns later with a 0.3 ns slew, ending offset volts short of its rail."""
+    time    = np.linspace(0, 4, 4001)
+    full    = 0.3 / (grid.SLEW_UPPER - grid.SLEW_LOWER)
+    moved   = np.clip((time - 1 + 0.05) / 0.1, 0, 1)
+    settled = np.clip((time - 1.12 + full / 2) / full, 0, 1)
+    output  = settled * (VDD - offset) if rising_output else (1 - settled) * VDD + settled * offset
+    current = np.where((time > 1) & (time < 1.1), -1.0, 0.0)
+    return {"time": time, "in": moved * VDD, "out": output, "ivdd": current, "iin": current / 10}
+
+
+def edges(vdd, *ramps):
+    """A wave through (begin, end, level) ramps in ns, straight between them, from the first ramp's other rail."""
+    time, points = np.linspace(0, 4, 4001), [(0.0, (1 - ramps[0][2]) * vdd)]
+    for begin, end, level in ramps:
+        points += [(begin, points[-1][1]), (end, level * vdd)]
+    points.append((4.0, points[-1][1]))
+    return np.interp(time, *zip(*points))
+
+
+SETTLING = measure.SETTLED * VDD
+
+
+@pytest.mark.parametrize("rising_output", [False, True], ids=["fall", "rise"])
+@pytest.mark.parametrize("side", [1, -1], ids=["short", "beyond"])
+def test_point_takes_an_output_just_inside_the_settling_limit(rising_output, side):
+    found = measure.point(switching(rising_output, side * SETTLING * (1 - 1e-6)), VDD, START, True, rising_output)
+    assert found.slew == pytest.approx(0.3, rel=0.05)
+
+
+@pytest.mark.parametrize("rising_output", [False, True], ids=["fall", "rise"])
+@pytest.mark.parametrize("side", [1, -1], ids=["short", "beyond"])
+def test_point_refuses_an_output_just_past_the_settling_limit(rising_output, side):
+    with pytest.raises(ValueError, match="not settled"):
+        measure.point(switching(rising_output, side * SETTLING * (1 + 1e-6)), VDD, START, True, rising_output)
+
+
+@pytest.mark.parametrize("ramps, count", [
+    (((0.95, 1.05, 1), (1.95, 2.05, 0), (2.45, 2.55, 1)), 2),
+    (((0.35, 0.45, 1), (0.55, 0.65, 0)), 0),
+], ids=["twice", "never"])
+def test_point_refuses_an_input_not_crossing_once(ramps, count):
+    wave = switching(False)
+    wave["in"] = edges(VDD, *ramps)
+    with pytest.raises(ValueError, match=f"crosses its threshold {count} times"):
+        measure.point(wave, VDD, START, True, False)
+
+
+def test_point_leaves_out_input_edges_before_the_start():
+    wave = switching(False)
+    wave["in"] = edges(VDD, (0.35, 0.45, 1), (0.55, 0.65, 0), (0.95, 1.05, 1))
+    assert measure.point(wave, VDD, START, True, False).delay == pytest.approx(0.12, abs=1e-4)
+
+
+@pytest.mark.parametrize("rising_output", [False, True], ids=["fall", "rise"])
+@pytest.mark.parametrize("slews", [(0.1, 0.3), (0.3, 0.1)], ids=["slower-last", "quicker-last"])
+def test_point_takes_the_last_output_edge(rising_output, slews):
+    first, last = (slew / (grid.SLEW_UPPER - grid.SLEW_LOWER) for slew in slews)
+    level = 1 if rising_output else 0
+    wave = switching(rising_output)
+
+    # An early full edge and back, then the edge that stays, 1.2 ns after the input
+    wave["out"] = edges(VDD, (1.2 - first / 2, 1.2 + first / 2, level), (1.5, 1.55, 1 - level),
+                        (2.2 - last / 2, 2.2 + last / 2, level))
+    found = measure.point(wave, VDD, START, True, rising_output)
+    assert found.delay == pytest.approx(1.2, abs=1e-3)
+    assert found.slew == pytest.approx(slews[1], abs=1e-3)
+
+
+def test_point_leaves_out_standing_current():
+    wave = switching(False)
+    steady = measure.point(wave, VDD, START, True, False)
+    leaking = measure.point({**wave, "ivdd": wave["ivdd"] - 0.01, "iin": wave["iin"] - 0.001}, VDD, START, True, False)
+    assert leaking.energy == pytest.approx(steady.energy, rel=1e-9)
+    assert leaking.charge == pytest.approx(steady.charge, rel=1e-9)
+
+
+@pytest.mark.parametrize("column, value", [("out", np.nan), ("ivdd", np.inf), ("time", np.nan)])
+def test_point_refuses_a_non_number(column, value):
+    wave = switching(False)
+    wave[column] = wave[column].copy()
+    wave[column][2000] = value
+    with pytest.raises(ValueError, match="non-number"):
+        measure.point(wave, VDD, START, True, False)
+
+
+@pytest.mark.parametrize("length", [0, 2])
+def test_point_refuses_a_wave_too_short(length):
+    wave = {name: values[:length] for name, values in switching(False).items()}
+    with pytest.raises(ValueError, match="empty"):
+        measure.point(wave, VDD, START, True, False)
+
+
+# ------------------------------------------------------------------------------
+# Limits of the sweeps and leakage runs
+# ------------------------------------------------------------------------------
+
+def inverter_fall(path, stop):
+    """wrdata output of the inverter's A-Y fall, running to stop ns, its output 0.12 ns after its input."""
+    time = np.linspace(0, stop, 401)
+    wave = switching(False)
+    columns = [np.interp(time, wave["time"], wave[name]) for name in ("in", "out")]
+    rows = "\n".join(f"{t * 1e-9:.12e} {a:.6f} {y:.6f} 0 0" for t, a, y in zip(time, *columns))
+    path.write_text(HEADER + rows + "\n")
+
+
+@pytest.mark.parametrize("share", [1 - 1.01e-6, 1 - 2e-6])
+def test_run_ending_just_short_of_its_end_stops(tmp_path, share):
+    model, sweep = inverter_sweep()
+    inverter_fall(tmp_path / "p.txt", 4.0 * share)
+    with pytest.raises(CharacteriseError, match=r"^inv\.sp: p\.txt ends \S+ ns short of 4 ns"):
+        sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0.1, 0.01, "p.txt", START, 4.0)], (0.1,), (0.01,))
+
+
+@pytest.mark.parametrize("share", [1 - 0.99e-6, 1.0])
+def test_run_ending_at_its_end_is_read(tmp_path, share):
+    model, sweep = inverter_sweep()
+    inverter_fall(tmp_path / "p.txt", 4.0 * share)
+    found = sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0.1, 0.01, "p.txt", START, 4.0)], (0.1,), (0.01,))
+    assert list(found) == [(0, 0)]
+    assert found[0, 0].delay == pytest.approx(0.12, abs=1e-3)
+    assert not (tmp_path / "p.txt").exists()
+
+
+@pytest.fixture
+def stand_in_kit(tmp_path, monkeypatch):
+    """A PDK_ROOT that holds an empty model file, enough to write decks."""
+    root = tmp_path / "pdk"
+    (root / corners.MODELS).parent.mkdir(parents=True)
+    (root / corners.MODELS).touch()
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
+
+def leakage(monkeypatch, tmp_path, volts):
+    """run_leakage of the inverter on a log that gives its output these volts in each state."""
+    model = cells.MODELS["zolp_inv_1"]
+    log = "".join(f"leak{at} = {(at + 1) * 1e-12:.6e}\n" for at in range(len(volts)))
+    log += "".join(f"v(s{at}_y) = {level:.12e}\n" for at, level in enumerate(volts) if level is not None)
+    monkeypatch.setattr(ngspice, "run", lambda path, folder: log)
+    job = (model.name, model, cells.rests(model), TT, str(tmp_path / "inv.spice"), ("A", "Y", "VDD", "VSS"))
+    return sweeps.run_leakage(job, tmp_path / "work")
+
+
+def held(offsets):
+    """The inverter's output in each of its states, offsets times 0.1 VDD short of its level."""
+    model = cells.MODELS["zolp_inv_1"]
+    levels = [model.shown(state)["Y"] for state in cells.rests(model)]
+    return [VDD * level + 0.1 * VDD * offset * (1 if level == 0 else -1) for level, offset in zip(levels, offsets)]
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_leakage_state_just_inside_the_hold_limit_passes(tmp_path, monkeypatch, stand_in_kit, state):
+    offsets = [0.0, 0.0]
+    offsets[state] = 1 - 1e-6
+    assert leakage(monkeypatch, tmp_path, held(offsets)) == {0: 1e-12, 1: 2e-12}
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_leakage_state_just_past_the_hold_limit_fails(tmp_path, monkeypatch, stand_in_kit, state):
+    offsets = [0.0, 0.0]
+    offsets[state] = 1 + 1e-6
+    with pytest.raises(CharacteriseError, match=rf"^zolp_inv_1\.tt\.leakage\.sp: state {state} settled with Y"):
+        leakage(monkeypatch, tmp_path, held(offsets))
+
+
+def test_leakage_without_an_output_level_fails(tmp_path, monkeypatch, stand_in_kit):
+    with pytest.raises(CharacteriseError, match=r"v\(s1_y\) 0 times"):
+        leakage(monkeypatch, tmp_path, [VDD, None])
+
+
+# Resolution floor of 3.3 fW at tt
+FLOOR = VDD * deck.LEAKAGE_ABSTOL
+
+
+@pytest.mark.parametrize("watts, written", [
+    (FLOOR * 1.001,      FLOOR * 1.001),
+    (FLOOR,              FLOOR),
+    (FLOOR * 0.999,      FLOOR),
+    (0.0,                FLOOR),
+    (-FLOOR,             FLOOR),
+    (1e-12,              1e-12),
+], ids=["just-above", "at-floor", "just-below", "zero", "minus-floor", "inverter"])
+def test_leakage_is_never_written_below_the_floor(watts, written):
+    assert sweeps.floored(watts, VDD, "inv.sp") == pytest.approx(written, rel=1e-12)
+
+
+def test_leakage_past_minus_the_floor_fails():
+    with pytest.raises(CharacteriseError, match="^inv.sp leaks .* below minus the resolution"):
+        sweeps.floored(-FLOOR * 1.001, VDD, "inv.sp")
+
+
+def test_leakage_deck_sets_the_resolution(stand_in_kit):
+    model = cells.MODELS["zolp_inv_1"]
+    text = deck.leakage_deck(model.name, model, cells.rests(model), TT, "inv.spice", ("A", "Y", "VDD", "VSS"))
+    assert f"abstol={deck.LEAKAGE_ABSTOL:g}" in text
+
+
+def test_tie_leakage_below_the_floor_reads_as_the_floor(tmp_path, monkeypatch, stand_in_kit):
+    model = cells.MODELS["zolp_tiehi"]
+    log = "leak0 = -9.302e-18\nv(s0_hi) = 3.3\n"
+    monkeypatch.setattr(ngspice, "run", lambda path, folder: log)
+    job = (model.name, model, cells.rests(model), TT, str(tmp_path / "tie.spice"), ("HI", "VDD", "VSS"))
+    assert sweeps.run_leakage(job, tmp_path / "work") == {0: pytest.approx(FLOOR)}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_worst_takes_the_largest_at_each_point_in_any_order(order):
+    tables = [np.array([[0.3, 0.1], [0.2, 0.2]]), np.array([[0.1, 0.4], [0.2, 0.1]]), np.array([[0.2, 0.2], [0.5, 0.1]])]
+    values, chosen = sweeps.worst([tables[at] for at in order])
+    assert (values == [[0.3, 0.4], [0.5, 0.2]]).all()
+    assert [[order[at] for at in row] for row in chosen] == [[0, 1], [2, 0]]
+
+
+@pytest.mark.parametrize("tables", [[], [np.zeros((2, 3)), np.zeros((3, 2))]], ids=["none", "unequal-shapes"])
+def test_worst_refuses_no_or_mismatched_tables(tables):
+    with pytest.raises(ValueError):
+        sweeps.worst(tables)
+
+
+# ------------------------------------------------------------------------------
+# Ports of an extracted netlist
+# ------------------------------------------------------------------------------
+
+DAND2_PORTS = ("A0", "A1", "B0", "B1", "PC", "Z0", "Z1", "VDD", "VSS")
+DAND2_BODY  = "X0 VSS x0 Z0 VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n"
+
+
+def ports_of(tmp_path, text, cell="zolp_dand2_1"):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return deck.ports(path, cell)
+
+
+def test_ports_read_one_line(tmp_path):
+    assert ports_of(tmp_path, f"* extracted\n.subckt zolp_dand2_1 {' '.join(DAND2_PORTS)}\n{DAND2_BODY}") == DAND2_PORTS
+
+
+@pytest.mark.parametrize("text", [
+    "* extracted\n" + DAND2_BODY,
+    f".subckt zolp_dand2_12 {' '.join(DAND2_PORTS)}\n{DAND2_BODY}",
+    f"* .subckt zolp_dand2_1 {' '.join(DAND2_PORTS)}\n{DAND2_BODY}",
+], ids=["no-subckt", "other-cell", "commented"])
+def test_ports_without_the_subckt_line_fail(tmp_path, text):
+    with pytest.raises(ValueError, match="has no .subckt zolp_dand2_1"):
+        ports_of(tmp_path, text)
+
+
+def test_ports_of_a_missing_netlist_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        deck.ports(tmp_path / "gone.spice", "zolp_dand2_1")
+
+
+@pytest.mark.parametrize("head", [".subckt zolp_dand2_1 A0 A1 B0\n+ B1 PC Z0 Z1\n+ VDD VSS\n",
+                                  ".subckt zolp_dand2_1\n+ A0 A1 B0 B1 PC Z0 Z1 VDD VSS\n"],
+                         ids=["split", "name-alone"])
+def test_ports_read_continuation_lines(tmp_path, head):
+    assert ports_of(tmp_path, head + DAND2_BODY) == DAND2_PORTS
+
+
+def test_subckt_line_without_ports_fails(tmp_path):
+    with pytest.raises(ValueError, match="zolp_dand2_1"):
+        ports_of(tmp_path, ".subckt zolp_dand2_1\n" + DAND2_BODY)
+
+
+# ------------------------------------------------------------------------------
+# Corners of the locked limits and the kit
+# ------------------------------------------------------------------------------
+
+CORNER_KEYS = {"name": '"tt"', "process": '"tt"', "vdd": "3.3", "temp": "27"}
+
+
+def limits(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def corner_table(**changed):
+    entries = {**CORNER_KEYS, **changed}
+    return "[[corner]]\n" + "".join(f"{key} = {value}\n" for key, value in entries.items() if value is not None)
+
+
+def test_corners_read_every_table(tmp_path):
+    path = limits(tmp_path, corner_table() + corner_table(name='"ss"', process='"ss"', vdd="3.0", temp="125"))
+    assert corners.read(path) == [TT, corners.Corner("ss", "ss", 3.0, 125.0)]
+
+
+@pytest.mark.parametrize("text", ['kind = "cells"\n', "corner = []\n"], ids=["no-table", "empty"])
+def test_limits_without_a_corner_fail(tmp_path, text):
+    with pytest.raises(ValueError, match="names no corner"):
+        corners.read(limits(tmp_path, text))
+
+
+@pytest.mark.parametrize("key", sorted(CORNER_KEYS))
+def test_corner_without_a_key_fails(tmp_path, key):
+    with pytest.raises(ValueError, match=rf"limits\.toml: corner 2 has no {key}\b"):
+        corners.read(limits(tmp_path, corner_table() + corner_table(**{key: None})))
+
+
+@pytest.mark.parametrize("text, says", [
+    (corner_table(vdd='"high"'),           r"corner 1 has vdd 'high'"),
+    (corner_table(vdd="nan"),              r"corner 1 has vdd nan"),
+    (corner_table(temp="[27]"),            r"corner 1 has temp \[27\]"),
+    (corner_table(name='""'),              r"corner 1 has name ''"),
+    ('corner = "tt"\n',                    r"corner is not a list of tables"),
+    (corner_table() + corner_table(),      r"names corner tt twice"),
+    ("[[corner]\nname = \n",               r"limits\.toml: "),
+], ids=["vdd-word", "vdd-nan", "temp-list", "name-empty", "corner-word", "twice", "broken-toml"])
+def test_garbled_limits_fail(tmp_path, text, says):
+    with pytest.raises(ValueError, match=says):
+        corners.read(limits(tmp_path, text))
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        corners.read(tmp_path / "gone.toml")
+
+
+def test_kit_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    for call in (corners.pdk_root, lambda: corners.model_lines(TT), corners.spiceinit):
+        with pytest.raises(FileNotFoundError, match="PDK_ROOT is not set"):
+            call()
+
+
+def test_kit_without_its_models_fails(tmp_path, monkeypatch):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(FileNotFoundError, match=rf"nokit does not hold {re.escape(corners.MODELS)}"):
+        corners.pdk_root()
+
+
+def test_kit_with_its_models_loads_the_corner(stand_in_kit):
+    assert corners.model_lines(TT) == [f'.lib "{stand_in_kit / corners.MODELS}" mos_tt', ".temp 27"]

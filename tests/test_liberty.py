@@ -8,6 +8,7 @@ import re
 import numpy as np
 import pytest
 
+from zolp import liberty as reader
 from zolp.characterise import cells, corners, grid, liberty
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
@@ -27,6 +28,20 @@ def inverter(name="zolp_trial_1", scale=1.0):
                             {"rise": ramp_table(0.01), "fall": ramp_table(-0.002)})
     output = liberty.Output("Y", "!A", None, [timing], LOADS[-1])
     return liberty.Cell(name, 7.2576, {"A": 0.0045}, [output], (), {"!A": 0.45, "A": 0.79})
+
+
+def read_tables(text):
+    """{(cell, pin, related pin, table kind): rows} of every timing and power table."""
+    library = reader.parse(text)
+    templates = {group.name: group for group in library.groups if group.kind.endswith("_template")}
+    found = {}
+    for cell in library.all("cell"):
+        for pin in cell.all("pin"):
+            for owner in pin.all("timing") + pin.all("internal_power"):
+                for entry in owner.groups:
+                    _, _, rows = reader.table(entry, templates[entry.name])
+                    found[cell.name, pin.name, owner.simple["related_pin"], entry.kind] = rows
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -73,11 +88,11 @@ def test_first_line_says_generated():
 
 def test_tables_read_back_equal():
     text = liberty.library_text(TT, [inverter()], "trial")
-    found = liberty.tables(text)
+    found = read_tables(text)
     assert set(found) == {("zolp_trial_1", "Y", "A", kind) for kind in
                           ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    assert found["zolp_trial_1", "Y", "A", "cell_fall"].values == pytest.approx(ramp_table(0.8).values)
-    assert found["zolp_trial_1", "Y", "A", "fall_power"].values == pytest.approx(ramp_table(-0.002).values)
+    assert np.array(found["zolp_trial_1", "Y", "A", "cell_fall"]) == pytest.approx(ramp_table(0.8).values)
+    assert np.array(found["zolp_trial_1", "Y", "A", "fall_power"]) == pytest.approx(ramp_table(-0.002).values)
 
 
 def test_one_template_per_grid():
@@ -87,10 +102,10 @@ def test_one_template_per_grid():
 
 
 def test_leakage_of_the_cell_is_the_mean_of_its_states():
-    library = liberty.parse(liberty.library_text(TT, [inverter()], "trial"))
-    cell = next(group for group in library.groups if group.kind == "cell")
-    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx((0.45 + 0.79) / 2)
-    assert sorted(group.attributes["when"] for group in cell.groups if group.kind == "leakage_power") == ["!A", "A"]
+    library = reader.parse(liberty.library_text(TT, [inverter()], "trial"))
+    cell = library.one("cell", "zolp_trial_1")
+    assert float(cell.simple["cell_leakage_power"]) == pytest.approx((0.45 + 0.79) / 2)
+    assert sorted(group.simple["when"] for group in cell.all("leakage_power")) == ["!A", "A"]
 
 
 def test_statetable_is_one_string():
@@ -108,8 +123,8 @@ def test_statetable_is_one_string():
 
 def test_cut_off_text_is_refused():
     text = liberty.library_text(TT, [inverter()], "trial")
-    with pytest.raises(ValueError):
-        liberty.parse(text[: len(text) // 2])
+    with pytest.raises(reader.LibertyError):
+        reader.parse(text[: len(text) // 2])
 
 
 # ------------------------------------------------------------------------------
@@ -123,11 +138,41 @@ def test_committed_library_states_the_measured_thresholds(corner):
         pytest.fail(f"{path.relative_to(ROOT)} is missing; run make lib")
     text = path.read_text()
     assert text.startswith(liberty.HEADER)
-    library = liberty.parse(text)
-    stated = {key: float(value) for key, value in library.attributes.items() if "threshold_pct" in key}
+    library = reader.parse(text)
+    stated = {key: float(value) for key, value in library.simple.items() if "threshold_pct" in key}
     for edge in ("rise", "fall"):
         assert stated[f"input_threshold_pct_{edge}"] == stated[f"output_threshold_pct_{edge}"] == 100 * grid.DELAY_THRESHOLD
         assert stated[f"slew_lower_threshold_pct_{edge}"] == 100 * grid.SLEW_LOWER
         assert stated[f"slew_upper_threshold_pct_{edge}"] == 100 * grid.SLEW_UPPER
-    assert float(library.attributes["nom_voltage"]) == corner.vdd
-    assert float(library.attributes["nom_temperature"]) == corner.temp
+    assert float(library.simple["nom_voltage"]) == corner.vdd
+    assert float(library.simple["nom_temperature"]) == corner.temp
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["0.1, x", "0.1, 0.2.3", "1e", "1_0", "0.1,, 0.2", "0.1, 0.2,", "", " ", "0.1 0.2",
+                                  "nan", "0.1, inf", "1e999"],
+                         ids=["word", "two-points", "bare-exponent", "underscore", "empty-field", "trailing-comma",
+                              "empty", "blank", "no-comma", "nan", "inf", "overflow"])
+def test_garbled_numbers_are_refused(text):
+    with pytest.raises(reader.LibertyError, match="not a list of numbers"):
+        reader.numbers(text)
+
+
+def test_numbers_keep_their_order():
+    assert reader.numbers(" 0.2, -1e-3,0.1 ") == [0.2, -0.001, 0.1]
+
+
+GROUPS = "library (trial) { cell (a) { } cell (b) { } cell (b) { } pin (c) { } }"
+
+@pytest.mark.parametrize("kind, name, count", [("cell", "c", 0), ("pin", "a", 0), ("cell", "b", 2)],
+                         ids=["no-name", "other-kind", "twice"])
+def test_one_refuses_zero_or_two_matches(kind, name, count):
+    with pytest.raises(reader.LibertyError, match=f"{count} {kind} groups named {name}"):
+        reader.parse(GROUPS).one(kind, name)
+
+
+def test_one_finds_a_single_match():
+    assert reader.parse(GROUPS).one("cell", "a").name == "a"

@@ -37,6 +37,13 @@ def main(argv=None):
     begun = time.monotonic()
 
     try:
+        # Corners, before the long extraction
+        known = {corner.name: corner for corner in corners.read(args.limits)}
+        unknown = [name for name in args.corners or () if name not in known]
+        if unknown:
+            raise ValueError(f"{args.limits} names no corner {' '.join(unknown)}, only {' '.join(known)}")
+        chosen = [corner for name, corner in known.items() if not args.corners or name in args.corners]
+
         # Netlists
         if not args.no_extract:
             extract(args.config, extracted, work, args.jobs)
@@ -44,7 +51,6 @@ def main(argv=None):
         # Fresh worker folders
         for folder in work.glob("worker*"):
             shutil.rmtree(folder)
-        chosen = [corner for corner in corners.read(args.limits) if not args.corners or corner.name in args.corners]
         work_plan = plan.Plan(chosen, extracted, pathlib.Path(args.lef))
 
         # Runs

@@ -12,6 +12,11 @@ from zolp.characterise import corners, grid
 OPTIONS   = ".option method=gear reltol=1e-5 chgtol=1e-16 seed=1"
 MAX_STEPS = 20           # least number of time points across the measured window
 
+# Resolve leakage currents to 1 fA and write less as that floor. A tie cell
+# draws far less, and its figure was noise of either sign at every abstol
+# tried, 1 pA, 1 fA and 1e-18 A.
+LEAKAGE_ABSTOL = 1e-15   # A
+
 
 @dataclasses.dataclass(frozen=True)
 class Sweep:
@@ -36,9 +41,9 @@ class Sweep:
 
 
 def ports(netlist, cell):
-    """Port order of the extracted subcircuit."""
-    text = open(netlist).read()
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    """Port order of the extracted subcircuit, continuation lines joined."""
+    text = re.sub(r"\n[ \t]*\+", " ", open(netlist).read())
+    found = re.search(rf"(?im)^\.subckt[ \t]+{re.escape(cell)}[ \t]+(.*)$", text)
     if not found:
         raise ValueError(f"{netlist} has no .subckt {cell}")
     return tuple(found[1].split())
@@ -110,7 +115,7 @@ def sweep_deck(sweep, model, slews, loads):
 def leakage_deck(cell, model, states, corner, netlist, ports):
     """One instance per reachable state, each with its own sources, solved in one operating point."""
     vdd = corner.vdd
-    lines = [header(f"* {cell}.{corner.name}.leakage: {len(states)} states", corner, netlist), ".option gmin=1e-15"]
+    lines = [header(f"* {cell}.{corner.name}.leakage: {len(states)} states", corner, netlist), f".option gmin=1e-15 abstol={LEAKAGE_ABSTOL:g}"]
     prints = []
     for at, state in enumerate(states):
         levels = model.levels(state[0])

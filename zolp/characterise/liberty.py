@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import re
 
 import numpy as np
 
@@ -194,73 +193,3 @@ def library_text(corner, cells, comment):
     lines.append("}\n")
     return "".join(lines)
 
-
-
-# ------------------------------------------------------------------------------
-# Reading back
-# ------------------------------------------------------------------------------
-
-TOKENS = re.compile(r'/\*.*?\*/|"[^"]*"|[{}();:,]|[^\s{}();:,"]+', re.S)
-
-
-@dataclasses.dataclass
-class Group:
-    kind:       str
-    names:      list
-    attributes: dict = dataclasses.field(default_factory=dict)
-    groups:     list = dataclasses.field(default_factory=list)
-
-
-def parse(text):
-    """The library group of a Liberty text, as nested groups."""
-    tokens = [token for token in TOKENS.findall(text.replace("\\\n", " ")) if not token.startswith("/*")]
-    root, stack, at = Group("file", []), [], 0
-    group = root
-    while at < len(tokens):
-        word = tokens[at]
-        if word == "}":
-            if not stack:
-                raise ValueError("one } too many")
-            group, at = stack.pop(), at + 1
-        elif word == ";":
-            at += 1
-        elif at + 1 < len(tokens) and tokens[at + 1] == ":":
-            end = tokens.index(";", at)
-            group.attributes[word] = " ".join(token.strip('"') for token in tokens[at + 2:end])
-            at = end + 1
-        elif at + 1 < len(tokens) and tokens[at + 1] == "(":
-            close = tokens.index(")", at)
-            values = [token.strip('"') for token in tokens[at + 2:close] if token != ","]
-            if close + 1 < len(tokens) and tokens[close + 1] == "{":
-                child = Group(word, values)
-                group.groups.append(child)
-                stack.append(group)
-                group, at = child, close + 2
-            else:
-                group.attributes[word] = values
-                at = close + 1
-        else:
-            raise ValueError(f"unexpected {word[:40]!r}")
-    if stack or len(root.groups) != 1 or root.groups[0].kind != "library":
-        raise ValueError("the text is cut off or holds no single library")
-    return root.groups[0]
-
-
-def numbers(text):
-    return [float(word) for word in re.split(r"[\s,]+", " ".join(text) if isinstance(text, list) else text) if word]
-
-
-def tables(text):
-    """{(cell, pin, related pin, table kind): Table} of every timing and power table."""
-    library = parse(text)
-    grids = {group.names[0]: group for group in library.groups if group.kind.endswith("_template")}
-    found = {}
-    for cell in (group for group in library.groups if group.kind == "cell"):
-        for pin in (group for group in cell.groups if group.kind == "pin"):
-            for owner in (group for group in pin.groups if group.kind in ("timing", "internal_power")):
-                for entry in owner.groups:
-                    template = grids[entry.names[0]]
-                    slews, loads = numbers(template.attributes["index_1"]), numbers(template.attributes["index_2"])
-                    values = np.array(numbers(entry.attributes["values"])).reshape(len(slews), len(loads))
-                    found[cell.names[0], pin.names[0], owner.attributes["related_pin"], entry.kind] = Table(tuple(slews), tuple(loads), values)
-    return found

@@ -179,5 +179,6 @@ class Plan:
         found = [liberty.Cell(name, area(self.lef, name)) for name in self.physical]
         found += [self.cell(corner, name, results) for name in self.models]
         comment = (f"zolp thick-oxide cells at {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C), "
-                   "NLDM from ngspice on the netlists of signoff extract")
+                   "NLDM from ngspice on the netlists of signoff extract, leakage resolved to "
+                   f"{corner.vdd * deck.LEAKAGE_ABSTOL * 1e12:.4g} pW and never written below it")
         return liberty.library_text(corner, found, comment)

@@ -65,7 +65,7 @@ def read_sweep(sweep, model, path, points, slews, loads):
     for slew, load, data, start, end in points:
         wave = ngspice.wave(path.parent / data, probes, path.name)
         if wave["time"][-1] < end * (1 - 1e-6):
-            raise CharacteriseError(f"{path.name}: {data} ends at {wave['time'][-1]:.4g} ns, short of {end:.4g} ns")
+            raise CharacteriseError(f"{path.name}: {data} ends {end - wave['time'][-1]:.3g} ns short of {end:.4g} ns")
         try:
             point = measure.point(wave, sweep.corner.vdd, start, rising_input, arc.edge == "rise")
         except ValueError as error:
@@ -101,4 +101,13 @@ def run_leakage(job, folder):
             volts = levels[f"v(s{at}_{deck.node(pin)})"]
             if abs(volts - level * corner.vdd) > 0.1 * corner.vdd:
                 raise CharacteriseError(f"{path.name}: state {at} settled with {pin} at {volts:.3f} V")
-    return {at: watts[f"leak{at}"] for at in range(len(states))}
+    return {at: floored(watts[f"leak{at}"], corner.vdd, f"{path.name}: state {at}") for at in range(len(states))}
+
+
+def floored(watts, vdd, where):
+    """Leakage in W, raised to the runs' resolution of VDD times LEAKAGE_ABSTOL.
+    A figure more negative than that floor is no measurement and stops the run."""
+    floor = vdd * deck.LEAKAGE_ABSTOL
+    if watts < -floor:
+        raise CharacteriseError(f"{where} leaks {watts:.3g} W, below minus the resolution of {floor:.3g} W")
+    return max(watts, floor)
