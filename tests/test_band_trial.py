@@ -87,3 +87,30 @@ def test_every_trial_and_corner_is_printed(bench, capsys):
     run.main(argv)
     lines = capsys.readouterr().out.splitlines()
     assert lines == [f"t_eval_{trial}_{corner}_ps = 196.5" for trial in run.TRIALS for corner in ("tt", "ss")]
+
+
+# ------------------------------------------------------------------------------
+# Limits and repeated lines
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["0", "-0.0", "-1e-3", "-1.964926e+02"])
+def test_delay_at_or_below_zero_fails(bench, value):
+    answer, argv = bench
+    answer(f"t_eval_ps = {value}\n")
+    with pytest.raises(SystemExit, match=r"railtie_tt/t_eval\.sp: Z rose before B1"):
+        run.main(argv)
+
+
+def test_delay_just_above_zero_is_printed(bench, capsys):
+    answer, argv = bench
+    answer("t_eval_ps = 0.1\n")
+    run.main(argv)
+    assert capsys.readouterr().out.splitlines()[0] == "t_eval_railtie_tt_ps = 0.1"
+
+
+# The deck prints each measure once; a second line is a stale or merged log
+@pytest.mark.parametrize("first, second", [("196.5", "196.5"), ("150", "196.5"), ("196.5", "150")],
+                         ids=["equal", "rising", "falling"])
+def test_repeated_measure_fails(first, second):
+    with pytest.raises(run.BenchError, match="t_eval_ps printed twice"):
+        run.parse(f"t_eval_ps = {first}\nt_eval = 1e-10\nt_eval_ps = {second}\n")

@@ -2,9 +2,10 @@
 # test_pcells.py  Errors and geometry of the MOS finger rows
 # ------------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
-from zolp import rules, template
+from zolp import layers, rules, template
 from zolp.pcells.mos import Finger, Terminal, finger_row, layout_x, row_width
 
 N_LENGTH = template.NMOS_LENGTH
@@ -224,3 +225,47 @@ def test_gate_on_rail_side(canvas, kind, width, bottom, top):
     assert right - left == pytest.approx(LENGTH[kind])
     assert poly_bottom == pytest.approx(bottom - rules.GAT_C)
     assert poly_top == pytest.approx(top + rules.GAT_C)
+
+
+# ------------------------------------------------------------------------------
+# Unequal neighbours in both orders
+# ------------------------------------------------------------------------------
+
+def pair(left, right):
+    """Two NMOS fingers on a shared contacted terminal."""
+    return [Terminal("S"), Finger("A", left, N_LENGTH), Terminal("M"), Finger("B", right, N_LENGTH), Terminal("D")]
+
+
+# Two contacts need 0.64 um of Activ
+@pytest.mark.parametrize("left, right, counts", [
+    (0.30,  1.00, [1, 1, 3]),
+    (0.635, 1.00, [1, 1, 3]),
+    (1.00,  0.635, [3, 1, 1]),
+    (0.64,  1.00, [2, 2, 3]),
+    (1.00,  0.64, [3, 2, 2]),
+], ids=["narrow-first", "under-two-first", "under-two-last", "two-first", "two-last"])
+def test_terminal_takes_the_narrower_neighbour(canvas, contacts, left, right, counts):
+    placed = finger_row(canvas, "n", 0, pair(left, right), [0.72, 1.68])
+    drawn = contacts()
+    assert [len([box for box in drawn if in_column(box, column)]) for column in placed.columns] == counts
+
+
+@pytest.mark.parametrize("left, right", [
+    (1.00,  0.30),
+    (0.30,  1.00),
+    (1.00,  0.995),
+    (0.995, 1.00),
+], ids=["wide-first", "narrow-first", "one-step-first", "one-step-last"])
+def test_wide_activ_stops_short_of_the_narrow_gate(canvas, left, right):
+    placed = finger_row(canvas, "n", 0, pair(left, right), [0.72, 1.68])
+    narrow = min(left, right)
+    strip = db.Region(db.DBox(placed.left, template.NMOS_BOTTOM + narrow, placed.right, template.NMOS_BOTTOM + 1.00)
+                      .to_itype(0.001))
+    wide = (canvas.region(layers.ACTIV) & strip).bbox().to_dtype(0.001)
+    (_, a_left, a_right, _, _), (_, b_left, b_right, _, _) = placed.gates
+    if left > right:
+        assert wide.right == pytest.approx(b_left - rules.CNT_F)
+        assert wide.left < a_left
+    else:
+        assert wide.left == pytest.approx(a_right + rules.CNT_F)
+        assert wide.right > b_right

@@ -88,3 +88,117 @@ def test_table_that_misses_its_index_fails(typical):
     table.complex["values"] = [["0.1, 0.2", "0.3, 0.4"]]
     with pytest.raises(liberty.LibertyError, match="does not fit"):
         verilog.delays(typical, "case_inv")
+
+
+# ------------------------------------------------------------------------------
+# Worst of several timing groups
+# ------------------------------------------------------------------------------
+
+def timing(delays):
+    """One timing group from A, a single-point table per {edge: delay}."""
+    tables = "".join(f'        cell_{edge} (delay_1x1) {{ values ("{value}") ; }}\n' for edge, value in delays.items())
+    return f'      timing () {{\n        related_pin : "A" ;\n{tables}      }}\n'
+
+
+def arcs(*groups):
+    """A library of one cell whose arc A to Y has one timing group per entry."""
+    groups = "".join(timing(delays) for delays in groups)
+    return liberty.parse(f"""library (case_arcs) {{
+  time_unit : "1ns" ;
+  capacitive_load_unit (1, pf) ;
+  lu_table_template (delay_1x1) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.2") ;
+    index_2 ("0.01") ;
+  }}
+  cell (case_arcs) {{
+    pin (A) {{ direction : input ; }}
+    pin (Y) {{
+      direction : output ;
+{groups}    }}
+  }}
+}}
+""")
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    ({"rise": 0.3, "fall": 0.7}, {"rise": 0.5, "fall": 0.4}, (0.5, 0.7)),
+    ({"rise": 0.5, "fall": 0.4}, {"rise": 0.3, "fall": 0.7}, (0.5, 0.7)),
+    ({"rise": 0.9},              {"rise": 0.5, "fall": 0.4}, (0.9, 0.4)),
+    ({"rise": 0.5, "fall": 0.4}, {"rise": 0.9},              (0.9, 0.4)),
+    ({"fall": 0.301},            {"fall": 0.3},              (0.301, 0.301)),
+    ({"fall": 0.3},              {"fall": 0.301},            (0.301, 0.301)),
+], ids=["crossed", "crossed-swapped", "rise-only-first", "rise-only-last", "near-first", "near-last"])
+def test_worst_of_timing_groups_in_either_order(first, second, worst):
+    assert verilog.delays(arcs(first, second), "case_arcs") == {("A", "Y"): pytest.approx(worst)}
+
+
+# ------------------------------------------------------------------------------
+# Nearest index point
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, wanted, index", [
+    ([1.0, 2.0], 1.5 - 1e-6, 0),
+    ([1.0, 2.0], 1.5 + 1e-6, 1),
+    ([2.0, 1.0], 1.5 - 1e-6, 1),
+    ([2.0, 1.0], 1.5 + 1e-6, 0),
+], ids=["below-midpoint", "above-midpoint", "falling-below", "falling-above"])
+def test_nearest_just_past_a_midpoint(values, wanted, index):
+    assert verilog.nearest(values, wanted) == index
+
+
+# Slew midpoint 0.125 ns and load midpoint 0.03 pF of the case template
+@pytest.mark.parametrize("slew, load, rise", [
+    (0.1249, 0.010, 0.12),
+    (0.1251, 0.010, 0.22),
+    (0.2,    0.0299, 0.22),
+    (0.2,    0.0301, 0.23),
+], ids=["slew-below", "slew-above", "load-below", "load-above"])
+def test_point_just_past_a_midpoint(typical, monkeypatch, slew, load, rise):
+    monkeypatch.setattr(verilog, "SLEW_NS", slew)
+    monkeypatch.setattr(verilog, "LOAD_PF", load)
+    assert verilog.delays(typical, "case_inv")[("A", "Y")][0] == pytest.approx(rise)
+
+
+def test_empty_index_fails():
+    with pytest.raises(liberty.LibertyError, match="index is empty"):
+        verilog.nearest([], 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Garbled and missing units
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["1xs", "ns", "1", "1.2.3ns", ".ns", "0ns", "-1ns", "1pf"])
+def test_garbled_time_unit_fails(typical, text):
+    typical.simple["time_unit"] = text
+    with pytest.raises(liberty.LibertyError, match="time_unit"):
+        verilog.delays(typical, "case_inv")
+
+
+@pytest.mark.parametrize("text, scale", [("1ps", 1e-3), ("100ps", 0.1), ("1ns", 1.0), ("1 NS", 1.0)])
+def test_time_unit_is_read(typical, text, scale):
+    typical.simple["time_unit"] = text
+    assert verilog.unit(typical, "time_unit", "1ns") == pytest.approx(scale)
+
+
+def test_missing_capacitance_unit_fails(typical):
+    del typical.complex["capacitive_load_unit"]
+    with pytest.raises(liberty.LibertyError, match="no capacitive_load_unit"):
+        verilog.delays(typical, "case_inv")
+
+
+@pytest.mark.parametrize("found", [[["1"]], [["1", "xf"]], [["1", "ns"]], [["0", "pf"]], [["1", "pf", "2"]],
+                                   [["1", "pf"], ["1", "ff"]]],
+                         ids=["no-name", "unknown-name", "time-name", "zero", "three-values", "twice"])
+def test_garbled_capacitance_unit_fails(typical, found):
+    typical.complex["capacitive_load_unit"] = found
+    with pytest.raises(liberty.LibertyError, match="capacitive_load_unit"):
+        verilog.capacitance_unit(typical)
+
+
+@pytest.mark.parametrize("found, scale", [([["1", "pf"]], 1.0), ([["1", "ff"]], 1e-3), ([["10", "FF"]], 1e-2)])
+def test_capacitance_unit_is_read(typical, found, scale):
+    typical.complex["capacitive_load_unit"] = found
+    assert verilog.capacitance_unit(typical) == pytest.approx(scale)

@@ -3,9 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import math
 import re
 
-TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+TOKEN  = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+NUMBER = re.compile(r"\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*")
 
 
 class LibertyError(ValueError):
@@ -109,10 +111,14 @@ def read(path):
 
 # Tables
 def numbers(text):
-    try:
-        return [float(value) for value in text.replace(",", " ").split()]
-    except ValueError as error:
-        raise LibertyError(f"not a list of numbers: {text[:60]}") from error
+    """Floats of a comma-separated list; an empty, garbled or infinite entry fails."""
+    fields = text.split(",")
+    if not all(NUMBER.fullmatch(field) for field in fields):
+        raise LibertyError(f"not a list of numbers: {text[:60]}")
+    found = [float(field) for field in fields]
+    if not all(math.isfinite(value) for value in found):
+        raise LibertyError(f"not a list of numbers: {text[:60]}")
+    return found
 
 
 def table(group, template=None):

@@ -15,24 +15,27 @@ SLEW_NS   = 0.2
 LOAD_PF   = 0.010
 CORNERS   = ("lib/zolp_tt_3p30V_27C.lib", "lib/zolp_ss_3p00V_125C.lib")
 FUNCTIONS = "verilog/function"
+SCALES    = {"time_unit": {"ps": 1e-3, "ns": 1.0}, "capacitive_load_unit": {"pf": 1.0, "ff": 1e-3}}
 
 
 def unit(library, key, default):
     """Multiplier of a Liberty unit attribute to ns or pF."""
     text = library.simple.get(key, default).strip().lower()
-    match = re.fullmatch(r"([\d.]+)\s*(ps|ns|pf|ff)", text)
-    if not match:
+    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)\s*([a-z]+)", text)
+    if not match or match.group(2) not in SCALES.get(key, {}) or float(match.group(1)) <= 0:
         raise liberty.LibertyError(f"cannot read {key} = {text}")
-    scale = {"ps": 1e-3, "ns": 1.0, "pf": 1.0, "ff": 1e-3}[match.group(2)]
-    return float(match.group(1)) * scale
+    return float(match.group(1)) * SCALES[key][match.group(2)]
 
 
 def capacitance_unit(library):
     found = library.complex.get("capacitive_load_unit")
     if not found:
         raise liberty.LibertyError("the library has no capacitive_load_unit")
+    if len(found) != 1 or len(found[0]) != 2:
+        raise liberty.LibertyError(f"cannot read capacitive_load_unit = {found}")
     value, name = found[0]
-    return unit(liberty.Group("", "", {"unit": f"{value}{name}"}), "unit", "")
+    key = "capacitive_load_unit"
+    return unit(liberty.Group("", "", {key: f"{value}{name}"}), key, "")
 
 
 def nearest(values, wanted):

@@ -27,7 +27,7 @@ class BenchError(RuntimeError):
 
 # Output parsing
 def parse(text, names=MEASURES):
-    """Figures that ngspice printed as 'name = number', one for each name."""
+    """Figures that ngspice printed as 'name = number', once for each name."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -39,6 +39,8 @@ def parse(text, names=MEASURES):
         number = float(value)
         if not math.isfinite(number):
             raise BenchError(f"{name} = {value!r} is not finite")
+        if name in found:
+            raise BenchError(f"{name} printed twice ({found[name]} and {number})")
         found[name] = number
     missing = [name for name in names if name not in found]
     if missing:
