@@ -6,30 +6,31 @@ import argparse
 import pathlib
 
 from zolp import lef, liberty, template, verilog
+from zolp.characterise import deck
 
 CORNERS = {"tt": "lib/zolp_tt_3p30V_27C.lib", "ss": "lib/zolp_ss_3p00V_125C.lib"}
 EDGES   = {"rise": "rising", "fall": "falling"}
 
 # Function, and the special cases a user must know, per cell
 CELLS = {
-    "zolp_tap": ("Well and substrate tap",
+    "zolp_tap": ("well and substrate tap",
                  "zolp_tap ties the substrate to VSS through a P+ tie under the VSS rail and the NWell to VDD "
                  "through an N+ tie under the VDD rail. The library's logic cells are tapless.",
                  "Place one in every row at least every 36 um and one at each row end, so that no Activ lies "
                  "more than 20 um from a tie (LU.a, LU.b)."),
-    "zolp_tiehi": ("Tie high",
+    "zolp_tiehi": ("tie high",
                    "zolp_tiehi drives HI to VDD through a PMOS whose gate a diode-connected NMOS holds at VSS, "
                    "so no gate is tied straight to a rail.",
                    "The operating point is unique at power-up, since the diode has no feedback path."),
-    "zolp_tielo": ("Tie low",
+    "zolp_tielo": ("tie low",
                    "zolp_tielo drives LO to VSS through an NMOS whose gate a diode-connected PMOS holds at VDD, "
                    "so no gate is tied straight to a rail.",
                    "The operating point is unique at power-up, since the diode has no feedback path."),
-    "zolp_inv_1": ("Inverter, drive 1",
+    "zolp_inv_1": ("inverter, drive 1",
                    "zolp_inv_1 is a static inverter, Y = !A, with an NMOS of 1.00/0.45 um and a PMOS of "
                    "1.50/0.40 um.",
                    ""),
-    "zolp_buf_2": ("Buffer, drive 2",
+    "zolp_buf_2": ("buffer, drive 2",
                    "zolp_buf_2 is a static buffer, Y = A, made of a small inverter into a two-finger inverter. "
                    "It drives the block's output ports.",
                    ""),
@@ -44,19 +45,18 @@ CELLS["zolp_dand2_1"] = (
     "keeper (0.30/0.60 um) from Z back to the dynamic node. The Liberty files describe this with a statetable: Z1 "
     "is set while !PC & A1 & B1, cleared while PC is high and held otherwise, and Z0 likewise with A0 | B0. Plain "
     "functions would drop Z a phase early. The timing arcs are the same in both forms. While PC is low an input "
-    "may rise once and return to the spacer, and A0 with A1, or B0 with B1, must never be high together. The "
-    "keeper_hold bench holds Z1 above 90 % of VDD for 1 us after B1 returns to the spacer, at "
-    "both corners.")
+    "may rise once and return to the spacer, and A0 with A1, or B0 with B1, must never be high together. The row "
+    "keeper_hold of ``signoff run`` requires Z1 above 90 % of VDD for 1 us after B1 returns to the spacer, at both "
+    "corners.")
 CELLS["zolp_dand2la_1"] = (
-    "Lookahead dual-rail domino AND2 stage",
+    "lookahead dual-rail domino AND2 stage",
     "zolp_dand2la_1 is the stage gate of Singh and Nowick's LP3/1 and LP2/1 pipelines. It is zolp_dand2_1 with its "
     "control inverter replaced by a NAND2, phi = NAND(PC, EVALB). It precharges only while PC and EVALB are both "
     "high, and evaluates as soon as either falls. EVALB is the inverted done of stage N+2, so the stage evaluates "
     "early, before PC falls. Its operands, rails, keepers and outputs are those of zolp_dand2_1.",
-    "The NAND2 takes two sites more than the inverter, so the twin is 10.56 um wide against 9.60 um, 4.84 um2 more "
-    "than zolp_dand2_1. EVALB sits next to PHI in the NAND's NMOS stack, so that EVALB falling cuts the stack's inner "
-    "node off. With PC there, the early path was 3.7 % slower than the PC path in a first drawing. The bench "
-    "twin_early (signoff sim of 2026-12-20, extracted netlist, A1 and B1 high, 200 ps control ramps, 10 fF loads) "
+    "The NAND2 takes two sites more than the inverter of zolp_dand2_1. EVALB sits next to PHI in the NAND's NMOS "
+    "stack, so that EVALB falling cuts the stack's inner node off and the early path never charges it. The bench "
+    "twin_early (extracted netlist, A1 and B1 high, 200 ps control ramps, 10 fF loads) "
     "measures the delay to Z1 rising from EVALB falling with PC high against that from PC falling with EVALB high: "
     "304.7 against 316.2 ps at tt, and 445.9 against 462.2 ps at ss. The row twin_early_not_slower keeps the ratio "
     "at most 1. The statetable holds each rail as in zolp_dand2_1, with PC & EVALB in place of PC.")
@@ -77,12 +77,12 @@ CELLS["zolp_c2_1"] = (
     "The Liberty files describe this with a statetable on the node IQ. Q is set while A & B, cleared while !A & !B "
     "and held otherwise. Plain functions would lose the held value. A to Q rising is timed with B high, and A to Q "
     "falling with B low, and B likewise. At power-up with A and B at 0 the PMOS stack conducts, so Q settles at 0. "
-    "The bench celement_startup (signoff sim of 2026-12-20, extracted netlist, VDD ramped from 0 V in 10 ns and in "
+    "The bench celement_startup (extracted netlist, VDD ramped from 0 V in 10 ns and in "
     "100 us, A and B at 0, 10 fF load) reads Q at most 1.4 nV at tt and 72 nV at ss 1 us after the ramp, and the row "
     "c2_startup_q keeps Q at most 0.1 VDD at both corners. With A and B apart at power-up the state is not defined, "
     "so both inputs must be held at 0 from t = 0, as RESET does in the pipelines.")
 CELLS["zolp_ac2_1"] = (
-    "Asymmetric C-element",
+    "asymmetric C-element",
     "zolp_ac2_1 is a static asymmetric C-element. Q rises when A and B are both high while PC is low, falls when PC "
     "is high, and holds its value otherwise. PC clears Q whatever A and B do. An inverter makes ENABLE = NOT PC. The "
     "state node X = NOT Q is pulled down by A, B and ENABLE in series (NMOS 1.00/0.45 um) and up by one PMOS "
@@ -94,28 +94,50 @@ CELLS["zolp_ac2_1"] = (
     "rising, each with the other input high and PC low, and PC to Q in both directions. PC to Q rising is timed with "
     "A and B high, and PC to Q falling at the slowest of its four side states, A and B at either level. At power-up "
     "with PC high the NMOS stack is cut and the PMOS on ENABLE conducts, so Q settles at 0. The bench "
-    "celement_startup (signoff sim of 2026-12-20, extracted netlist, VDD ramped from 0 V in 10 ns and in 100 us, A "
+    "celement_startup (extracted netlist, VDD ramped from 0 V in 10 ns and in 100 us, A "
     "and B at 0, PC on VDD, 10 fF load) reads Q at most 1.6 nV at tt and 72 nV at ss 1 us after the ramp, and the "
     "row ac2_startup_q keeps Q at most 0.1 VDD at both corners. With PC low at power-up and A and B not both high the "
     "state is not defined, and a C-element that powers up at 1 deadlocks LP2/2, so PC must be held high from t = 0, "
     "as RESET does in the pipelines.")
+# Runs that made the bench figures of the special cases
+RUNS = {
+    "zolp_dand2la_1": "The twin_early delays come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figures "
+                      "early_ps and late_ps of its run logs build/signoff/zolp/spec/twin_early/tt and ss.",
+    "zolp_c2_1":      "The celement_startup levels come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figure "
+                      "c2_q_over_vdd times VDD, in its run logs build/signoff/zolp/spec/celement_startup/tt and ss.",
+    "zolp_ac2_1":     "The celement_startup levels come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figure "
+                      "ac2_q_over_vdd times VDD, in its run logs build/signoff/zolp/spec/celement_startup/tt and ss.",
+}
+
 for count in (1, 2, 4, 8):
-    CELLS[f"zolp_fill_{count}"] = (f"Filler, {count} site{'s' if count > 1 else ''}",
+    CELLS[f"zolp_fill_{count}"] = (f"filler, {count} site{'s' if count > 1 else ''}",
                                    f"zolp_fill_{count} carries the rails, wells, implant and oxide of the row "
                                    "template across a gap in a row. It holds no device.", "")
 
 
 def leakage(library, cell):
-    """Cell leakage in nW."""
-    scale = {"1pw": 1e-3, "1nw": 1.0, "1uw": 1e3}.get(library.simple.get("leakage_power_unit", "").lower())
+    """Cell leakage in pW."""
+    scale = {"1pw": 1.0, "1nw": 1e3, "1uw": 1e6}.get(library.simple.get("leakage_power_unit", "").lower())
     if scale is None or "cell_leakage_power" not in cell.simple:
         raise liberty.LibertyError(f"{cell.name}: no cell_leakage_power or leakage_power_unit")
     return float(cell.simple["cell_leakage_power"]) * scale
 
 
-def shown(nanowatts):
-    """Leakage as printed; under 1 fW it is below the simulator's resolution."""
-    return "under 0.000001" if abs(nanowatts) < 1e-6 else f"{nanowatts:.4g}"
+def resolution(library):
+    """Leakage resolution of the characterisation in pW, VDD times its current tolerance."""
+    if "nom_voltage" not in library.simple:
+        raise liberty.LibertyError("the library has no nom_voltage")
+    return float(library.simple["nom_voltage"]) * deck.LEAKAGE_ABSTOL * 1e12
+
+
+def shown(picowatts, floor):
+    """Leakage as printed. The characteriser writes nothing below the floor,
+    so a figure under it was not made by this flow."""
+    if picowatts < floor * (1 - 1e-4):
+        raise liberty.LibertyError(f"leakage {picowatts:g} pW lies below the resolution of {floor:g} pW")
+    if picowatts <= floor * (1 + 1e-4):
+        return f"at most {floor:.2g}"
+    return f"{picowatts:.4g}"
 
 
 def capacitance(library, pin):
@@ -125,18 +147,23 @@ def capacitance(library, pin):
 
 
 def arcs(library, cell):
-    """{(related, pin, edge): (delay ps, slew ps)} at the specify point."""
+    """{(related, pin, edge): (delay ps, slew ps)} at the specify point, the worst over the timing groups."""
     found = {}
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
+            if "related_pin" not in timing.simple:
+                raise liberty.LibertyError(f"{cell.name}: a timing group of pin {pin.name} has no related_pin")
             related = timing.simple["related_pin"]
             for edge in ("rise", "fall"):
-                delays = [verilog.point(library, table) * 1e3 for table in timing.all(f"cell_{edge}")]
-                slews = [verilog.point(library, table) * 1e3 for table in timing.all(f"{edge}_transition")]
-                if delays:
-                    key = (related, pin.name, edge)
-                    old = found.get(key, (0.0, 0.0))
-                    found[key] = (max(old[0], *delays), max(old[1], *slews) if slews else old[1])
+                delays, slews = timing.all(f"cell_{edge}"), timing.all(f"{edge}_transition")
+                if not delays and not slews:
+                    continue
+                if len(delays) != 1 or len(slews) != 1:
+                    raise liberty.LibertyError(f"{cell.name}: {related} to {pin.name} {edge} has {len(delays)} delay "
+                                               f"and {len(slews)} transition tables, not one of each")
+                value = (verilog.point(library, delays[0]) * 1e3, verilog.point(library, slews[0]) * 1e3)
+                key = (related, pin.name, edge)
+                found[key] = tuple(map(max, found[key], value)) if key in found else value
     return found
 
 
@@ -152,7 +179,7 @@ def page(cell_name, libraries, description):
     """The rst text of one datasheet."""
     title, function, special = description
     width, height = lef.size(f"lef/{cell_name}.lef")
-    heading = f"{cell_name}, {title.lower()}"
+    heading = f"{cell_name}, {title}"
     sources = ", ".join(CORNERS.values())
     cells = {corner: library.one("cell", cell_name) for corner, library in libraries.items()}
     sections = []
@@ -187,16 +214,23 @@ def page(cell_name, libraries, description):
 
     # Leakage
     if "cell_leakage_power" in cells["tt"].simple:
-        sections.append(("Power", table(
-            "The leakage is listed in the following table, the mean over the input states, in nW.",
-            ["Corner", "Leakage"], [[corner, shown(leakage(libraries[corner], cells[corner]))] for corner in ("tt", "ss")])))
+        rows = [[corner, shown(leakage(libraries[corner], cells[corner]), resolution(libraries[corner]))]
+                for corner in ("tt", "ss")]
+        body = table("The leakage is listed in the following table, the mean over the input states, in pW.",
+                     ["Corner", "Leakage"], rows)
+        if any(row[1].startswith("at most") for row in rows):
+            body += [f"A figure given as at most a value is the resolution of the leakage runs, VDD times a current "
+                     f"of {deck.LEAKAGE_ABSTOL * 1e15:g} fA. The cell draws less than the simulator resolves, and "
+                     "Liberty carries the resolution as an upper bound.", ""]
+        sections.append(("Power", body))
 
     # Special cases and source
     if special:
         sections.append(("Special cases", [special, ""]))
-    sections.append(("Source", [f"Every figure comes from {sources}, written by ``make lib`` from the netlists that "
-                                "``signoff extract`` gives and committed with this page, and from the LEF that "
-                                "``make`` writes.", ""]))
+    source = (f"The pins, timing and power come from {sources}, written by ``make lib`` from the netlists that "
+              f"``signoff extract`` gives and committed with this page, and the area from lef/{cell_name}.lef, which "
+              "``make`` writes.")
+    sections.append(("Source", [" ".join([source, RUNS.get(cell_name, "")]).strip(), ""]))
 
     lines = [f".. Generated by zolp.datasheet from {sources} and lef/{cell_name}.lef; do not edit.", "",
              "=" * len(heading), heading, "=" * len(heading), ""]
