@@ -6,23 +6,17 @@ import re
 
 import pytest
 
-from conftest import DBU, fresh_layout
-from zolp import layers, lef, template
+from conftest import DBU
+from zolp import drawing, layers, lef, template
 from zolp.cells import CELLS
 from zolp.cells.frame import Cell, frame
 
 NAMES = sorted(CELLS)
 
 
-def draw(name):
-    cell = CELLS[name](fresh_layout())
-    cell.canvas.merge()
-    return cell
-
-
 @pytest.fixture(scope="module", params=NAMES)
 def drawn(request):
-    return request.param, draw(request.param)
+    return request.param, drawing.draw(CELLS[request.param])[1]
 
 
 # ------------------------------------------------------------------------------
@@ -148,3 +142,23 @@ def test_lef_size_of_a_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError, match="SIZE lines"):
         lef.size(path)
+
+
+# ------------------------------------------------------------------------------
+# Drawing command
+# ------------------------------------------------------------------------------
+
+def test_named_cell_writes_its_views(tmp_path):
+    args = drawing.arguments("zolp", str(tmp_path / "gds"), str(tmp_path / "lef"), ["zolp_inv_1"])
+    drawn = drawing.write(CELLS, args)
+    assert [name for name, _ in drawn] == ["zolp_inv_1"]
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["zolp_inv_1.gds"]
+    assert sorted(path.name for path in (tmp_path / "lef").iterdir()) == ["zolp_inv_1.lef", "zolp_site.lef"]
+
+
+@pytest.mark.parametrize("names", [["zolp_unknown_1"], ["zolp_inv_1", "zolp_inv"]], ids=["alone", "beside-a-known"])
+def test_unknown_cell_writes_nothing(tmp_path, names):
+    args = drawing.arguments("zolp", str(tmp_path / "gds"), str(tmp_path / "lef"), names)
+    with pytest.raises(SystemExit, match="no such cell"):
+        drawing.write(CELLS, args)
+    assert not (tmp_path / "gds").exists()

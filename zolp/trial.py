@@ -2,13 +2,9 @@
 # trial.py  NMOS band trial, one domino rail per band
 # ------------------------------------------------------------------------------
 
-import argparse
 import dataclasses
-import pathlib
 
-import klayout.db as db
-
-from zolp import layers, lef, rules, template
+from zolp import drawing, layers, rules, template
 from zolp.cells.frame import Cell, frame
 from zolp.cells.logic import to_rail
 from zolp.pcells.mos import (Finger, Terminal, contact_count, finger_row, gate_contact, join_gate, layout_x,
@@ -222,32 +218,13 @@ def cells():
     return drawers
 
 
-def draw(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = cells()[name](layout)
-    cell.canvas.merge()
-    return layout, cell
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="zolp.trial")
-    parser.add_argument("--gds", default="build/band_trial/gds")
-    parser.add_argument("--lef", default="build/band_trial/lef")
-    args = parser.parse_args(argv)
-    gds, lefs = pathlib.Path(args.gds), pathlib.Path(args.lef)
-    gds.mkdir(parents=True, exist_ok=True)
-    lefs.mkdir(parents=True, exist_ok=True)
+    args = drawing.arguments("zolp.trial", "build/band_trial/gds", "build/band_trial/lef", argv)
 
     # Cells
-    for name in cells():
-        layout, cell = draw(name)
-        layout.write(str(gds / f"{name}.gds"))
-        (lefs / f"{name}.lef").write_text(lef.cell_lef(cell))
+    for name, cell in drawing.write(cells(), args):
         sites = round(cell.width / template.SITE_WIDTH)
         print(f"{name:20s} width_um = {cell.width:.2f}  sites = {sites}")
-
-    (lefs / "zolp_site.lef").write_text(lef.site_lef())
 
     # Drawn extents and tie bounds
     for band in BANDS:
