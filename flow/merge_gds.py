@@ -54,6 +54,13 @@ def reader_options(layouts):
     return options
 
 
+def complete(def_path, placed):
+    """Exit unless the block places every library cell."""
+    missing = [name for name in CELLS if name not in placed]
+    if missing:
+        sys.exit(f"{def_path}: {DESIGN} places no {', '.join(missing)}")
+
+
 def main(def_path, gds_path):
     # Hold the cells' layouts while reading, since the reader keeps no reference to them
     cells = cell_layouts()
@@ -67,7 +74,9 @@ def main(def_path, gds_path):
     ghosts = [layout.cell(index).name for index in top.called_cells() if layout.cell(index).is_ghost_cell()]
     if ghosts:
         sys.exit(f"no layout for {', '.join(sorted(ghosts))}")
-    missing = sorted(set(CELLS) - {layout.cell(index).name for index in top.called_cells()})
+
+    # Every library cell must be placed
+    complete(def_path, {layout.cell(index).name for index in top.called_cells()})
 
     # Only the design and the cells below it
     for cell in list(layout.top_cells()):
@@ -79,8 +88,7 @@ def main(def_path, gds_path):
     options.gds2_write_timestamps = False
     layout.write(gds_path, options)
     placed = sum(1 for inst in top.each_inst() if inst.cell.name in CELLS)
-    print(f"{gds_path}: {DESIGN}, {placed} cells"
-          + (f", no instance of {', '.join(missing)}" if missing else ""))
+    print(f"{gds_path}: {DESIGN}, {placed} cells, every library cell placed")
 
 
 if __name__ == "__main__":
