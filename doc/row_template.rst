@@ -29,8 +29,9 @@ Item                   Value                           Reason
 Metal1 tracks          horizontal, 0.42 um pitch       technology LEF
 Metal2 tracks          vertical, 0.48 um pitch         technology LEF
 Rails                  VSS and VDD on Metal1, 0.44 um  centred on the bottom and top edges
-Metal1 signal tracks   y = 0.84 to 4.20, 9 tracks      tracks 1 and 11 lie 0.12 um from a rail,
-                                                       under M1.e (0.22 um beside a wide line)
+Metal1 track numbers   track k at y = 0.42 k um        tracks 0 and 12 are the rails
+Metal1 signal tracks   tracks 2 to 10, y = 0.84 to     tracks 1 and 11 lie 0.12 um from a rail,
+                       4.20 um                         under M1.e (0.22 um beside a wide line)
 Metal2 pin tracks      x = 0.24 + 0.48 n               the site centres, reached by Via1 in every
                                                        row and flip
 =====================  ==============================  ===========================================
@@ -64,19 +65,22 @@ DigiBnd                not drawn                   its relaxed well rules serve 
 
 The devices are given in the following table.
 
-=======================  ============================  ========================================
-Item                     Value                         Reason
-=======================  ============================  ========================================
-NMOS gate length         0.45 um                       Gat.a3
-PMOS gate length         0.40 um                       Gat.a4
-Keeper gate length       0.60 um, W 0.30 um            weak against precharge and pull-down
-Contacted gate pitch     0.83 um least, 0.96 um        0.45 + 2 x 0.11 (Cnt.f) + 0.16 (Cnt.a),
-                         on the site grid              and columns may sit off the site grid
-Uncontacted series gate  0.70 um least pitch           0.45 + 0.25 (Gat.b1)
-Gate contacts            between the bands, on three   Cnt.e (0.14 um) from both bands
-                         Metal1 tracks at y = 1.81,
-                         2.15 and 2.49 um
-=======================  ============================  ========================================
+====================================  ============================  ========================================
+Item                                  Value                         Reason
+====================================  ============================  ========================================
+NMOS gate length                      0.45 um                       Gat.a3
+PMOS gate length                      0.40 um                       Gat.a4
+Keeper gate length                    0.60 um, W 0.30 um            weak against precharge and pull-down
+Contacted gate pitch                  0.83 um least, 0.96 um        0.45 + 2 x 0.11 (Cnt.f) + 0.16 (Cnt.a),
+                                      on the site grid              and columns may sit off the site grid
+Uncontacted series gate               0.70 um least pitch           0.45 + 0.25 (Gat.b1)
+Gate contacts of the row cells        between the bands, on Metal1  Cnt.e (0.14 um) from both bands
+                                      tracks 5 and 6 (y = 2.10 and
+                                      2.52 um)
+Gate contacts of the other cells      between the bands, in three   M1.a plus M1.b apart, the lowest
+                                      rows off the track grid at    0.15 um above the NMOS band (Cnt.e)
+                                      y = 1.81, 2.15 and 2.49 um
+====================================  ============================  ========================================
 
 2. Taps and latch-up
 ====================

@@ -9,7 +9,7 @@ SITE_WIDTH      = 0.48    # one Metal2 pitch
 ROW_HEIGHT      = 5.04    # 12 Metal1 tracks
 M1_PITCH        = 0.42    # Metal1 horizontal, technology LEF
 M2_PITCH        = 0.48    # Metal2 vertical, technology LEF
-M1_TRACKS       = [round(0.84 + 0.42 * n, 3) for n in range(9)]   # 0.84 to 4.20
+M1_TRACKS       = [round(0.42 * k, 3) for k in range(2, 11)]     # tracks 2 to 10, track k at 0.42 k
 
 # Rails
 RAIL_WIDTH      = 0.44    # centred on the bottom and top edges
@@ -53,8 +53,8 @@ GATE_PITCH      = 0.96    # contacted, two sites
 TAP_PITCH       = 36.0    # LU.a and LU.b at 20 um from any Activ
 
 # Gate contact rows between the bands
-GATE_CONTACT_LOW  = 2.10  # Metal1 track 4
-GATE_CONTACT_HIGH = 2.52  # Metal1 track 5
+GATE_CONTACT_LOW  = 2.10  # Metal1 track 5
+GATE_CONTACT_HIGH = 2.52  # Metal1 track 6
 
 # Band trial, P+ tie inside the tap's own PWell
 WELL_TIE_NMOS_BOTTOM = 0.30

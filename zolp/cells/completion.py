@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from zolp import layers, rules, template
-from zolp.cells.dand2 import pad, wire
+from zolp.cells.dand2 import CONTACT_HIGH, CONTACT_LOW, pad, wire
 from zolp.cells.frame import Cell, frame
 from zolp.cells.logic import to_rail
 from zolp.pcells import celement, keeper
@@ -12,10 +12,6 @@ from zolp.pcells.mos import Finger, Terminal, chain, finger_row, gate_contact, j
 N_LENGTH = template.NMOS_LENGTH
 P_LENGTH = template.PMOS_LENGTH
 JOG      = 2.30    # gate columns step from the NMOS to the PMOS length
-
-# Metal1 tracks between the bands
-TRACK_LOW  = 1.81
-TRACK_HIGH = 2.49
 
 # Output strips on the site centre x = 0.24
 OUTPUT_LEFT = 0.135
@@ -172,11 +168,11 @@ def draw_celement(layout, name, enable):
 
     # State node X, keeper drains to the inverter gate
     state_left, state_right = column_strip(canvas, n.columns[2], rows[0].columns[2])
-    pad(canvas, columns[0], TRACK_HIGH, columns[0], state_right, n.gates[0])
+    pad(canvas, columns[0], CONTACT_HIGH, columns[0], state_right, n.gates[0])
 
     # Output Q to the keeper gate
     output_strip(canvas, "Q", n.columns[0], rows[0].columns[0])
-    pad(canvas, columns[1], TRACK_LOW, OUTPUT_LEFT, columns[1], n.gates[1])
+    pad(canvas, columns[1], CONTACT_LOW, OUTPUT_LEFT, columns[1], n.gates[1])
 
     if enable:
         # State node on to the pull-up, over A and B
@@ -186,7 +182,7 @@ def draw_celement(layout, name, enable):
         # PC inverter, its output ENABLE back to the third NMOS and the pull-up
         input_pin(canvas, "PC", pins["PC"], n.gates[5])
         _, enable_right = column_strip(canvas, n.columns[4], rows[1].columns[2])
-        pad(canvas, columns[4], TRACK_HIGH, columns[4], enable_right, n.gates[4])
+        pad(canvas, columns[4], CONTACT_HIGH, columns[4], enable_right, n.gates[4])
 
     supplies(canvas, n, rows)
     ports = {"A": "INPUT", "B": "INPUT"}

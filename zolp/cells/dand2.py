@@ -13,17 +13,18 @@ N_LENGTH   = template.NMOS_LENGTH
 P_LENGTH   = template.PMOS_LENGTH
 HALF       = rules.CNT_A / 2
 
-# Metal1 tracks between the bands
-TRACK_LOW  = 1.81
-TRACK_MID  = 2.15
-TRACK_HIGH = 2.49
+# Gate contact rows between the bands, off the Metal1 track grid. They
+# stand M1.a plus M1.b apart, the lowest 0.15 um above the NMOS band (Cnt.e).
+CONTACT_LOW  = 1.81
+CONTACT_MID  = 2.15
+CONTACT_HIGH = 2.49
 
 # Gate columns, left island (rail 0) and right island (control and rail 1)
 COLUMNS_LEFT  = [0.72, 1.625, 2.53, 3.365]
 COLUMNS_RIGHT = [4.705, 5.535, 6.365, 7.065, 7.97, 8.875]
 PRECHARGE     = [2.53, 7.065]
 
-# B0 contact above the mid tracks, beside the PMOS rows
+# B0 contact above the contact rows, beside the PMOS rows
 B0_CONTACT    = 3.20
 
 # Input pins, (left, bottom, right, top): each leaves room for a Via1 landing
@@ -47,14 +48,14 @@ def wire(canvas, left, bottom, right, top):
     canvas.rect(layers.METAL1, left, bottom, right, top)
 
 
-def track(y):
+def contact_row(y):
     return y - HALF, y + HALF
 
 
 def pad(canvas, x, y, left, right, gate):
     """Gate contact with a horizontal Metal1 pad from left to right, its
     ends at least M1.c1 beyond the contact, and GatPoly up from the gate."""
-    low, high = track(y)
+    low, high = contact_row(y)
     left = min(left, x - HALF - rules.M1_C1)
     right = max(right, x + HALF + rules.M1_C1)
     if gate[4] < y:
@@ -135,18 +136,18 @@ def draw(layout, name, lookahead):
     z0_left = 0.145
     z0 = (n_left.columns[0], p_left.columns[0])
     wire(canvas, z0_left, z0[0][3], max(z0[0][2], z0[1][2]), z0[1][4])
-    pad(canvas, COLUMNS_LEFT[1], TRACK_LOW, z0_left, COLUMNS_LEFT[1] + HALF, n_left.gates[1])
+    pad(canvas, COLUMNS_LEFT[1], CONTACT_LOW, z0_left, COLUMNS_LEFT[1] + HALF, n_left.gates[1])
 
     # Rail 0 dynamic node X0, its inverter gate and the second drain
     x0 = (n_left.columns[2], p_left.columns[2])
     x0_left, x0_right = min(x0[0][1], x0[1][1]), max(x0[0][2], x0[1][2])
     wire(canvas, x0_left, x0[0][3], x0_right, x0[1][4])
-    pad(canvas, COLUMNS_LEFT[0], TRACK_HIGH, COLUMNS_LEFT[0] - HALF, x0_right, n_left.gates[0])
+    pad(canvas, COLUMNS_LEFT[0], CONTACT_HIGH, COLUMNS_LEFT[0] - HALF, x0_right, n_left.gates[0])
     drain = n_left.columns[4]
     jumper(canvas, (x0_left + x0_right) / 2, (drain[1] + drain[2]) / 2, X0_JUMPER)
 
     # Inputs A0 and B0
-    pad(canvas, COLUMNS_LEFT[2], TRACK_LOW, PINS["A0"][0], PINS["A0"][2], n_left.gates[2])
+    pad(canvas, COLUMNS_LEFT[2], CONTACT_LOW, PINS["A0"][0], PINS["A0"][2], n_left.gates[2])
     pad(canvas, COLUMNS_LEFT[3], B0_CONTACT, PINS["B0"][0], PINS["B0"][2], n_left.gates[3])
 
     # Evaluation foot F, joined on Metal2 across the islands
@@ -157,28 +158,28 @@ def draw(layout, name, lookahead):
     phi = (n_right.columns[0], p_right.columns[1 if lookahead else 0])
     phi_left, phi_right = min(phi[0][1], phi[1][1]), max(phi[0][2], phi[1][2])
     if lookahead:
-        wire(canvas, phi[0][1], phi[0][3], phi[0][2], track(TRACK_HIGH)[1])
-        wire(canvas, phi[1][1], track(TRACK_HIGH)[0], phi[1][2], phi[1][4])
+        wire(canvas, phi[0][1], phi[0][3], phi[0][2], contact_row(CONTACT_HIGH)[1])
+        wire(canvas, phi[1][1], contact_row(CONTACT_HIGH)[0], phi[1][2], phi[1][4])
     else:
         wire(canvas, phi_left, phi[0][3], phi_right, phi[1][4])
     foot = right_columns[control]
-    pad(canvas, foot, TRACK_HIGH, foot, foot, n_right.gates[control])
+    pad(canvas, foot, CONTACT_HIGH, foot, foot, n_right.gates[control])
     for precharge in (p_left.gates[2], p_right.gates[control]):
         centre = (precharge[1] + precharge[2]) / 2
-        pad(canvas, centre, TRACK_HIGH, centre, centre, precharge)
-        canvas.rect(layers.GATPOLY, precharge[1], TRACK_HIGH, precharge[2], precharge[3] + rules.GAT_C)
-    low, high = track(TRACK_HIGH)
+        pad(canvas, centre, CONTACT_HIGH, centre, centre, precharge)
+        canvas.rect(layers.GATPOLY, precharge[1], CONTACT_HIGH, precharge[2], precharge[3] + rules.GAT_C)
+    low, high = contact_row(CONTACT_HIGH)
     wire(canvas, PRECHARGE[0] - HALF - rules.M1_C1, low, precharge_right + HALF + rules.M1_C1, high)
 
     # Control inputs PC and EVALB
     first = "EVALB" if lookahead else "PC"
-    pad(canvas, right_columns[0], TRACK_MID, pins[first][0], pins[first][2], n_right.gates[0])
+    pad(canvas, right_columns[0], CONTACT_MID, pins[first][0], pins[first][2], n_right.gates[0])
     if lookahead:
-        pad(canvas, SECOND_CONTROL_CONTACT, TRACK_MID, pins["PC"][0], pins["PC"][2], n_right.gates[1])
+        pad(canvas, SECOND_CONTROL_CONTACT, CONTACT_MID, pins["PC"][0], pins["PC"][2], n_right.gates[1])
 
     # Inputs B1 and A1
-    pad(canvas, right_columns[control + 1], TRACK_MID, pins["B1"][0], pins["B1"][2], n_right.gates[control + 1])
-    pad(canvas, right_columns[control + 2], TRACK_LOW, pins["A1"][0], pins["A1"][2], n_right.gates[control + 2])
+    pad(canvas, right_columns[control + 1], CONTACT_MID, pins["B1"][0], pins["B1"][2], n_right.gates[control + 1])
+    pad(canvas, right_columns[control + 2], CONTACT_LOW, pins["A1"][0], pins["A1"][2], n_right.gates[control + 2])
 
     # Input pins around their gate contacts
     for pin, box in pins.items():
@@ -188,14 +189,14 @@ def draw(layout, name, lookahead):
     x1 = (n_right.columns[3], p_right.columns[-3])
     x1_left, x1_right = min(x1[0][1], x1[1][1]), max(x1[0][2], x1[1][2])
     wire(canvas, x1_left, x1[0][3], x1_right, x1[1][4])
-    pad(canvas, right_columns[-1], TRACK_HIGH, x1_left, right_columns[-1] + HALF, n_right.gates[-1])
+    pad(canvas, right_columns[-1], CONTACT_HIGH, x1_left, right_columns[-1] + HALF, n_right.gates[-1])
 
     # Rail 1 output Z1 and keeper gate
     z1_right = 9.455 + shift
     z1 = (n_right.columns[5], p_right.columns[-1])
     z1_left = min(z1[0][1], z1[1][1])
     wire(canvas, z1_left, z1[0][3], z1_right, z1[1][4])
-    pad(canvas, right_columns[-2], TRACK_LOW, right_columns[-2] - HALF, z1_right, n_right.gates[-2])
+    pad(canvas, right_columns[-2], CONTACT_LOW, right_columns[-2] - HALF, z1_right, n_right.gates[-2])
 
     # Supplies
     for column in (n_left.columns[1], n_right.columns[1], n_right.columns[4]):
