@@ -183,8 +183,7 @@ it.
 2. Second review
 ================
 
-A second review of the architecture, issue 7 of the project, worked the six
-cases below. A verdict of "holds" means that the fault stands against the
+A second review of the plan worked the six cases below. A verdict of "holds" means that the fault stands against the
 plan as written. Each case sets a rule for the part that is not built yet,
 and each stands on the pending list under its own row until that part is
 built and meets the rule.
@@ -199,7 +198,7 @@ Case  Title                                       Architecture   Verdict        
 3     area targets below the floor once keepers   5              holds for the plan's        3, 4  plan:area_targets
       and every NMOS are counted                                 formula, partly fixed in
                                                                  step 1
-4     lookahead stages re-enabled before          3.3, 4.1, 4.6  holds as an estimate        3     plan:precharge_window_budget
+4     lookahead stages re-enabled before          3.3, 4.1, 4.6  holds as an estimate        3     plan:evalb_delay            
       precharge completes
 5     LP2/1 re-enabled by EVALB before the input  4.6            holds                       5     plan:lp21_evalb_race
       rail falls

@@ -9,39 +9,15 @@ import pytest
 from conftest import fresh_layout
 from zolp import area, rules, template
 from zolp.cells import CELLS
-from zolp.pcells import keeper
 from zolp.pcells.mos import Finger, Terminal, row_width
 
-N, P = template.NMOS_LENGTH, template.PMOS_LENGTH
-WEAK = (keeper.WIDTH, keeper.LENGTH)
-
 
 # ------------------------------------------------------------------------------
-# Plan data
+# Stages
 # ------------------------------------------------------------------------------
 
-# Device lists of cells not drawn yet, (kind, gate net, W, L). Only the NMOS
-# lengths and count enter the floor; the widths are the planned ones.
-PLANS = {
-    "zolp_or2_1": [                                   # NOR2 and inverter
-        ("n", "A", 0.60, N), ("n", "B", 0.60, N), ("n", "X", 1.00, N),
-        ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "X", 1.50, P),
-    ],
-    "zolp_c2_1": [                                    # two stacks of A and B, weak feedback inverter
-        ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "Q", *WEAK),
-        ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "Q", *WEAK),
-    ],
-    "zolp_ac2_1": [                                   # as zolp_c2_1, with the PC input
-        ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "A", 1.00, N), ("n", "B", 1.00, N), ("n", "PC", 1.00, N),
-        ("n", "Q", *WEAK),
-        ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "A", 1.50, P), ("p", "B", 1.50, P), ("p", "PC", 1.50, P),
-        ("p", "Q", *WEAK),
-    ],
-}
-PLANNED_NMOS = {"zolp_or2_1": 3, "zolp_c2_1": 5, "zolp_ac2_1": 6}
-
-# Cells of one stage over four bits (architecture, section 4.1). Five OR2:
-# four over the rails, one for PC(N) = D(N+1) OR RESET.
+# Cells of one stage over four bits, as first wired. Five OR2, four over the
+# rails and one merging RESET into PC, and one inverter on EVALB.
 SHARED = {"zolp_or2_1": 5, "zolp_tiehi": 1, "zolp_tielo": 1}
 STAGES = {
     "PS0":   {"zolp_dand2_1": 4,   "zolp_c2_1": 3, **SHARED},
@@ -59,30 +35,13 @@ TARGETS = {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}     # um2 per bit
 DRAWN = {}
 
 
-def lookahead(devices):
-    """zolp_dand2_1's list with the control inverter made a NAND2 of PC and EVALB."""
-    control = sorted(device[0] for device in devices if device[1] == "PC")
-    if control != ["n", "p"]:
-        pytest.fail(f"zolp_dand2_1 has {control or 'no'} devices on PC, not one control inverter")
-    result = []
-    for device in devices:
-        result.append(tuple(device))
-        if device[1] == "PC":
-            result.append((device[0], "EVALB", device[2], device[3]))
-    return result
-
-
 def devices_of(name):
-    """A drawn cell's device list, else the lookahead twin's or a plan's."""
-    if name in CELLS:
-        if name not in DRAWN:
-            DRAWN[name] = CELLS[name](fresh_layout()).devices
-        return DRAWN[name]
-    if name == "zolp_dand2la_1":
-        return lookahead(devices_of("zolp_dand2_1"))
-    if name in PLANS:
-        return PLANS[name]
-    pytest.fail(f"{name} is not in zolp.cells.CELLS and has no planned device list, so its floor is unknown")
+    """A drawn cell's device list, drawn once."""
+    if name not in CELLS:
+        pytest.fail(f"{name} is not in zolp.cells.CELLS, so its floor is unknown")
+    if name not in DRAWN:
+        DRAWN[name] = CELLS[name](fresh_layout()).devices
+    return DRAWN[name]
 
 
 def nmos_count(devices):
@@ -101,10 +60,6 @@ def test_target_not_below_floor(style):
     cells = ", ".join(f"{count} x {name} {area.floor_width(lists[name]):.2f} um" for name, count in counts.items())
     assert TARGETS[style] >= floor, (f"{style} target {TARGETS[style]} um2 lies below the floor "
                                      f"{floor:.2f} um2 per bit-stage ({cells})")
-
-
-def test_plans_hold_planned_nmos():
-    assert {name: nmos_count(devices) for name, devices in PLANS.items()} == PLANNED_NMOS
 
 
 def test_lookahead_twin_one_nmos_more():

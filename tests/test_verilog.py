@@ -10,7 +10,7 @@ import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 
-# Bench, model and summary line of each domino gate
+# Testbench and model of each domino gate
 BENCHES = {"dand2_hold":   ("dand2_hold_tb.v", "zolp_dand2_1.v"),
            "dand2la_hold": ("dand2la_hold_tb.v", "zolp_dand2la_1.v")}
 

@@ -26,8 +26,8 @@ open items, which also names every cell, row and fault of the plan not built yet
 a row.
 
 It also needs Python 3 with the `klayout` module, numpy and pytest, ngspice, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout and OpenROAD, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and calls
-`make check`.
+KLayout and OpenROAD, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs make and patch with apt where
+they are missing and the Python packages with pip, checks that the other tools are on PATH, and calls `make check`.
 
 ## 3. Layout of the project
 
@@ -35,13 +35,13 @@ The folders are listed in the following table.
 
 | folder | content |
 |---|---|
-| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, lef, characterise/, liberty, verilog, datasheet, area |
+| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views; verilog/function/ holds the hand-written function models |
 | benches/ | ngspice decks behind the specification's rows and the budgets, the band trial |
 | flow/ | OpenROAD and KLayout scripts of the routed block |
 | signoff/ | zolp.toml, the locked zolp.limits.toml, pending |
-| tests/ | pytest, tests/cases, tests/fixtures, tests/faults |
+| tests/ | pytest, tests/cases (inputs the project writes), tests/faults (planted faults) |
 | doc/ | row template, design review, cell datasheets |
 
 ## 4. Run times
