@@ -55,6 +55,7 @@ of `.ci/run` on a clean clone with an empty HOME are listed in the following tab
 | 2026-12-20 | 62292a7, step-1 cells | 2 (`taskset -c 0,1`) | 12 min 12 s | 12 min 9 s | 10.3 min |
 | 2026-12-20 | e6b67a6, all 14 cells | 8 | 11 min 20 s | 11 min 17 s | |
 | 2026-12-20 | e6b67a6, all 14 cells | 2 (`taskset -c 0,1`) | 44 min 54 s | 44 min 51 s | 42.2 min, 556 ngspice runs |
+| 2026-12-20 | b4d6261, repairs of steps 1 to 4 | 8 | 13 min 55 s | 13 min 52 s | 12.5 min, 556 ngspice runs |
 
 In the 2-core run of e6b67a6 the checks' own times, from build/signoff/zolp/report.json, were 134 s for arcs, 103 s
 for logic, 87 s for spec, 51 s for abutment, 40 s for drc, 29 s for routed, 13 s for faults and under 10 s for each
