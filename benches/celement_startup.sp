@@ -12,11 +12,11 @@
 vfast vfast 0 pwl(0 0 {fast} {vdd})
 vslow vslow 0 pwl(0 0 {slow} {vdd})
 
-* Inputs at 0, PC on the supply as RESET holds it from t = 0
+* Inputs at 0, PC on the supply as RESET holds D(N+1) from t = 0, S at 0
 xc2f  0 0 qc2f vfast 0 zolp_c2_1
 xc2s  0 0 qc2s vslow 0 zolp_c2_1
-xac2f 0 0 vfast qac2f vfast 0 zolp_ac2_1
-xac2s 0 0 vslow qac2s vslow 0 zolp_ac2_1
+xac2f 0 0 vfast 0 qac2f vfast 0 zolp_ac2_1
+xac2s 0 0 vslow 0 qac2s vslow 0 zolp_ac2_1
 
 * Loads, 10 fF as in the other benches
 cc2f  qc2f  0 10f

@@ -360,3 +360,108 @@ without the delay and load of those wires.
 The case holds. The FIFO decks of step 5 for the token, margin and
 cycle-time runs include the routed block's extracted net parasitics at both
 corners.
+
+3. Review of the stage-control change
+=====================================
+
+The first drawings of steps 3 and 4 put a reset OR2 in front of every PC, and
+the lookahead twin's precharge window came out at -185 ps at tt and -292 ps at
+ss (section 2.4). The plan then changed. PC(N) is D(N+1) as a wire, RESET acts
+through a set input on the last C-element of each stage's detector, and the
+lookahead styles take EVALB = NAND(D(N+2), RESETB). A review of that change
+found the five faults below, and the plan was fixed before any cell of the
+change was drawn. The step that covers each is listed in the following table.
+
+====  ===========  ==========================================  ====================================================
+Id    Severity     Failing case                                Fix and coverage
+====  ===========  ==========================================  ====================================================
+S1    serious      Without the OR2, PC(N) falls before the     ``zolp_ac2_1`` opens its set path a fixed delay
+                   stage's input C-elements have cleared the   after PC falls (section 3.1). Built for LP2/2, row
+                   old word, so the asymmetric C-element can   ``stage_input_reset``. The LP2/1 stage waits for
+                   set on it                                   ``zolp_nand2_1`` (plan:input_reset_lp21)
+S2    serious      A set cell that falls only while PC = 1     S clears the state and Q = S OR state. Built in
+                   races its neighbour at reset release        ``zolp_ac2_1``, rows ``reset_release_forced``,
+                                                               ``reset_release_dones`` and
+                                                               ``reset_release_token`` on two chains of
+                                                               ``zolp_ac2_1`` with 400 ps skew in either order
+                                                               (section 3.3). The fault ``set_not_clearing``
+                                                               cuts S from ENABLE and fails
+                                                               ``reset_release_dones``
+S3    serious      With a set variant beside it, the central   The set input is in ``zolp_ac2_1`` itself, which
+                   ``zolp_ac2_1`` was used by no FIFO          routes in the block with S on the block's RESET port
+S4    moderate     The LP2 right end was late by one           FIFO environment, not built (plan:fifo_environment)
+                   detection
+S5    moderate     Environment-influence runs cost 92          Study runs outside CI, not built
+                   core-minutes on 2 cores                     (plan:timing_study)
+====  ===========  ==========================================  ====================================================
+
+3.1 Delayed enable of zolp_ac2_1
+--------------------------------
+
+The architecture, section 3.4, leaves a choice between a delay inside
+``zolp_ac2_1`` and a faster falling edge of ``zolp_c2_1``. Two trials decided
+it. Both were schematic decks in ngspice at tt and ss, run on 2026-12-20 and
+not committed. The first gave ``zolp_c2_1`` a second PMOS series pair, with
+both inputs falling in 200 ps into 10 fF. Its falling delay dropped from
+313.9 to 204.2 ps at tt and from 472.1 to 287.1 ps at ss. That gains 110 and
+185 ps, short of the 162 and 214 ps that LP2/1 misses by, with no room for
+wires. The second gave the asymmetric C-element ENABLE = NOR(PC, PCD, S), with
+PCD made from PC by two small inverters, and opened its set path 251 ps (tt)
+and 374 ps (ss) after PC fell. The delay in ``zolp_ac2_1`` was kept and
+``zolp_c2_1`` is unchanged.
+
+The drawn cell holds 23 transistors on 25 sites. A first drawing of 22 sites
+fed the keeper from Q. Characterisation stopped on it, because with PC low a
+falling S released the pull-up before Q had fallen, and the keeper set the
+cleared state again. The keeper is now fed from its own inverter of the state
+node, which costs three sites.
+
+The bench input_reset (benches/input_reset.sp) runs one token through three
+LP2/2 stages of extracted cells, with 10 fF of wire allowance on each done and
+5 fF on each detector net. Its figures from ``signoff sim signoff/zolp.toml
+input_reset`` of 2026-12-20 are listed in the following table.
+
+==========================================  ===========  ===========
+Figure                                      tt           ss
+==========================================  ===========  ===========
+Set path opened after PC(N) falls           394.3 ps     611.7 ps
+Input-reset margin                          467.0 ps     754.1 ps
+D(N) after the token has passed, over VDD   0.000        0.000
+==========================================  ===========  ===========
+
+The margin is wide because in this bench PC(N) falls only 73 ps (tt) after
+the old word has cleared. The margin of LP2/1, where stage N+1 evaluates
+early, is not measured yet.
+
+3.2 Stage areas with the new wiring
+-----------------------------------
+
+A stage now holds no reset OR2. Its done is set through the last
+C-element, and the lookahead styles take one ``zolp_nand2_1`` for EVALB. The
+areas per bit-stage from the cells' LEF are listed in the following table
+(``make gds`` of 2026-12-20). ``zolp_nand2_1`` is not drawn, so LP2/1 takes it
+at its floor of 5 sites, and PS0 and LP3/1 wait for ``zolp_c2s_1``.
+
+=======  ==================================================  ==================  ======
+Style    Cells of one stage                                  um2 per bit-stage   Target
+=======  ==================================================  ==================  ======
+LP2/2    4 dand2, 4 or2, 2 c2, ac2, tiehi, tielo             94.95               97
+LP2/1    4 dand2la, 4 or2, 2 c2, ac2, nand2 floor, ties      102.82              102
+=======  ==================================================  ==================  ======
+
+LP2/1 lies 0.82 um2 per bit-stage over its target, and stays on the pending
+list under plan:area_targets with this figure.
+
+3.3 Reset release
+-----------------
+
+The bench reset_release (benches/reset_release.sp) holds two chains of three
+``zolp_ac2_1`` as LP2 stage dones, each with PC(k) = D(k+1), 35 fF on each
+done and the chain's right neighbour released at once. The set pins see RESET
+fall 400 ps apart, rising to the right in one chain and to the left in the
+other. A token sets the last done between two resets, so that in the second
+reset only S can clear it. In ``signoff run signoff/zolp.toml`` of 2026-12-20
+every done stayed above 0.99 VDD while RESET held it and fell below 2e-7 VDD
+after each release, at tt and ss. In ``signoff run signoff/zolp.toml --only
+faults,rebuilt`` of the same day the fault ``set_not_clearing`` made
+``reset_release_dones`` fail.

@@ -2,9 +2,10 @@
 // zolp_rowtest.v  Routed test block of every zolp row cell
 // ------------------------------------------------------------------------------
 
-module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, DONE, VDD, VSS);
+module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, VDD, VSS);
   input        PC;
   input        EVALB;
+  input        RESET;
   input  [4:0] B0;
   input  [4:0] B1;
   output [4:0] Z0;
@@ -62,8 +63,9 @@ module zolp_rowtest (PC, EVALB, B0, B1, Z0, Z1, DONE, VDD, VSS);
   zolp_or2_1   done_1    (.A(gate_z0[1]), .B(gate_z1[1]), .Y(bit_done[1]), .VDD(VDD), .VSS(VSS));
   zolp_or2_1   done_2    (.A(gate_z0[2]), .B(gate_z1[2]), .Y(bit_done[2]), .VDD(VDD), .VSS(VSS));
 
-  // Completion tree, reset by the precharge net
+  // Completion tree, cleared by the precharge net and set by RESET
   zolp_c2_1    done_pair (.A(bit_done[0]), .B(bit_done[1]), .Q(pair_done), .VDD(VDD), .VSS(VSS));
-  zolp_ac2_1   done_all  (.A(pair_done), .B(bit_done[2]), .PC(precharge), .Q(early_done), .VDD(VDD), .VSS(VSS));
+  zolp_ac2_1   done_all  (.A(pair_done), .B(bit_done[2]), .PC(precharge), .S(RESET), .Q(early_done),
+                          .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_done  (.A(early_done), .Y(DONE), .VDD(VDD), .VSS(VSS));
 endmodule

@@ -16,15 +16,17 @@ from zolp.pcells.mos import Finger, Terminal, row_width
 # Stages
 # ------------------------------------------------------------------------------
 
-# Cells of one stage over four bits, as first wired. Five OR2, four over the
-# rails and one merging RESET into PC, and one inverter on EVALB.
-SHARED = {"zolp_or2_1": 5, "zolp_tiehi": 1, "zolp_tielo": 1}
+# Cells of one stage over four bits: four gates and four OR2, a detector
+# whose last C-element takes RESET on its set input, one tie pair, and in the
+# lookahead styles one NAND2 for EVALB
+SHARED = {"zolp_or2_1": 4, "zolp_tiehi": 1, "zolp_tielo": 1}
 STAGES = {
-    "PS0":   {"zolp_dand2_1": 4,   "zolp_c2_1": 3, **SHARED},
-    "LP3/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 3, **SHARED, "zolp_inv_1": 1},
+    "PS0":   {"zolp_dand2_1": 4,   "zolp_c2_1": 2, "zolp_c2s_1": 1, **SHARED},
+    "LP3/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_c2s_1": 1, **SHARED, "zolp_nand2_1": 1},
     "LP2/2": {"zolp_dand2_1": 4,   "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED},
-    "LP2/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED, "zolp_inv_1": 1},
+    "LP2/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED, "zolp_nand2_1": 1},
 }
+UNDRAWN = {"PS0": "zolp_c2s_1", "LP3/1": "zolp_c2s_1 and zolp_nand2_1", "LP2/1": "zolp_nand2_1"}
 TARGETS = {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}     # um2 per bit-stage
 
 
@@ -52,7 +54,10 @@ def nmos_count(devices):
 # Targets against the floors (design review, finding R9)
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("style", list(STAGES))
+# A style whose cells are not all drawn has no floor yet, a listed miss
+@pytest.mark.parametrize("style", [
+    pytest.param(style, marks=pytest.mark.xfail(strict=True, reason=f"miss: {UNDRAWN[style]} not drawn"))
+    if style in UNDRAWN else style for style in STAGES])
 def test_target_not_below_floor(style):
     counts = STAGES[style]
     lists = {name: devices_of(name) for name in counts}

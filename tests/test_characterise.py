@@ -246,8 +246,10 @@ def test_unreadable_screening_run_stops_the_build(tmp_path):
 WHEN = {
     "zolp_c2_1":  {"A-Q.rise": {"B": 1, "IQ": 0}, "B-Q.rise": {"A": 1, "IQ": 0},
                    "A-Q.fall": {"B": 0, "IQ": 1}, "B-Q.fall": {"A": 0, "IQ": 1}},
-    "zolp_ac2_1": {"A-Q.rise": {"B": 1, "PC": 0, "IQ": 0}, "B-Q.rise": {"A": 1, "PC": 0, "IQ": 0},
-                   "PC-Q.rise": {"A": 1, "B": 1, "IQ": 0}, "PC-Q.fall": {"IQ": 1}},
+    "zolp_ac2_1": {"A-Q.rise": {"B": 1, "PC": 0, "S": 0, "IQ": 0}, "B-Q.rise": {"A": 1, "PC": 0, "S": 0, "IQ": 0},
+                   "PC-Q.rise": {"A": 1, "B": 1, "S": 0, "IQ": 0}, "PC-Q.fall": {"S": 0, "IQ": 1},
+                   "S-Q.rise": {"IQ": 0},
+                   "S-Q.fall": lambda levels: not (levels["A"] and levels["B"] and not levels["PC"])},
 }
 CELEMENTS = sorted(WHEN)
 
@@ -255,6 +257,8 @@ CELEMENTS = sorted(WHEN)
 def meets(model, condition, state):
     vector, stored = state
     levels = {**model.levels(vector), **dict(zip(model.stored, stored))}
+    if callable(condition):
+        return condition(levels)
     return all(levels[pin] == level for pin, level in condition.items())
 
 
@@ -289,18 +293,24 @@ def test_completion_arcs_and_side_states():
         "zolp_c2_1":  {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
                        "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1)},
         "zolp_ac2_1": {"A-Q.rise": ("positive_unate", 1), "B-Q.rise": ("positive_unate", 1),
-                       "PC-Q.rise": ("negative_unate", 1), "PC-Q.fall": ("negative_unate", 4)},
+                       "PC-Q.rise": ("negative_unate", 1), "PC-Q.fall": ("negative_unate", 4),
+                       "S-Q.rise": ("positive_unate", 7), "S-Q.fall": ("positive_unate", 7)},
     }
 
 
-@pytest.mark.parametrize("name, start", [("zolp_c2_1", {"A": 0, "B": 0}), ("zolp_ac2_1", {"A": 0, "B": 0, "PC": 1})])
-def test_celement_powers_up_with_q_low(name, start):
+# Set cells power up cleared, with Q at S
+@pytest.mark.parametrize("name, starts", [
+    ("zolp_c2_1",  [{"A": 0, "B": 0}]),
+    ("zolp_ac2_1", [{"A": 0, "B": 0, "PC": 1, "S": 0}, {"A": 0, "B": 0, "PC": 1, "S": 1}]),
+])
+def test_celement_powers_up_cleared(name, starts):
     model = cells.MODELS[name]
     paths, _ = cells.explore(model)
-    powered = [state for state, path in paths.items() if len(path) == 1]
-    assert powered == [(tuple(start[pin] for pin in model.inputs), (0,))]
-    assert model.shown(powered[0]) == {"Q": 0}
-    assert all(path[0] == powered[0][0] for path in paths.values())
+    powered = sorted(state for state, path in paths.items() if len(path) == 1)
+    assert powered == [(tuple(start[pin] for pin in model.inputs), (0,)) for start in starts]
+    for state, start in zip(powered, starts):
+        assert model.shown(state) == {"Q": start.get("S", 0)}
+    assert all(path[0] in [state[0] for state in powered] for path in paths.values())
 
 
 @pytest.mark.parametrize("name", [*CELEMENTS, "zolp_dand2_1", "zolp_dand2la_1"])
@@ -343,7 +353,7 @@ def test_state_the_condition_excludes_is_never_simulated(tmp_path, name):
 
     # A data input moving while PC holds the state at 0 is no arc
     if "PC" in model.inputs:
-        assert not [job for job in runs if job.change.moved != "PC" and job.change.before[0][model.inputs.index("PC")]]
+        assert not [job for job in runs if job.change.moved in ("A", "B") and job.change.before[0][model.inputs.index("PC")]]
 
 
 @pytest.mark.parametrize("name, arc, state", [("zolp_c2_1", "A-Q.rise", 0), ("zolp_c2_1", "B-Q.fall", 0),

@@ -176,3 +176,17 @@ def test_one_refuses_zero_or_two_matches(kind, name, count):
 
 def test_one_finds_a_single_match():
     assert reader.parse(GROUPS).one("cell", "a").name == "a"
+
+
+# ------------------------------------------------------------------------------
+# State functions
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("state, written", [(None, "IQ"), ("S | IQ", "S | IQ")], ids=["node", "expression"])
+def test_state_function_of_a_held_output(state, written):
+    model = cells.MODELS["zolp_ac2_1"]
+    output = liberty.Output("Q", None, "IQ", [], None, state)
+    cell = liberty.Cell(model.name, 60.48, {pin: 0.003 for pin in model.inputs}, [output], model.tables)
+    pin = reader.parse(liberty.library_text(TT, [cell], "trial")).one("cell", model.name).one("pin", "Q")
+    assert pin.simple["internal_node"] == "IQ"
+    assert pin.simple["state_function"] == written

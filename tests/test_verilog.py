@@ -10,9 +10,10 @@ import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 
-# Testbench and model of each domino gate
+# Testbench and model of each cell that holds state
 BENCHES = {"dand2_hold":   ("dand2_hold_tb.v", "zolp_dand2_1.v"),
-           "dand2la_hold": ("dand2la_hold_tb.v", "zolp_dand2la_1.v")}
+           "dand2la_hold": ("dand2la_hold_tb.v", "zolp_dand2la_1.v"),
+           "ac2_set":      ("ac2_set_tb.v", "zolp_ac2_1.v")}
 
 
 def tool(name):
@@ -23,7 +24,7 @@ def tool(name):
 
 
 @pytest.mark.parametrize("name", sorted(BENCHES))
-def test_domino_model_holds_as_keeper(tmp_path, name):
+def test_model_holds_as_keeper(tmp_path, name):
     bench, model = BENCHES[name]
 
     # Compile

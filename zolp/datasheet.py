@@ -82,31 +82,37 @@ CELLS["zolp_c2_1"] = (
     "c2_startup_q keeps Q at most 0.1 VDD at both corners. With A and B apart at power-up the state is not defined, "
     "so both inputs must be held at 0 from t = 0, as RESET does in the pipelines.")
 CELLS["zolp_ac2_1"] = (
-    "asymmetric C-element",
-    "zolp_ac2_1 is a static asymmetric C-element. Q rises when A and B are both high while PC is low, falls when PC "
-    "is high, and holds its value otherwise. PC clears Q whatever A and B do. An inverter makes ENABLE = NOT PC. The "
-    "state node X = NOT Q is pulled down by A, B and ENABLE in series (NMOS 1.00/0.45 um) and up by one PMOS "
-    "(1.50/0.40 um) on ENABLE, and an inverter drives Q from it. In the LP2/2 and LP2/1 pipelines it makes a stage's "
-    "early done signal from two zolp_c2_1, with PC on the stage's PC(N).",
-    "While PC is low and A and B are not both high, a weak keeper (0.30/0.60 um) from Q back to X holds the state. "
-    "The Liberty files describe this with a statetable on the node IQ over PC, A and B. Q is cleared while PC is "
-    "high, set while !PC & A & B and held otherwise. A or B falling never moves Q, so the only arcs are A and B to Q "
-    "rising, each with the other input high and PC low, and PC to Q in both directions. PC to Q rising is timed with "
-    "A and B high, and PC to Q falling at the slowest of its four side states, A and B at either level. At power-up "
-    "with PC high the NMOS stack is cut and the PMOS on ENABLE conducts, so Q settles at 0. The bench "
-    "celement_startup (extracted netlist, VDD ramped from 0 V in 10 ns and in 100 us, A "
-    "and B at 0, PC on VDD, 10 fF load) reads Q at most 1.6 nV at tt and 72 nV at ss 1 us after the ramp, and the "
-    "row ac2_startup_q keeps Q at most 0.1 VDD at both corners. With PC low at power-up and A and B not both high the "
-    "state is not defined, and a C-element that powers up at 1 deadlocks LP2/2, so PC must be held high from t = 0, "
-    "as RESET does in the pipelines.")
+    "asymmetric C-element with set",
+    "zolp_ac2_1 is a static asymmetric C-element with a set input. Q = S | state. The state is set when A and B are "
+    "both high while PC and S are low, cleared while PC or S is high, and held otherwise. The state node X = NOT "
+    "state is pulled down by A, B and ENABLE in series (NMOS 1.00/0.45 um) and up by one PMOS (1.50/0.40 um) on "
+    "ENABLE, and Q = NAND(X, NOT S) drives the output. ENABLE = NOR(PC, PCD, S), where PCD is PC through two small "
+    "inverters. PC rising therefore clears the state at once, while the set path opens only a fixed delay after PC "
+    "falls. In the LP2/2 and LP2/1 pipelines it makes a stage's early done signal from two zolp_c2_1, with PC on "
+    "the stage's PC(N) = D(N+1) and S on RESET.",
+    "The delay after PC falls keeps the stage from setting again on the old word while its input C-elements are "
+    "still clearing it. It is in the PC to Q rising arc, which is timed with A and B high. Between PC falling and "
+    "PCD falling no transistor drives ENABLE, which holds its low level for that time. While S is high Q is high "
+    "and the state is cleared, and when S falls Q follows the cleared state to 0 whatever PC does, as the reset "
+    "release of a pipeline needs. A weak keeper (0.30/0.60 um) holds X through its own inverter XB = NOT X, never "
+    "from Q, which S forces high. Fed from Q, the keeper flipped the cleared state when S fell with PC low. The "
+    "Liberty files describe the cell with a statetable on the node IQ over PC, S, A and B and the state function "
+    "S | IQ. A or B falling never moves Q, so the arcs are A and B to Q rising, each with the other input high and "
+    "PC and S low, PC to Q in both directions, and S to Q in both directions. At power-up with PC high the state "
+    "clears, so Q settles at S. The bench celement_startup (extracted netlist, VDD ramped from 0 V in 10 ns and in "
+    "100 us, A, B and S at 0, PC on VDD, 10 fF load) reads Q at most 2.8 nV at tt and 283 nV at ss 1 us after the "
+    "ramp, and the row ac2_startup_q keeps Q at most 0.1 VDD at both corners. In one LP2/2 stage of extracted cells "
+    "(bench input_reset) the set path opens 394 ps at tt and 612 ps at ss after PC(N) falls, 467 and 754 ps after "
+    "the old word has cleared.")
 # Runs that made the bench figures of the special cases
 RUNS = {
     "zolp_dand2la_1": "The twin_early delays come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figures "
                       "early_ps and late_ps of its run logs build/signoff/zolp/spec/twin_early/tt and ss.",
     "zolp_c2_1":      "The celement_startup levels come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figure "
                       "c2_q_over_vdd times VDD, in its run logs build/signoff/zolp/spec/celement_startup/tt and ss.",
-    "zolp_ac2_1":     "The celement_startup levels come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figure "
-                      "ac2_q_over_vdd times VDD, in its run logs build/signoff/zolp/spec/celement_startup/tt and ss.",
+    "zolp_ac2_1":     "The celement_startup levels and the input_reset times come from ``signoff run signoff/zolp.toml`` "
+                      "of 2026-12-20, figures ac2_q_over_vdd times VDD, enable_delay_ps and margin_ps, in its run logs "
+                      "build/signoff/zolp/spec/celement_startup and input_reset, tt and ss.",
 }
 
 for count in (1, 2, 4, 8):

@@ -2,7 +2,7 @@
 # __init__.py  Cell registry of the zolp library
 # ------------------------------------------------------------------------------
 
-from zolp.cells import completion, dand2, logic, row
+from zolp.cells import completion, control, dand2, logic, row
 
 CELLS = {
     "zolp_tap":     row.tap,
@@ -18,5 +18,5 @@ CELLS = {
     "zolp_dand2la_1": dand2.dand2la_1,
     "zolp_or2_1":     completion.or2_1,
     "zolp_c2_1":      completion.c2_1,
-    "zolp_ac2_1":     completion.ac2_1,
+    "zolp_ac2_1":     control.ac2_1,
 }

@@ -106,86 +106,41 @@ def or2_1(layout):
 
 
 # ------------------------------------------------------------------------------
-# zolp_c2_1 and zolp_ac2_1, static C-elements with a weak keeper
+# zolp_c2_1, static Muller C-element with a weak keeper
 # ------------------------------------------------------------------------------
 
-# Gate columns: output inverter, keeper, A, B, then the enable and the PC inverter
+# Gate columns: output inverter, keeper, A, B
 C2_SITES    = 9
 C2_COLUMNS  = [0.72, 1.625, 2.64, 3.60]
 C2_PINS     = {"A": (2.495, 1.69, 2.785, 2.01),
                "B": (3.455, 1.69, 3.745, 2.01)}
 
-AC2_SITES   = 12
-AC2_COLUMNS = [0.72, 1.625, 2.53, 3.23, 3.93, 4.76]
-AC2_PINS    = {"A":  (2.40,  1.70, 2.785, 2.00),
-               "B":  (2.975, 2.20, 3.36,  2.50),
-               "PC": (4.415, 1.75, 4.87,  2.05)}
-AC2_RUN       = 3.40    # state node over A and B, in the PMOS band
-AC2_RUN_WIDTH = 0.20
-
 
 def c2_1(layout):
-    return draw_celement(layout, "zolp_c2_1", enable=False)
+    """The C-element, Q = NOT X. The stacks drive X and the keeper holds it."""
+    canvas, width = frame(layout, "zolp_c2_1", C2_SITES)
+    stack_n, stack_p = celement.stacks(("A", "B"), "X")
 
-
-def ac2_1(layout):
-    return draw_celement(layout, "zolp_ac2_1", enable=True)
-
-
-def draw_celement(layout, name, enable):
-    """The C-element, Q = NOT X. The stacks drive X and the keeper holds it.
-    With enable, a PC inverter drives ENABLE, the stack's third NMOS and the
-    lone pull-up, so that A and B never lift X and PC alone clears Q."""
-    columns = AC2_COLUMNS if enable else C2_COLUMNS
-    pins = AC2_PINS if enable else C2_PINS
-    canvas, width = frame(layout, name, AC2_SITES if enable else C2_SITES)
-    stack_n, stack_p = celement.stacks(("A", "B"), "X", "ENABLE" if enable else None)
-
-    # NMOS row: output inverter, keeper, stack, PC inverter
-    nmos = chain([Terminal("Q"), Finger("X", 1.00, N_LENGTH)], keeper.nmos("Q", "X"), stack_n,
-                 [Finger("PC", 1.00, N_LENGTH), Terminal("ENABLE")] if enable else [])
-    n = finger_row(canvas, "n", 0, nmos, columns)
-
-    # PMOS rows: output inverter and keeper, then the pull-up and PC inverter beyond A and B
-    left_pmos = chain([Terminal("Q"), Finger("X", 1.50, P_LENGTH)], keeper.pmos("Q", "X"))
-    if enable:
-        right_pmos = chain(stack_p, [Finger("PC", 1.50, P_LENGTH), Terminal("ENABLE")])
-        rows = [finger_row(canvas, "p", 0, left_pmos, columns[:2]),
-                finger_row(canvas, "p", 0, right_pmos, columns[4:])]
-        pmos = left_pmos + right_pmos
-        pmos_gates = rows[0].gates + [None, None] + rows[1].gates
-    else:
-        pmos = chain(left_pmos, stack_p)
-        rows = [finger_row(canvas, "p", 0, pmos, columns)]
-        pmos_gates = rows[0].gates
-    for nmos_gate, pmos_gate in zip(n.gates, pmos_gates):
-        if pmos_gate is not None:
-            join_gate(canvas, nmos_gate, pmos_gate, JOG)
+    # Rows: output inverter, keeper, stack
+    nmos = chain([Terminal("Q"), Finger("X", 1.00, N_LENGTH)], keeper.nmos("Q", "X"), stack_n)
+    pmos = chain([Terminal("Q"), Finger("X", 1.50, P_LENGTH)], keeper.pmos("Q", "X"), stack_p)
+    n = finger_row(canvas, "n", 0, nmos, C2_COLUMNS)
+    p = finger_row(canvas, "p", 0, pmos, C2_COLUMNS)
+    for nmos_gate, pmos_gate in zip(n.gates, p.gates):
+        join_gate(canvas, nmos_gate, pmos_gate, JOG)
 
     # Inputs
-    input_pin(canvas, "A", pins["A"], n.gates[2])
-    input_pin(canvas, "B", pins["B"], n.gates[3])
+    input_pin(canvas, "A", C2_PINS["A"], n.gates[2])
+    input_pin(canvas, "B", C2_PINS["B"], n.gates[3])
 
     # State node X, keeper drains to the inverter gate
-    state_left, state_right = column_strip(canvas, n.columns[2], rows[0].columns[2])
-    pad(canvas, columns[0], CONTACT_HIGH, columns[0], state_right, n.gates[0])
+    _, state_right = column_strip(canvas, n.columns[2], p.columns[2])
+    pad(canvas, C2_COLUMNS[0], CONTACT_HIGH, C2_COLUMNS[0], state_right, n.gates[0])
 
     # Output Q to the keeper gate
-    output_strip(canvas, "Q", n.columns[0], rows[0].columns[0])
-    pad(canvas, columns[1], CONTACT_LOW, OUTPUT_LEFT, columns[1], n.gates[1])
+    output_strip(canvas, "Q", n.columns[0], p.columns[0])
+    pad(canvas, C2_COLUMNS[1], CONTACT_LOW, OUTPUT_LEFT, C2_COLUMNS[1], n.gates[1])
 
-    if enable:
-        # State node on to the pull-up, over A and B
-        pull_up = rows[1].columns[0]
-        wire(canvas, state_left, AC2_RUN, pull_up[2], AC2_RUN + AC2_RUN_WIDTH)
-
-        # PC inverter, its output ENABLE back to the third NMOS and the pull-up
-        input_pin(canvas, "PC", pins["PC"], n.gates[5])
-        _, enable_right = column_strip(canvas, n.columns[4], rows[1].columns[2])
-        pad(canvas, columns[4], CONTACT_HIGH, columns[4], enable_right, n.gates[4])
-
-    supplies(canvas, n, rows)
-    ports = {"A": "INPUT", "B": "INPUT"}
-    ports.update({"PC": "INPUT"} if enable else {})
-    ports.update({"Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+    supplies(canvas, n, [p])
+    ports = {"A": "INPUT", "B": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     return Cell(canvas, width, "CORE", ports, fingers(nmos, "n") + fingers(pmos, "p"))

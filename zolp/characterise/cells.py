@@ -45,6 +45,7 @@ class Model:
     functions:  dict = None            # Liberty function of each output
     tables:     tuple = ()             # Liberty statetables, (inputs, node, rows)
     held:       dict = None            # output: its statetable node
+    states:     dict = None            # output: its state function, where not the node alone
     stored:     tuple = ()
     update:     object = None          # (levels, stored) -> stored
     legal:      object = None          # levels -> bool
@@ -206,20 +207,29 @@ def _c2_nodes(levels, stored):
     return {"x": 1 - stored["IQ"]}
 
 
-# Asymmetric C-element: PC clears the state node whatever A and B do, and
-# with PC low it is set while A and B are both high.
+# Asymmetric C-element with set: PC or S clears the state node whatever A and
+# B do, and with both low it is set while A and B are both high. Q = S | IQ.
 def _ac2_update(levels, stored):
-    if levels["PC"]:
+    if levels["PC"] or levels["S"]:
         return {"IQ": 0}
     return {"IQ": stored["IQ"] | (levels["A"] & levels["B"])}
 
 
+def _ac2_show(levels, stored):
+    return {"Q": levels["S"] | stored["IQ"]}
+
+
+# Seed the series nodes too: without them the operating point of a held
+# clear state fell to the set one
 def _ac2_nodes(levels, stored):
-    return {"x": 1 - stored["IQ"], "enable": 1 - levels["PC"]}
+    pc, s = levels["PC"], levels["S"]
+    return {"x": 1 - stored["IQ"], "xb": stored["IQ"], "enable": 1 - (pc | s), "n1": 1 - pc, "pcd": pc, "sb": 1 - s,
+            "e1": 1, "e2": 1, "m2": 0, "m3": 0}
 
 
 C2_TABLES  = (("A B", "IQ", ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")),)
-AC2_TABLES = (("PC A B", "IQ", ("H - - : - : L", "L H H : - : H", "L L - : - : N", "L H L : - : N")),)
+AC2_TABLES = (("PC S A B", "IQ", ("H - - - : - : L", "L H - - : - : L", "L L H H : - : H", "L L L - : - : N",
+                                   "L L H L : - : N")),)
 
 MODELS = {
     "zolp_tiehi":   Model("zolp_tiehi", (), ("HI",), 1, lambda levels, stored: {"HI": 1}, {"HI": "1"}),
@@ -231,8 +241,8 @@ MODELS = {
     "zolp_c2_1":    Model("zolp_c2_1", ("A", "B"), ("Q",), 1, _c2_show, tables=C2_TABLES, held={"Q": "IQ"},
                           stored=("IQ",), update=_c2_update, start=lambda levels: not levels["A"] and not levels["B"],
                           nodes=_c2_nodes),
-    "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC"), ("Q",), 1, _c2_show, tables=AC2_TABLES, held={"Q": "IQ"},
-                          stored=("IQ",), update=_ac2_update,
+    "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC", "S"), ("Q",), 1, _ac2_show, tables=AC2_TABLES, held={"Q": "IQ"},
+                          states={"Q": "S | IQ"}, stored=("IQ",), update=_ac2_update,
                           start=lambda levels: levels["PC"] == 1 and not levels["A"] and not levels["B"],
                           nodes=_ac2_nodes),
     "zolp_dand2_1": Model("zolp_dand2_1", ("A0", "A1", "B0", "B1", "PC"), ("Z0", "Z1"), 1, _dand2_show,

@@ -54,6 +54,7 @@ class Output:
     node:     str = None
     timing:   list = dataclasses.field(default_factory=list)
     max_load: float = None
+    state:    str = None       # state function, where not the node alone
 
 
 @dataclasses.dataclass
@@ -144,7 +145,8 @@ def cell_text(cell, grids):
         if output.function is not None:
             lines.append(f"      function : \"{output.function}\";\n")
         if output.node is not None:
-            lines.append(f"      internal_node : \"{output.node}\";\n      state_function : \"{output.node}\";\n")
+            lines.append(f"      internal_node : \"{output.node}\";\n"
+                         f"      state_function : \"{output.state or output.node}\";\n")
         if output.max_load is not None:
             lines.append(f"      max_capacitance : {number(output.max_load)};\n")
         lines += [timing_text(timing, grids) for timing in output.timing]

@@ -142,7 +142,7 @@ class Plan:
         slews, loads = grid.SLEWS, grid.loads(model.drive)
         shape = (len(slews), len(loads))
         outputs = {pin: liberty.Output(pin, (model.functions or {}).get(pin), (model.held or {}).get(pin), [],
-                                       loads[-1] if model.inputs else None)
+                                       loads[-1] if model.inputs else None, (model.states or {}).get(pin))
                    for pin in model.outputs}
 
         # Arcs, each at its slowest side state

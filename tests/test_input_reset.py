@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# test_input_reset.py  Input-reset bench against a hand calculation
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+from zolp import liberty
+from zolp.characterise.liberty import Table
+
+ROOT    = pathlib.Path(__file__).resolve().parents[1]
+TYPICAL = ROOT / "lib" / "zolp_tt_3p30V_27C.lib"
+EVENTS  = ("t_d0_rise", "t_cn0_fall", "t_cn1_fall", "t_d1_rise", "t_d1_fall", "t_enable", "margin_ps")
+
+# Wire allowance of the bench, pF
+DONE_WIRE     = 0.010
+DETECTOR_WIRE = 0.005
+
+# Hand and bench may differ by this much. The hand calculation takes each
+# arc at an estimated slew and load. At tt it gave 509 ps against the bench's
+# 467 ps, and 599 ps with the C-element's rising edge in place of its falling
+# one (signoff sim of 2026-12-20).
+TOLERANCE = 60.0    # ps
+
+
+# ------------------------------------------------------------------------------
+# Bench output
+# ------------------------------------------------------------------------------
+
+def figures(text, corner="tt"):
+    """{name: value} of the bench's summary line at one corner."""
+    lines = [line for line in text.splitlines() if line.startswith(f"input_reset {corner}: ")]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} summary lines of input_reset at {corner}")
+    found = {}
+    for item in lines[0].split(": ", 1)[1].split(", "):
+        name, _, value = item.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ValueError(f"input_reset: {item!r} is not a figure") from None
+    missing = [name for name in EVENTS if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise ValueError(f"input_reset prints no {', '.join(missing)}")
+    return found
+
+
+@pytest.fixture(scope="module")
+def bench():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    run = subprocess.run(["signoff", "sim", "signoff/zolp.toml", "input_reset", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return figures(run.stdout)
+
+
+# ------------------------------------------------------------------------------
+# Hand calculation from the Liberty tables
+# ------------------------------------------------------------------------------
+
+def library():
+    if not TYPICAL.exists():
+        pytest.fail(f"{TYPICAL.relative_to(ROOT)} is missing; run make lib")
+    return liberty.read(TYPICAL)
+
+
+def capacitance(lib, cell, pin):
+    return float(lib.one("cell", cell).one("pin", pin).simple["capacitance"])
+
+
+def arc(lib, cell, pin, related, kind, slew, load):
+    """One table of an arc at (slew ns, load pF), the worst of its timing groups."""
+    templates = {group.name: group for group in lib.groups if group.kind.endswith("_template")}
+    values = []
+    for timing in lib.one("cell", cell).one("pin", pin).all("timing"):
+        if timing.simple.get("related_pin") != related:
+            continue
+        for group in timing.all(kind):
+            slews, loads, rows = liberty.table(group, templates[group.name])
+            values.append(Table(tuple(slews), tuple(loads), rows).at(slew, load))
+    if not values:
+        raise ValueError(f"{cell} has no {kind} from {related} to {pin}")
+    return max(values)
+
+
+def hand_margin(lib, c2_edge="fall"):
+    """Margin in ps. With the detector times of stages N and N+2 equal, it is
+    2 T_EVAL + t(ac2 PC to Q falling) + enable delay - T_PRECH - t(or2 falling)
+    - t(c2 edge), the enable delay being PC to Q rising less A to Q rising."""
+    gate_load = capacitance(lib, "zolp_or2_1", "A") + capacitance(lib, "zolp_dand2_1", "B1")
+    done_load = 4 * capacitance(lib, "zolp_dand2_1", "PC") + capacitance(lib, "zolp_ac2_1", "PC") + DONE_WIRE
+    c2_load = capacitance(lib, "zolp_ac2_1", "A") + DETECTOR_WIRE
+    or2_load = capacitance(lib, "zolp_c2_1", "A")
+
+    # Slews of the nets that drive each arc
+    done_rise = arc(lib, "zolp_ac2_1", "Q", "A", "rise_transition", 0.2, done_load)
+    done_fall = arc(lib, "zolp_ac2_1", "Q", "PC", "fall_transition", done_rise, done_load)
+    gate_rise = arc(lib, "zolp_dand2_1", "Z1", "B1", "rise_transition", 0.1, gate_load)
+    gate_fall = arc(lib, "zolp_dand2_1", "Z1", "PC", "fall_transition", done_rise, gate_load)
+    or2_fall = arc(lib, "zolp_or2_1", "Y", "A", "fall_transition", gate_fall, or2_load)
+
+    # Terms, ns
+    evaluate = arc(lib, "zolp_dand2_1", "Z1", "B1", "cell_rise", gate_rise, gate_load)
+    precharge = arc(lib, "zolp_dand2_1", "Z1", "PC", "cell_fall", done_rise, gate_load)
+    or2 = arc(lib, "zolp_or2_1", "Y", "A", "cell_fall", gate_fall, or2_load)
+    c2 = arc(lib, "zolp_c2_1", "Q", "A", f"cell_{c2_edge}", or2_fall, c2_load)
+    clear = arc(lib, "zolp_ac2_1", "Q", "PC", "cell_fall", done_rise, done_load)
+    enable = (arc(lib, "zolp_ac2_1", "Q", "PC", "cell_rise", done_fall, done_load)
+              - arc(lib, "zolp_ac2_1", "Q", "A", "cell_rise", 0.2, done_load))
+    return (2 * evaluate + clear + enable - precharge - or2 - c2) * 1e3
+
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+def test_margin_runs_from_the_last_data_input(bench):
+    last = max(bench["t_cn0_fall"], bench["t_cn1_fall"])
+    assert bench["margin_ps"] == pytest.approx((bench["t_enable"] - last) * 1e12, abs=0.1)
+    assert bench["t_d1_fall"] < bench["t_enable"]
+
+
+def test_margin_matches_hand_calculation(bench):
+    assert bench["margin_ps"] == pytest.approx(hand_margin(library()), abs=TOLERANCE)
+
+
+def test_hand_calculation_tells_a_swapped_edge(bench):
+    assert abs(hand_margin(library(), "rise") - bench["margin_ps"]) > TOLERANCE
+
+
+LINE = ("input_reset tt: t_d0_rise=4.8766e-09, t_cn0_fall=5.4936e-09, t_cn1_fall=5.4928e-09, t_d1_rise=5.0411e-09, "
+        "t_d1_fall=5.5663e-09, t_enable=5.9606e-09, margin_ps=467.02")
+
+
+def test_summary_line_is_read():
+    assert figures(LINE)["margin_ps"] == pytest.approx(467.02)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("",                                             "0 summary lines"),
+    (LINE + "\n" + LINE,                             "2 summary lines"),
+    (LINE.replace("margin_ps=467.02", "margin_ps=failed"), "not a figure"),
+    (LINE.replace(", t_enable=5.9606e-09", ""),      "no t_enable"),
+    (LINE.replace("467.02", "nan"),                  "no margin_ps"),
+    (LINE.replace("input_reset tt", "input_reset ss"), "0 summary lines"),
+], ids=["empty", "twice", "garbled", "missing", "not-a-number", "other-corner"])
+def test_bad_summary_fails(text, says):
+    with pytest.raises(ValueError, match=says):
+        figures(text)

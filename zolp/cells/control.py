@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------------------
+# control.py  Stage control cells with set inputs
+# ------------------------------------------------------------------------------
+
+from zolp import layers, rules, template
+from zolp.cells.completion import fingers, supplies
+from zolp.cells.dand2 import CONTACT_HIGH, CONTACT_LOW, CONTACT_MID, jumper, pad, via, wire
+from zolp.cells.frame import Cell, frame
+from zolp.pcells import keeper, stack
+from zolp.pcells.mos import Finger, Terminal, chain, finger_row, gate_contact, join_gate
+
+N_LENGTH = template.NMOS_LENGTH
+P_LENGTH = template.PMOS_LENGTH
+NARROW   = 0.30    # one contact, Cnt.a plus twice Cnt.c
+JOG      = 2.30    # gate columns step from the NMOS to the PMOS length
+HALF     = rules.CNT_A / 2
+LANDING  = rules.V1_A / 2 + 0.01    # half width of a Via1 landing across its Metal1
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def centre(item):
+    """Centre of a placed gate or contact column."""
+    return round((item[1] + item[2]) / 2, 4)
+
+
+def down_contact(canvas, gate, y, left, right):
+    """Gate contact of a PMOS-only gate below its band, GatPoly run down to it."""
+    x = centre(gate)
+    canvas.rect(layers.GATPOLY, gate[1], y, gate[2], gate[3] + rules.GAT_C)
+    low, high = y - HALF, y + HALF
+    return gate_contact(canvas, x, y, gate[1], gate[2],
+                        pad=(min(left, x - HALF - rules.M1_C1), low, max(right, x + HALF + rules.M1_C1), high))
+
+
+def stub(canvas, x, top, y):
+    """Metal1 from a gate contact at height top down to a Via1 landing at y."""
+    low = y - rules.V1_A / 2 - rules.V1_C1
+    wire(canvas, x - LANDING, low, x + LANDING, top)
+
+
+def landing(x, y, tall=True):
+    """Metal1 box of a Via1 landing at (x, y) for a pin, 0.21 by 0.29 um."""
+    across, along = LANDING, rules.V1_A / 2 + rules.V1_C1
+    return (x - across, y - along, x + across, y + along) if tall else (x - along, y - across, x + along, y + across)
+
+
+def strap(canvas, column, bottom, top):
+    """Metal1 on a contact column from bottom to top."""
+    wire(canvas, column[1], min(bottom, column[3]), column[2], max(top, column[4]))
+
+
+# ------------------------------------------------------------------------------
+# zolp_ac2_1, asymmetric C-element with set and delayed enable
+# ------------------------------------------------------------------------------
+
+# Gate columns of the NMOS rows and of the PMOS rows above them
+AC2_SITES        = 25
+AC2_NMOS_LEFT    = [0.72, 1.55]                                     # S, PC into the delay
+AC2_NMOS_MIDDLE  = [2.89, 3.72, 5.02, 5.85, 6.55, 7.25, 8.155]      # N1, S, PC, ENABLE, B, A, keeper
+AC2_NMOS_RIGHT   = [9.57, 10.40, 11.18]                             # XB inverter, SB, X
+AC2_PMOS_MIDDLE  = [2.89, 3.72, 4.37, 5.02]                         # N1, S, PCD, PC
+AC2_PMOS_RIGHT   = [6.55, 8.155]                                    # ENABLE, keeper
+
+# Metal2 jumpers in the NMOS band, below every pin
+AC2_JUMPER_SB    = 0.70
+AC2_JUMPER_S     = 1.11
+AC2_JUMPER_PC    = 1.52
+AC2_JUMPER_XB    = 1.52    # right of the PC jumper's end
+AC2_XB_DROP      = 9.17    # XB from the PMOS drain down to its jumper, on Metal2
+
+# Pins on the Metal2 tracks x = 0.24 + 0.48 n
+AC2_TRACK_S      = 0.72
+AC2_TRACK_PC     = 1.20
+AC2_TRACK_B      = 6.48
+AC2_TRACK_A      = 6.96
+AC2_TRACK_Q      = 11.76
+AC2_PCD_RISER    = 3.21    # PCD from the NMOS side's row up to the PMOS side's
+AC2_SB_VIA       = 0.315   # on the SB drains, its landing 0.09 inside the cell edge
+
+
+def ac2_1(layout):
+    """Q = S OR state. ENABLE = NOR(PC, PCD, S) lets A, B pull the state
+    node X down; PCD, PC through two small inverters, holds ENABLE low a
+    fixed delay after PC falls, while PC rising clears X at once."""
+    canvas, width = frame(layout, "zolp_ac2_1", AC2_SITES)
+
+    # NMOS rows: delay's first inverter and SB inverter, the delay's second
+    # inverter, the NOR and the state node, then the keeper's inverter and the NAND
+    n_left_items = [Terminal("SB"), Finger("S", NARROW, N_LENGTH), Terminal("VSS"),
+                    Finger("PC", NARROW, N_LENGTH), Terminal("N1")]
+    n_middle_items = chain([Terminal("PCD"), Finger("N1", NARROW, N_LENGTH), Terminal("VSS"),
+                            Finger("S", NARROW, N_LENGTH), Terminal("ENABLE"), Finger("PC", 1.00, N_LENGTH)],
+                           stack.series(("A", "B", "ENABLE"), "X", "VSS")[::-1],
+                           keeper.nmos("XB", "X", reverse=True))
+    n_right_items = chain([Terminal("XB"), Finger("X", NARROW, N_LENGTH)],
+                          stack.series(("X", "SB"), "Q", "VSS")[::-1])
+    n_left = finger_row(canvas, "n", 0, n_left_items, AC2_NMOS_LEFT)
+    n_middle = finger_row(canvas, "n", 0, n_middle_items, AC2_NMOS_MIDDLE)
+    n_right = finger_row(canvas, "n", 0, n_right_items, AC2_NMOS_RIGHT)
+
+    # PMOS rows: the same inverters, the NOR's series stack, the pull-up and
+    # keeper, then the keeper's inverter and the NAND
+    p_left_items = [Terminal("SB"), Finger("S", NARROW, P_LENGTH), Terminal("VDD"),
+                    Finger("PC", NARROW, P_LENGTH), Terminal("N1")]
+    p_middle_items = chain([Terminal("PCD"), Finger("N1", NARROW, P_LENGTH), Terminal("VDD")],
+                           stack.series(("S", "PCD", "PC"), "VDD", "ENABLE", 1.50, P_LENGTH))
+    p_right_items = chain([Terminal("VDD"), Finger("ENABLE", 1.50, P_LENGTH), Terminal("X")],
+                          keeper.pmos("XB", "X", reverse=True))
+    p_end_items = [Terminal("XB"), Finger("X", NARROW, P_LENGTH), Terminal("VDD"), Finger("SB", 1.50, P_LENGTH),
+                   Terminal("Q"), Finger("X", 1.50, P_LENGTH), Terminal("VDD")]
+    p_left = finger_row(canvas, "p", 0, p_left_items, AC2_NMOS_LEFT)
+    p_middle = finger_row(canvas, "p", 0, p_middle_items, AC2_PMOS_MIDDLE)
+    p_right = finger_row(canvas, "p", 0, p_right_items, AC2_PMOS_RIGHT)
+    p_end = finger_row(canvas, "p", 0, p_end_items, AC2_NMOS_RIGHT)
+
+    # Gate columns shared by both rows
+    for nmos_gate, pmos_gate in [(n_left.gates[0], p_left.gates[0]), (n_left.gates[1], p_left.gates[1]),
+                                 (n_middle.gates[0], p_middle.gates[0]), (n_middle.gates[1], p_middle.gates[1]),
+                                 (n_middle.gates[2], p_middle.gates[3]), (n_middle.gates[6], p_right.gates[1]),
+                                 (n_right.gates[0], p_end.gates[0]), (n_right.gates[1], p_end.gates[1]),
+                                 (n_right.gates[2], p_end.gates[2])]:
+        join_gate(canvas, nmos_gate, pmos_gate, JOG)
+
+    # SB from both left drains to the output NAND, on a jumper
+    sb_n, sb_p = n_left.columns[0], p_left.columns[0]
+    wire(canvas, min(sb_n[1], sb_p[1]), AC2_JUMPER_SB, max(sb_n[2], sb_p[2]), sb_p[4])
+    sb_gate = n_right.gates[1]
+    pad(canvas, centre(sb_gate), CONTACT_LOW, centre(sb_gate), centre(sb_gate), sb_gate)
+    stub(canvas, centre(sb_gate), CONTACT_LOW + HALF, AC2_JUMPER_SB)
+    jumper(canvas, AC2_SB_VIA, centre(sb_gate), AC2_JUMPER_SB)
+
+    # S pin over the SB inverter, jumper to the NOR's S
+    s_left, s_right = n_left.gates[0], n_middle.gates[1]
+    pad(canvas, centre(s_left), CONTACT_MID, centre(s_left), centre(s_left), s_left)
+    stub(canvas, centre(s_left), CONTACT_MID + HALF, AC2_JUMPER_S)
+    canvas.pin("S", *landing(AC2_TRACK_S, CONTACT_MID))
+    pad(canvas, centre(s_right), CONTACT_LOW, centre(s_right), centre(s_right), s_right)
+    stub(canvas, centre(s_right), CONTACT_LOW + HALF, AC2_JUMPER_S)
+    jumper(canvas, centre(s_left), centre(s_right), AC2_JUMPER_S)
+
+    # PC pin over the delay's first inverter, jumper to the NOR's PC
+    pc_left, pc_right = n_left.gates[1], n_middle.gates[2]
+    pad(canvas, centre(pc_left), CONTACT_MID, AC2_TRACK_PC - LANDING, centre(pc_left), pc_left)
+    stub(canvas, centre(pc_left), CONTACT_MID + HALF, AC2_JUMPER_PC)
+    canvas.pin("PC", AC2_TRACK_PC - LANDING, CONTACT_MID - 0.145, centre(pc_left) + LANDING, CONTACT_MID + 0.145)
+    pad(canvas, centre(pc_right), CONTACT_LOW, centre(pc_right), centre(pc_right), pc_right)
+    stub(canvas, centre(pc_right), CONTACT_LOW + HALF, AC2_JUMPER_PC)
+    jumper(canvas, centre(pc_left), centre(pc_right), AC2_JUMPER_PC)
+
+    # N1 from the first inverter's drains to the second inverter's gate
+    n1_n, n1_p = n_left.columns[-1], p_left.columns[-1]
+    wire(canvas, min(n1_n[1], n1_p[1]), n1_n[3], max(n1_n[2], n1_p[2]), n1_p[4])
+    n1_gate = n_middle.gates[0]
+    pad(canvas, centre(n1_gate), CONTACT_MID, n1_n[1], centre(n1_gate), n1_gate)
+
+    # PCD from the second inverter's drains to the NOR's PCD gate, the NMOS
+    # drain up to the low row and round the N1 contact to the high row
+    pcd_n, pcd_p = n_middle.columns[0], p_middle.columns[0]
+    pcd_gate = p_middle.gates[2]
+    low, high = CONTACT_LOW - HALF, CONTACT_HIGH + HALF
+    strap(canvas, pcd_n, pcd_n[3], CONTACT_LOW + HALF)
+    wire(canvas, pcd_n[1], low, AC2_PCD_RISER + rules.CNT_A, CONTACT_LOW + HALF)
+    wire(canvas, AC2_PCD_RISER, low, AC2_PCD_RISER + rules.CNT_A, high)
+    strap(canvas, pcd_p, CONTACT_HIGH - HALF, pcd_p[4])
+    down_contact(canvas, pcd_gate, CONTACT_HIGH, pcd_p[1], centre(pcd_gate))
+
+    # ENABLE from the NOR's drains to the stack's foot and the pull-up gate
+    en_n, en_p = n_middle.columns[2], p_middle.columns[-1]
+    foot, pull_up = n_middle.gates[3], p_right.gates[0]
+    strap(canvas, en_n, en_n[3], CONTACT_MID + HALF)
+    strap(canvas, en_p, CONTACT_MID - HALF, en_p[4])
+    pad(canvas, centre(foot), CONTACT_MID, en_n[1], centre(foot), foot)
+    riser = centre(foot) - HALF
+    wire(canvas, riser, CONTACT_MID - HALF, riser + rules.CNT_A, high)
+    down_contact(canvas, pull_up, CONTACT_HIGH, riser, centre(pull_up))
+
+    # Inputs A and B on the low row. B's Metal1 caps its contact above and
+    # below, so that A's landing keeps M1.b
+    b_gate, a_gate = n_middle.gates[4], n_middle.gates[5]
+    b_box = landing(AC2_TRACK_B, CONTACT_LOW)
+    b_box = (b_box[0] - 0.065, b_box[1], centre(b_gate) + HALF, b_box[3])
+    canvas.rect(layers.GATPOLY, b_gate[1], b_gate[4] - rules.GAT_C, b_gate[2], CONTACT_LOW)
+    gate_contact(canvas, centre(b_gate), CONTACT_LOW, b_gate[1], b_gate[2], pad=b_box)
+    canvas.pin("B", *b_box)
+    pad(canvas, centre(a_gate), CONTACT_LOW, AC2_TRACK_A, centre(a_gate), a_gate)
+    canvas.pin("A", *landing(AC2_TRACK_A, CONTACT_LOW))
+
+    # State node X, both drains to the gates of the keeper's inverter and the NAND
+    x_n, x_p = n_middle.columns[4], p_right.columns[1]
+    strap(canvas, x_n, x_n[3], CONTACT_MID + HALF)
+    strap(canvas, x_p, CONTACT_MID - HALF, x_p[4])
+    xb_gate, x_gate = n_right.gates[0], n_right.gates[2]
+    pad(canvas, centre(xb_gate), CONTACT_MID, x_p[1], centre(xb_gate), xb_gate)
+    pad(canvas, centre(x_gate), CONTACT_MID, centre(xb_gate), centre(x_gate), x_gate)
+
+    # XB from both drains of its inverter to the keeper gate, on Metal2
+    xb_n, xb_p = n_right.columns[0], p_end.columns[0]
+    keeper_gate = n_middle.gates[6]
+    strap(canvas, xb_n, xb_n[3], AC2_JUMPER_XB + 0.145)
+    wire(canvas, AC2_XB_DROP - LANDING, AC2_JUMPER_XB - 0.145, AC2_XB_DROP + LANDING, AC2_JUMPER_XB + 0.145)
+    xb_top = round((xb_p[3] + xb_p[4]) / 2, 3)
+    wire(canvas, AC2_XB_DROP - LANDING, xb_top - 0.30, AC2_XB_DROP + LANDING, xb_top + 0.145)    # M1.d
+    pad(canvas, centre(keeper_gate), CONTACT_LOW, centre(keeper_gate), centre(keeper_gate), keeper_gate)
+    stub(canvas, centre(keeper_gate), CONTACT_LOW + HALF, AC2_JUMPER_XB)
+    jumper(canvas, centre(keeper_gate), AC2_XB_DROP, AC2_JUMPER_XB)
+    via(canvas, AC2_XB_DROP, xb_top)
+    canvas.rect(layers.METAL2, AC2_XB_DROP - rules.M2_A / 2, AC2_JUMPER_XB, AC2_XB_DROP + rules.M2_A / 2,
+                xb_top + rules.V1_A / 2 + rules.M2_C1)
+
+    # Output Q, both drains of the NAND to a pin on the right edge
+    q_n, q_p = n_right.columns[-1], p_end.columns[2]
+    strap(canvas, q_p, CONTACT_HIGH - HALF, q_p[4])
+    wire(canvas, q_p[1], CONTACT_HIGH - HALF, q_n[2], CONTACT_HIGH + HALF)
+    canvas.pin("Q", q_n[1], q_n[3], AC2_TRACK_Q + LANDING, CONTACT_HIGH + HALF)
+
+    # Supplies
+    supplies(canvas, n_left, [p_left])
+    supplies(canvas, n_middle, [p_middle, p_right])
+    supplies(canvas, n_right, [p_end])
+
+    ports = {"A": "INPUT", "B": "INPUT", "PC": "INPUT", "S": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    nmos = n_left_items + n_middle_items + n_right_items
+    pmos = p_left_items + p_middle_items + p_right_items + p_end_items
+    return Cell(canvas, width, "CORE", ports, fingers(nmos, "n") + fingers(pmos, "p"))
