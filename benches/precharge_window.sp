@@ -1,32 +1,40 @@
 * ------------------------------------------------------------------------------
-* precharge_window.sp  LP3/1 precharge window of zolp_dand2la_1, a budget
+* precharge_window.sp  LP3/1 precharge window of zolp_dand2la_1
 * ------------------------------------------------------------------------------
 .title precharge_window zolp_dand2la_1
 
-* Supply
+* Supply, reset until 0.5 ns
 vvdd vdd 0 {vdd}
-
-* Reset until 0.5 ns, then D(N+1) rises at 6 ns and D(N+2) follows one
-* evaluation of a twin later, that twin precharged until 4 ns
 vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.7n 0)
-vd1 d1 0 pwl(0 0 6n 0 6.2n {vdd})
+xresetb reset resetb vdd 0 zolp_inv_1
+
+* D(N+1) from a detector root whose inputs rise at 6 ns, and D(N+2) one
+* evaluation of a twin later, that twin precharged until 4 ns
+vroot root 0 pwl(0 0 6n 0 6.2n {vdd})
+xroot root root reset d1 vdd 0 zolp_c2s_1
 vpc2 pc2 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 xnext2 0 d1 0 d1 pc2 vdd nc0 d2 vdd 0 zolp_dand2la_1
 
-* Stage N control: PC from the reset OR2, EVALB from one inverter
-xor d1 reset pc vdd 0 zolp_or2_1
-xinv d2 evalb vdd 0 zolp_inv_1
+* Stage N's controls: PC(N) = D(N+1), EVALB(N) = NAND(D(N+2), RESETB)
+xnand d2 resetb evalb vdd 0 zolp_nand2_1
 
 * Stage N, evaluated with A1 = B1 = 1, then back at the spacer before D(N+1)
 va1 a1 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)
-xstage 0 a1 0 a1 pc evalb z0 z1 vdd 0 zolp_dand2la_1
+xstage 0 a1 0 a1 d1 evalb z0 z1 vdd 0 zolp_dand2la_1
+
+* Stage N's other three gates and the NAND of stage N-1's EVALB, on D(N+1)
+xgate1 0 0 0 0 d1 evalb g1f g1t vdd 0 zolp_dand2la_1
+xgate2 0 0 0 0 d1 evalb g2f g2t vdd 0 zolp_dand2la_1
+xgate3 0 0 0 0 d1 evalb g3f g3t vdd 0 zolp_dand2la_1
+xnandp d1 resetb evalb_prev vdd 0 zolp_nand2_1
 
 * The same stage with its precharge left to finish, EVALB held high
-xfree 0 a1 0 a1 pc vdd z0_free z1_free vdd 0 zolp_dand2la_1
+xfree 0 a1 0 a1 d1 vdd z0_free z1_free vdd 0 zolp_dand2la_1
 
-* Loads: PC and EVALB each drive four gates of a 4-bit stage
-cpc pc 0 10f
-cev evalb 0 15f
+* Wire allowance of 10 fF on PC(N) and on EVALB(N), until the routed block
+* gives real wires, and the gate outputs' loads
+cpc d1 0 10f
+cev evalb 0 10f
 cz0 z0 0 10f
 cz1 z1 0 10f
 cz0f z0_free 0 10f

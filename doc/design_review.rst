@@ -198,7 +198,7 @@ Case  Title                                       Architecture   Verdict        
 3     area targets below the floor once keepers   5              holds for the plan's        3, 4  plan:area_targets
       and every NMOS are counted                                 formula, partly fixed in
                                                                  step 1
-4     lookahead stages re-enabled before          3.3, 4.1, 4.6  holds as an estimate        3     plan:evalb_delay            
+4     lookahead stages re-enabled before          3.3, 4.1, 4.6  holds as an estimate        3     met, section 3.4
       precharge completes
 5     LP2/1 re-enabled by EVALB before the input  4.6            holds                       5     plan:lp21_evalb_race
       rail falls
@@ -332,10 +332,9 @@ precharge-window rows can pass. Six more inverters per stage would cost
 their targets, and they add their delay to the lookahead styles' cycle. A
 slower delay element in one cell, such as the matched-delay cell of step 6,
 would cost less. The twin itself is drawn as the plan says, because the delay
-belongs to the stage's EVALB path, which step 5 builds. The pending row
-plan:evalb_delay keeps the rule: the FIFOs of LP3/1 and LP2/1 give EVALB
-enough delay for the locked precharge-window rows, and the area study counts
-it.
+belongs to the stage's EVALB path, which step 5 builds. The plan has since
+taken the reset OR2 off PC and made EVALB with a NAND2 (section 3), and
+section 3.4 gives the window of that wiring.
 
 2.5 LP2/1 re-enabled by EVALB before the input rail falls
 ---------------------------------------------------------
@@ -377,8 +376,8 @@ Id    Severity     Failing case                                Fix and coverage
 ====  ===========  ==========================================  ====================================================
 S1    serious      Without the OR2, PC(N) falls before the     ``zolp_ac2_1`` opens its set path a fixed delay
                    stage's input C-elements have cleared the   after PC falls (section 3.1). Built for LP2/2, row
-                   old word, so the asymmetric C-element can   ``stage_input_reset``. The LP2/1 stage waits for
-                   set on it                                   ``zolp_nand2_1`` (plan:input_reset_lp21)
+                   old word, so the asymmetric C-element can   ``stage_input_reset``, and for LP2/1,
+                   set on it                                   row ``stage_input_reset_lp21``
 S2    serious      A set cell that falls only while PC = 1     S clears the state and Q = S OR state. Built in
                    races its neighbour at reset release        ``zolp_ac2_1``, rows ``reset_release_forced``,
                                                                ``reset_release_dones`` and
@@ -388,7 +387,9 @@ S2    serious      A set cell that falls only while PC = 1     S clears the stat
                                                                cuts S from ENABLE and fails
                                                                ``reset_release_dones``
 S3    serious      With a set variant beside it, the central   The set input is in ``zolp_ac2_1`` itself, which
-                   ``zolp_ac2_1`` was used by no FIFO          routes in the block with S on the block's RESET port
+                   ``zolp_ac2_1`` was used by no FIFO          routes in the block with S on the block's RESET
+                                                               port. ``zolp_c2s_1`` and ``zolp_nand2_1`` were
+                                                               drawn after it
 S4    moderate     The LP2 right end was late by one           FIFO environment, not built (plan:fifo_environment)
                    detection
 S5    moderate     Environment-influence runs cost 92          Study runs outside CI, not built
@@ -418,20 +419,27 @@ node, which costs three sites.
 
 The bench input_reset (benches/input_reset.sp) runs one token through three
 LP2/2 stages of extracted cells, with 10 fF of wire allowance on each done and
-5 fF on each detector net. Its figures from ``signoff sim signoff/zolp.toml
-input_reset`` of 2026-12-20 are listed in the following table.
+5 fF on each detector net. The bench input_reset_lp21 does the same with
+lookahead twins and their EVALB NAND2s, with 10 fF on each EVALB too. Their
+figures from ``signoff sim signoff/zolp.toml input_reset`` and
+``input_reset_lp21`` of 2026-12-20 are listed in the following table.
 
-==========================================  ===========  ===========
-Figure                                      tt           ss
-==========================================  ===========  ===========
-Set path opened after PC(N) falls           394.3 ps     611.7 ps
-Input-reset margin                          467.0 ps     754.1 ps
-D(N) after the token has passed, over VDD   0.000        0.000
-==========================================  ===========  ===========
+==========================================  ===========  ===========  ===========  ===========
+Figure                                      LP2/2 tt     LP2/2 ss     LP2/1 tt     LP2/1 ss
+==========================================  ===========  ===========  ===========  ===========
+Set path opened after PC(N) falls           394.3 ps     611.7 ps     399.4 ps     615.9 ps
+Input-reset margin                          467.0 ps     754.1 ps     503.6 ps     764.7 ps
+D(N) after the token has passed, over VDD   0.000        0.000        0.000        0.000
+==========================================  ===========  ===========  ===========  ===========
 
-The margin is wide because in this bench PC(N) falls only 73 ps (tt) after
-the old word has cleared. The margin of LP2/1, where stage N+1 evaluates
-early, is not measured yet.
+The margins are wide because in these benches PC(N) falls after the old word
+has cleared, 73 ps (LP2/2) and 105 ps (LP2/1) later at tt, where the review
+estimated 132 and 162 ps before it. A single token passes each bench, so
+the FIFO rows of the locked specification stay the measure of steady flow.
+At tt the set path opens within the 450 ps after which the architecture
+expects the next word in free flow. At ss it opens 612 to 616 ps after PC(N)
+falls, past the 600 ps expected there, so the timing study must show whether
+the delay costs cycle time at ss.
 
 3.2 Stage areas with the new wiring
 -----------------------------------
@@ -439,18 +447,22 @@ early, is not measured yet.
 A stage now holds no reset OR2. Its done is set through the last
 C-element, and the lookahead styles take one ``zolp_nand2_1`` for EVALB. The
 areas per bit-stage from the cells' LEF are listed in the following table
-(``make gds`` of 2026-12-20). ``zolp_nand2_1`` is not drawn, so LP2/1 takes it
-at its floor of 5 sites, and PS0 and LP3/1 wait for ``zolp_c2s_1``.
+(``make gds`` of 2026-12-20). ``zolp_c2s_1`` takes 16 sites (38.71 um2),
+``zolp_nand2_1`` 5 sites (12.10 um2) and ``zolp_ac2_1`` 25 sites (60.48 um2).
 
-=======  ==================================================  ==================  ======
-Style    Cells of one stage                                  um2 per bit-stage   Target
-=======  ==================================================  ==================  ======
-LP2/2    4 dand2, 4 or2, 2 c2, ac2, tiehi, tielo             94.95               97
-LP2/1    4 dand2la, 4 or2, 2 c2, ac2, nand2 floor, ties      102.82              102
-=======  ==================================================  ==================  ======
+=======  ============================================  ==================  ======
+Style    Cells of one stage                            um2 per bit-stage   Target
+=======  ============================================  ==================  ======
+PS0      4 dand2, 4 or2, 2 c2, c2s, tiehi, tielo       89.51               95
+LP3/1    4 dand2la, 4 or2, 2 c2, c2s, nand2, ties      97.37               100
+LP2/2    4 dand2, 4 or2, 2 c2, ac2, tiehi, tielo       94.95               97
+LP2/1    4 dand2la, 4 or2, 2 c2, ac2, nand2, ties      102.82              102
+=======  ============================================  ==================  ======
 
-LP2/1 lies 0.82 um2 per bit-stage over its target, and stays on the pending
-list under plan:area_targets with this figure.
+LP2/1 lies 0.82 um2 per bit-stage over its target, because of the three sites
+that the keeper's inverter added to ``zolp_ac2_1``, and stays on the pending
+list under plan:area_targets with this figure. The buffers of the RESET net
+are not counted yet.
 
 3.3 Reset release
 -----------------
@@ -465,3 +477,15 @@ every done stayed above 0.99 VDD while RESET held it and fell below 2e-7 VDD
 after each release, at tt and ss. In ``signoff run signoff/zolp.toml --only
 faults,rebuilt`` of the same day the fault ``set_not_clearing`` made
 ``reset_release_dones`` fail.
+
+3.4 Precharge window with the new wiring
+----------------------------------------
+
+The bench precharge_window (benches/precharge_window.sp) now drives stage N's
+PC from D(N+1), the output of a ``zolp_c2s_1`` root, with four twin PC pins,
+a reference twin and a ``zolp_nand2_1`` input on it. EVALB comes from
+``zolp_nand2_1`` over D(N+2), which a twin makes one evaluation after D(N+1),
+and RESETB. PC(N) and EVALB(N) each carry 10 fF of wire allowance. The row
+``precharge_window_budget`` is now binding. ``signoff sim signoff/zolp.toml
+precharge_window`` of 2026-12-20 gave +125.6 ps at tt and +197.7 ps at ss,
+against -185 and -292 ps with the reset OR2 and one inverter (section 2.4).

@@ -2,7 +2,7 @@
 // zolp_rowtest.v  Routed test block of every zolp row cell
 // ------------------------------------------------------------------------------
 
-module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, VDD, VSS);
+module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, ROOT, VDD, VSS);
   input        PC;
   input        EVALB;
   input        RESET;
@@ -11,6 +11,7 @@ module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, VDD, VSS);
   output [4:0] Z0;
   output [4:0] Z1;
   output       DONE;
+  output       ROOT;
   inout        VDD;
   inout        VSS;
 
@@ -23,6 +24,9 @@ module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, VDD, VSS);
   wire   [2:0] bit_done;
   wire         pair_done;
   wire         early_done;
+  wire         reset_bar;
+  wire         evalb_gated;
+  wire         root_done;
 
   // Operand A, dual-rail constant 1
   zolp_tiehi   tie_true  (.HI(one_true),  .VDD(VDD), .VSS(VSS));
@@ -42,8 +46,10 @@ module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, VDD, VSS);
   zolp_dand2_1 bit_3     (.A0(one_false), .A1(one_true), .B0(B0[3]), .B1(B1[3]), .PC(precharge),
                           .Z0(gate_z0[3]), .Z1(gate_z1[3]), .VDD(VDD), .VSS(VSS));
 
-  // Lookahead twin bit, EVALB from a port
-  zolp_dand2la_1 bit_4   (.A0(one_false), .A1(one_true), .B0(B0[4]), .B1(B1[4]), .PC(precharge), .EVALB(EVALB),
+  // Lookahead twin bit, EVALB = NAND(EVALB port, NOT RESET) as RESETB gates it in a stage
+  zolp_inv_1   reset_inv (.A(RESET), .Y(reset_bar), .VDD(VDD), .VSS(VSS));
+  zolp_nand2_1 evalb_gate (.A(EVALB), .B(reset_bar), .Y(evalb_gated), .VDD(VDD), .VSS(VSS));
+  zolp_dand2la_1 bit_4   (.A0(one_false), .A1(one_true), .B0(B0[4]), .B1(B1[4]), .PC(precharge), .EVALB(evalb_gated),
                           .Z0(gate_z0[4]), .Z1(gate_z1[4]), .VDD(VDD), .VSS(VSS));
 
   // Output buffers
@@ -68,4 +74,8 @@ module zolp_rowtest (PC, EVALB, RESET, B0, B1, Z0, Z1, DONE, VDD, VSS);
   zolp_ac2_1   done_all  (.A(pair_done), .B(bit_done[2]), .PC(precharge), .S(RESET), .Q(early_done),
                           .VDD(VDD), .VSS(VSS));
   zolp_buf_2   out_done  (.A(early_done), .Y(DONE), .VDD(VDD), .VSS(VSS));
+
+  // Detector root of a PS0 stage over the same inputs, set by RESET
+  zolp_c2s_1   done_root (.A(pair_done), .B(bit_done[2]), .S(RESET), .Q(root_done), .VDD(VDD), .VSS(VSS));
+  zolp_buf_2   out_root  (.A(root_done), .Y(ROOT), .VDD(VDD), .VSS(VSS));
 endmodule

@@ -26,7 +26,6 @@ STAGES = {
     "LP2/2": {"zolp_dand2_1": 4,   "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED},
     "LP2/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED, "zolp_nand2_1": 1},
 }
-UNDRAWN = {"PS0": "zolp_c2s_1", "LP3/1": "zolp_c2s_1 and zolp_nand2_1", "LP2/1": "zolp_nand2_1"}
 TARGETS = {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}     # um2 per bit-stage
 
 
@@ -54,10 +53,7 @@ def nmos_count(devices):
 # Targets against the floors (design review, finding R9)
 # ------------------------------------------------------------------------------
 
-# A style whose cells are not all drawn has no floor yet, a listed miss
-@pytest.mark.parametrize("style", [
-    pytest.param(style, marks=pytest.mark.xfail(strict=True, reason=f"miss: {UNDRAWN[style]} not drawn"))
-    if style in UNDRAWN else style for style in STAGES])
+@pytest.mark.parametrize("style", list(STAGES))
 def test_target_not_below_floor(style):
     counts = STAGES[style]
     lists = {name: devices_of(name) for name in counts}

@@ -250,6 +250,9 @@ WHEN = {
                    "PC-Q.rise": {"A": 1, "B": 1, "S": 0, "IQ": 0}, "PC-Q.fall": {"S": 0, "IQ": 1},
                    "S-Q.rise": {"IQ": 0},
                    "S-Q.fall": lambda levels: not (levels["A"] and levels["B"] and not levels["PC"])},
+    "zolp_c2s_1": {"A-Q.rise": {"B": 1, "S": 0, "IQ": 0}, "B-Q.rise": {"A": 1, "S": 0, "IQ": 0},
+                   "A-Q.fall": {"B": 0, "S": 0, "IQ": 1}, "B-Q.fall": {"A": 0, "S": 0, "IQ": 1},
+                   "S-Q.rise": {"IQ": 0}, "S-Q.fall": lambda levels: not (levels["A"] and levels["B"])},
 }
 CELEMENTS = sorted(WHEN)
 
@@ -295,6 +298,9 @@ def test_completion_arcs_and_side_states():
         "zolp_ac2_1": {"A-Q.rise": ("positive_unate", 1), "B-Q.rise": ("positive_unate", 1),
                        "PC-Q.rise": ("negative_unate", 1), "PC-Q.fall": ("negative_unate", 4),
                        "S-Q.rise": ("positive_unate", 7), "S-Q.fall": ("positive_unate", 7)},
+        "zolp_c2s_1": {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
+                       "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1),
+                       "S-Q.rise": ("positive_unate", 3), "S-Q.fall": ("positive_unate", 3)},
     }
 
 
@@ -302,6 +308,7 @@ def test_completion_arcs_and_side_states():
 @pytest.mark.parametrize("name, starts", [
     ("zolp_c2_1",  [{"A": 0, "B": 0}]),
     ("zolp_ac2_1", [{"A": 0, "B": 0, "PC": 1, "S": 0}, {"A": 0, "B": 0, "PC": 1, "S": 1}]),
+    ("zolp_c2s_1", [{"A": 0, "B": 0, "S": 0}, {"A": 0, "B": 0, "S": 1}]),
 ])
 def test_celement_powers_up_cleared(name, starts):
     model = cells.MODELS[name]

@@ -13,7 +13,8 @@ ROOT  = pathlib.Path(__file__).resolve().parents[1]
 # Testbench and model of each cell that holds state
 BENCHES = {"dand2_hold":   ("dand2_hold_tb.v", "zolp_dand2_1.v"),
            "dand2la_hold": ("dand2la_hold_tb.v", "zolp_dand2la_1.v"),
-           "ac2_set":      ("ac2_set_tb.v", "zolp_ac2_1.v")}
+           "ac2_set":      ("ac2_set_tb.v", "zolp_ac2_1.v"),
+           "c2s_set":      ("c2s_set_tb.v", "zolp_c2s_1.v")}
 
 
 def tool(name):

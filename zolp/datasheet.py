@@ -104,6 +104,26 @@ CELLS["zolp_ac2_1"] = (
     "ramp, and the row ac2_startup_q keeps Q at most 0.1 VDD at both corners. In one LP2/2 stage of extracted cells "
     "(bench input_reset) the set path opens 394 ps at tt and 612 ps at ss after PC(N) falls, 467 and 754 ps after "
     "the old word has cleared.")
+CELLS["zolp_c2s_1"] = (
+    "Muller C-element with set",
+    "zolp_c2s_1 is a static Muller C-element with a set input. Q = S | state. With S low the state follows A and B "
+    "when they agree and holds while they differ, and S high clears it. The state node X = NOT state is pulled down "
+    "by A, B and SB = NOT S in series (NMOS 1.00/0.45 um), and up by A and B in series or by SB alone (PMOS "
+    "1.50/0.40 um), and Q = NAND(X, SB) drives the output. In the PS0 and LP3/1 pipelines it is the root of a "
+    "stage's completion detector, over two zolp_c2_1, with S on RESET, so that RESET holds the stage's done high.",
+    "While S is high Q is high and the state is cleared, and when S falls Q follows the cleared state to 0 whatever "
+    "A and B do, unless both are high, when the state sets again. A weak keeper (0.30/0.60 um) holds X through its "
+    "own inverter XB = NOT X, never from Q, which S forces high. The Liberty files describe the cell with a "
+    "statetable on the node IQ over S, A and B and the state function S | IQ. At power-up with A and B at 0 the PMOS "
+    "pair clears the state, so Q settles at S. The bench celement_startup holds Q at most 0.1 VDD with A, B and S "
+    "at 0, in the row c2s_startup_q.")
+CELLS["zolp_nand2_1"] = (
+    "NAND2, drive 1",
+    "zolp_nand2_1 is a static NAND2, Y = !(A & B), with NMOS of 1.00/0.45 um in series and PMOS of 1.50/0.40 um in "
+    "parallel. In the LP3/1 and LP2/1 pipelines it makes each stage's EVALB = NAND(D(N+2), RESETB), so that RESET "
+    "holds every lookahead gate in precharge.",
+    "")
+
 # Runs that made the bench figures of the special cases
 RUNS = {
     "zolp_dand2la_1": "The twin_early delays come from ``signoff run signoff/zolp.toml`` of 2026-12-20, figures "

@@ -41,10 +41,10 @@ def stub(canvas, x, top, y):
     wire(canvas, x - LANDING, low, x + LANDING, top)
 
 
-def landing(x, y, tall=True):
-    """Metal1 box of a Via1 landing at (x, y) for a pin, 0.21 by 0.29 um."""
-    across, along = LANDING, rules.V1_A / 2 + rules.V1_C1
-    return (x - across, y - along, x + across, y + along) if tall else (x - along, y - across, x + along, y + across)
+def landing(x, y):
+    """Metal1 box of a Via1 landing at (x, y) for a pin, 0.21 wide and 0.29 high."""
+    along = rules.V1_A / 2 + rules.V1_C1
+    return (x - LANDING, y - along, x + LANDING, y + along)
 
 
 def strap(canvas, column, bottom, top):
@@ -225,3 +225,157 @@ def ac2_1(layout):
     nmos = n_left_items + n_middle_items + n_right_items
     pmos = p_left_items + p_middle_items + p_right_items + p_end_items
     return Cell(canvas, width, "CORE", ports, fingers(nmos, "n") + fingers(pmos, "p"))
+
+
+# ------------------------------------------------------------------------------
+# zolp_nand2_1, NAND2 for EVALB
+# ------------------------------------------------------------------------------
+
+# The PMOS share Y between their gates, so the columns stand a contacted
+# pitch apart and the NMOS pair keeps a longer bare node
+NAND2_SITES   = 5
+NAND2_COLUMNS = [0.72, 1.50]      # A, B
+NAND2_TRACK_B = 1.68
+NAND2_TRACK_Y = 0.24
+NAND2_OUTPUT  = 1.69              # Y from the NMOS drain to the PMOS drain, under the pins
+
+
+def nand2_1(layout):
+    """Y = NOT (A AND B), NMOS in series, PMOS in parallel."""
+    canvas, width = frame(layout, "zolp_nand2_1", NAND2_SITES)
+    nmos_items = stack.series(("A", "B"), "Y", "VSS")
+    pmos_items = [Terminal("VDD"), Finger("A", 1.50, P_LENGTH), Terminal("Y"), Finger("B", 1.50, P_LENGTH),
+                  Terminal("VDD")]
+    n = finger_row(canvas, "n", 0, nmos_items, NAND2_COLUMNS)
+    p = finger_row(canvas, "p", 0, pmos_items, NAND2_COLUMNS)
+    for nmos_gate, pmos_gate in zip(n.gates, p.gates):
+        join_gate(canvas, nmos_gate, pmos_gate, JOG)
+
+    # Inputs, A below the jog on its column's track and B above it beside its
+    # column. A's box reaches left for M1.d, clear of Y below it
+    a_gate, b_gate = n.gates[0], p.gates[1]
+    a_box = landing(centre(a_gate), template.GATE_CONTACT_LOW)
+    a_box = (a_box[0] - 0.115, a_box[1], a_box[2], a_box[3])
+    gate_contact(canvas, centre(a_gate), template.GATE_CONTACT_LOW, a_gate[1], a_gate[2], pad=a_box)
+    canvas.pin("A", *a_box)
+    b_box = landing(NAND2_TRACK_B, template.GATE_CONTACT_HIGH)
+    b_box = (centre(b_gate) - HALF, b_box[1], b_box[2], b_box[3])
+    gate_contact(canvas, centre(b_gate), template.GATE_CONTACT_HIGH, b_gate[1], b_gate[2], pad=b_box)
+    canvas.pin("B", *b_box)
+
+    # Output Y, the NMOS drain at the left end to the PMOS drain between the gates
+    y_n, y_p = n.columns[0], p.columns[1]
+    strap(canvas, y_p, NAND2_OUTPUT - HALF, y_p[4])
+    wire(canvas, y_n[1], NAND2_OUTPUT - HALF, y_p[2], NAND2_OUTPUT + HALF)
+    canvas.pin("Y", NAND2_TRACK_Y - LANDING, y_n[3], y_n[2], NAND2_OUTPUT + HALF)
+
+    supplies(canvas, n, [p])
+    ports = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    return Cell(canvas, width, "CORE", ports, fingers(nmos_items, "n") + fingers(pmos_items, "p"))
+
+
+# ------------------------------------------------------------------------------
+# zolp_c2s_1, Muller C-element with set
+# ------------------------------------------------------------------------------
+
+# Gate columns: the NAND's X and SB, the stack's SB, B and A, the keeper,
+# then the keeper's inverter and the SB inverter
+C2S_SITES        = 16
+C2S_COLUMNS      = [0.72, 1.50, 2.33, 3.11, 3.81, 4.715]    # X, SB, SB, B, A, keeper
+C2S_RIGHT        = [6.13, 6.96]                            # XB inverter, SB inverter
+C2S_JUMPER_SB    = 1.11
+C2S_BRIDGE       = 1.81    # GatPoly joining both SB gates, under the middle row
+C2S_TRACK_A      = 3.60
+C2S_TRACK_B      = 3.12
+C2S_TRACK_S      = 6.96
+C2S_TRACK_Q      = 0.24
+C2S_XB_RISER     = 6.45    # XB from the PMOS side's row down to the NMOS side's
+C2S_LANDING      = 1.565   # input landings, over the NMOS band
+
+
+def c2s_1(layout):
+    """Q = S OR state. The state node X is pulled down by A, B and SB = NOT S
+    and up by NOT A, NOT B or by SB low, so S clears the state and blocks the
+    set. Q = NAND(X, SB), and the keeper holds X through XB = NOT X."""
+    canvas, width = frame(layout, "zolp_c2s_1", C2S_SITES)
+
+    # NMOS rows: the NAND, the stack and the keeper, then both inverters
+    n_items = chain(stack.series(("X", "SB"), "Q", "VSS"),
+                    stack.series(("SB", "B", "A"), "VSS", "X"),
+                    keeper.nmos("XB", "X", reverse=True))
+    n_right_items = [Terminal("XB"), Finger("X", NARROW, N_LENGTH), Terminal("VSS"),
+                     Finger("S", NARROW, N_LENGTH), Terminal("SB")]
+    n = finger_row(canvas, "n", 0, n_items, C2S_COLUMNS)
+    n_right = finger_row(canvas, "n", 0, n_right_items, C2S_RIGHT)
+
+    # PMOS rows: the NAND's parallel pair, the SB pull-up, the A and B series
+    # pull-up and the keeper, then both inverters
+    p_items = chain([Terminal("VDD"), Finger("X", 1.50, P_LENGTH), Terminal("Q"), Finger("SB", 1.50, P_LENGTH),
+                     Terminal("VDD"), Finger("SB", 1.50, P_LENGTH), Terminal("X")],
+                    stack.series(("B", "A"), "X", "VDD", 1.50, P_LENGTH),
+                    keeper.pmos("XB", "X"))
+    p_right_items = [Terminal("XB"), Finger("X", NARROW, P_LENGTH), Terminal("VDD"),
+                     Finger("S", NARROW, P_LENGTH), Terminal("SB")]
+    p = finger_row(canvas, "p", 0, p_items, C2S_COLUMNS)
+    p_right = finger_row(canvas, "p", 0, p_right_items, C2S_RIGHT)
+    for nmos_gate, pmos_gate in list(zip(n.gates, p.gates)) + list(zip(n_right.gates, p_right.gates)):
+        join_gate(canvas, nmos_gate, pmos_gate, JOG)
+
+    # Output Q, the NMOS drain at the left end to the PMOS drain between the
+    # NAND's gates on the high row, clear of X on the middle row
+    q_n, q_p = n.columns[0], p.columns[1]
+    low, high = CONTACT_LOW - HALF, CONTACT_HIGH + HALF
+    strap(canvas, q_p, CONTACT_HIGH - HALF, q_p[4])
+    wire(canvas, q_n[1], CONTACT_HIGH - HALF, q_p[2], high)
+    canvas.pin("Q", C2S_TRACK_Q - LANDING, q_n[3], q_n[2], high)
+
+    # State node X on the middle row, from the NAND's gate to the keeper's inverter
+    x_gate, xb_gate = n.gates[0], n_right.gates[0]
+    x_left, x_right = p.columns[3], p.columns[-1]
+    x_n = n.columns[2]
+    pad(canvas, centre(x_gate), CONTACT_MID, centre(x_gate), centre(xb_gate), x_gate)
+    for column in (x_left, x_right):
+        strap(canvas, column, CONTACT_MID - HALF, column[4])
+    strap(canvas, x_n, x_n[3], CONTACT_MID + HALF)
+    pad(canvas, centre(xb_gate), CONTACT_MID, centre(xb_gate), centre(xb_gate), xb_gate)
+
+    # SB from both inverter drains, on a jumper to the stack's SB, which a
+    # GatPoly bridge joins to the NAND's SB
+    sb_n, sb_p = n_right.columns[-1], p_right.columns[-1]
+    sb_nand, sb_stack = n.gates[1], n.gates[2]
+    wire(canvas, min(sb_n[1], sb_p[1]), sb_n[3], max(sb_n[2], sb_p[2]), sb_p[4])
+    canvas.rect(layers.GATPOLY, sb_nand[1], C2S_BRIDGE - HALF - rules.CNT_D, sb_stack[2],
+                C2S_BRIDGE + HALF + rules.CNT_D)
+    pad(canvas, centre(sb_stack), CONTACT_LOW, centre(sb_stack), centre(sb_stack), sb_stack)
+    stub(canvas, centre(sb_stack), CONTACT_LOW + HALF, C2S_JUMPER_SB)
+    sb_via = centre(sb_n)
+    jumper(canvas, centre(sb_stack), sb_via, C2S_JUMPER_SB)
+
+    # Inputs A and B on the low row, their landings below it, since X runs on
+    # the middle row above them
+    b_gate, a_gate = n.gates[3], n.gates[4]
+    for name, gate, track in (("B", b_gate, C2S_TRACK_B), ("A", a_gate, C2S_TRACK_A)):
+        pad(canvas, centre(gate), CONTACT_LOW, track, centre(gate), gate)
+        box = landing(track, C2S_LANDING)
+        canvas.pin(name, box[0], box[1], box[2], CONTACT_LOW + HALF)
+
+    # XB from the inverter's drains to the keeper gate, the NMOS drain on the
+    # low row and the PMOS drain round the X contact on the high row
+    xb_n, xb_p = n_right.columns[0], p_right.columns[0]
+    keeper_gate = n.gates[5]
+    strap(canvas, xb_n, xb_n[3], CONTACT_LOW + HALF)
+    strap(canvas, xb_p, CONTACT_HIGH - HALF, xb_p[4])
+    wire(canvas, xb_p[1], CONTACT_HIGH - HALF, C2S_XB_RISER + rules.CNT_A, high)
+    wire(canvas, C2S_XB_RISER, low, C2S_XB_RISER + rules.CNT_A, high)
+    pad(canvas, centre(keeper_gate), CONTACT_LOW, centre(keeper_gate), C2S_XB_RISER, keeper_gate)
+
+    # S pin over its inverter
+    s_gate = n_right.gates[1]
+    pad(canvas, centre(s_gate), CONTACT_MID, centre(s_gate), centre(s_gate), s_gate)
+    box = landing(C2S_TRACK_S, CONTACT_MID)
+    canvas.pin("S", box[0], box[1] - 0.105, box[2], box[3] + 0.105)    # M1.d
+
+    supplies(canvas, n, [p])
+    supplies(canvas, n_right, [p_right])
+    ports = {"A": "INPUT", "B": "INPUT", "S": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    return Cell(canvas, width, "CORE", ports, fingers(n_items + n_right_items, "n") + fingers(p_items + p_right_items, "p"))

@@ -215,7 +215,8 @@ def _ac2_update(levels, stored):
     return {"IQ": stored["IQ"] | (levels["A"] & levels["B"])}
 
 
-def _ac2_show(levels, stored):
+# Cells with a set input show Q = S | state
+def _set_show(levels, stored):
     return {"Q": levels["S"] | stored["IQ"]}
 
 
@@ -227,6 +228,19 @@ def _ac2_nodes(levels, stored):
             "e1": 1, "e2": 1, "m2": 0, "m3": 0}
 
 
+# C-element with set: S clears the state node whatever A and B do, and with S
+# low it follows A and B where they agree. Q = S | IQ.
+def _c2s_update(levels, stored):
+    if levels["S"]:
+        return {"IQ": 0}
+    return _c2_update(levels, stored)
+
+
+def _c2s_nodes(levels, stored):
+    return {"x": 1 - stored["IQ"], "xb": stored["IQ"], "sb": 1 - levels["S"], "p1": 1, "m2": 0, "m3": 0}
+
+
+C2S_TABLES = (("S A B", "IQ", ("H - - : - : L", "L H H : - : H", "L L L : - : L", "L H L : - : N", "L L H : - : N")),)
 C2_TABLES  = (("A B", "IQ", ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")),)
 AC2_TABLES = (("PC S A B", "IQ", ("H - - - : - : L", "L H - - : - : L", "L L H H : - : H", "L L L - : - : N",
                                    "L L H L : - : N")),)
@@ -236,12 +250,17 @@ MODELS = {
     "zolp_tielo":   Model("zolp_tielo", (), ("LO",), 1, lambda levels, stored: {"LO": 0}, {"LO": "0"}),
     "zolp_inv_1":   Model("zolp_inv_1", ("A",), ("Y",), 1, _inv, {"Y": "!A"}),
     "zolp_buf_2":   Model("zolp_buf_2", ("A",), ("Y",), 2, _buf, {"Y": "A"}),
+    "zolp_nand2_1": Model("zolp_nand2_1", ("A", "B"), ("Y",), 1,
+                          lambda levels, stored: {"Y": 1 - (levels["A"] & levels["B"])}, {"Y": "!(A & B)"}),
     "zolp_or2_1":   Model("zolp_or2_1", ("A", "B"), ("Y",), 1, lambda levels, stored: {"Y": levels["A"] | levels["B"]},
                           {"Y": "A | B"}),
     "zolp_c2_1":    Model("zolp_c2_1", ("A", "B"), ("Q",), 1, _c2_show, tables=C2_TABLES, held={"Q": "IQ"},
                           stored=("IQ",), update=_c2_update, start=lambda levels: not levels["A"] and not levels["B"],
                           nodes=_c2_nodes),
-    "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC", "S"), ("Q",), 1, _ac2_show, tables=AC2_TABLES, held={"Q": "IQ"},
+    "zolp_c2s_1":   Model("zolp_c2s_1", ("A", "B", "S"), ("Q",), 1, _set_show, tables=C2S_TABLES, held={"Q": "IQ"},
+                          states={"Q": "S | IQ"}, stored=("IQ",), update=_c2s_update,
+                          start=lambda levels: not levels["A"] and not levels["B"], nodes=_c2s_nodes),
+    "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC", "S"), ("Q",), 1, _set_show, tables=AC2_TABLES, held={"Q": "IQ"},
                           states={"Q": "S | IQ"}, stored=("IQ",), update=_ac2_update,
                           start=lambda levels: levels["PC"] == 1 and not levels["A"] and not levels["B"],
                           nodes=_ac2_nodes),
