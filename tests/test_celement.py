@@ -6,7 +6,7 @@ import pytest
 
 from zolp import rules
 from zolp.pcells import celement
-from zolp.pcells.mos import Finger, Terminal, validate
+from zolp.pcells.mos import validate
 
 
 # Muller C-element
@@ -20,25 +20,17 @@ def test_series_stacks_of_two_inputs():
     assert not nmos[2].contacted and not pmos[2].contacted
 
 
-# Asymmetric C-element
-def test_enable_adds_a_foot_and_one_pull_up():
-    nmos, pmos = celement.stacks(("A", "B"), "S", enable="ENABLE")
-    assert [item.net for item in nmos[1::2]] == ["A", "B", "ENABLE"]
-    assert pmos == [Terminal("S"), Finger("ENABLE", celement.PMOS_WIDTH, 0.40), Terminal("VDD")]
-
-
 # Requests outside the template or garbled
-@pytest.mark.parametrize("inputs, node, enable, rule", [
-    ((), "S", None, "needs a list of input gates"),
-    ("AB", "S", None, "needs a list of input gates"),
-    (("A", ""), "S", None, "not net names"),
-    (("A", "A"), "S", None, "repeats a net"),
-    (("A", "B"), "A", None, "repeats a net"),
-    (("A", "B"), "S", "B", "repeats a net"),
+@pytest.mark.parametrize("inputs, node, rule", [
+    ((), "S", "needs a list of input gates"),
+    ("AB", "S", "needs a list of input gates"),
+    (("A", ""), "S", "not net names"),
+    (("A", "A"), "S", "repeats a net"),
+    (("A", "B"), "A", "repeats a net"),
 ])
-def test_garbled_request_fails(inputs, node, enable, rule):
+def test_garbled_request_fails(inputs, node, rule):
     with pytest.raises(rules.RuleError, match=rule):
-        celement.stacks(inputs, node, enable)
+        celement.stacks(inputs, node)
 
 
 @pytest.mark.parametrize("nmos_width, pmos_width, rule", [

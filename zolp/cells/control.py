@@ -82,8 +82,8 @@ AC2_SB_VIA       = 0.315   # on the SB drains, its landing 0.09 inside the cell 
 
 
 def ac2_1(layout):
-    """Q = S OR state. ENABLE = NOR(PC, PCD, S) lets A, B pull the state
-    node X down; PCD, PC through two small inverters, holds ENABLE low a
+    """Q = S OR state. ENABLE = NOR(PC, PCD, S) lets A and B pull the state
+    node X down. PCD is PC through two small inverters, so ENABLE stays low a
     fixed delay after PC falls, while PC rising clears X at once."""
     canvas, width = frame(layout, "zolp_ac2_1", AC2_SITES)
 

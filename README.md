@@ -56,6 +56,11 @@ of `.ci/run` on a clean clone with an empty HOME are listed in the following tab
 | 2026-12-20 | e6b67a6, all 14 cells | 8 | 11 min 20 s | 11 min 17 s | |
 | 2026-12-20 | e6b67a6, all 14 cells | 2 (`taskset -c 0,1`) | 44 min 54 s | 44 min 51 s | 42.2 min, 556 ngspice runs |
 | 2026-12-20 | b4d6261, repairs of steps 1 to 4 | 8 | 13 min 55 s | 13 min 52 s | 12.5 min, 556 ngspice runs |
+| 2026-12-20 | 372e1fd, 16 cells with the stage control cells | 8 | 17 min 45 s | 17 min 42 s | 12.3 min, 659 ngspice runs |
+
+In the 8-core run of 372e1fd the checks' own times, from the signoff log, were 178 s for spec (the new stage
+benches), 82 s for arcs, 70 s for abutment, 57 s for logic and 27 s for faults, and the tests took 107 s, 60 to
+90 s of it the input-reset bench that tests/test_input_reset.py simulates. The 2-core run was not repeated for it.
 
 In the 2-core run of e6b67a6 the checks' own times, from build/signoff/zolp/report.json, were 134 s for arcs, 103 s
 for logic, 87 s for spec, 51 s for abutment, 40 s for drc, 29 s for routed, 13 s for faults and under 10 s for each
