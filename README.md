@@ -59,8 +59,8 @@ of `.ci/run` on a clean clone with an empty HOME are listed in the following tab
 | 2026-12-20 | 372e1fd, 16 cells with the stage control cells | 8 | 17 min 45 s | 17 min 42 s | 12.3 min, 659 ngspice runs |
 
 In the 8-core run of 372e1fd the checks' own times, from the signoff log, were 178 s for spec (the new stage
-benches), 82 s for arcs, 70 s for abutment, 57 s for logic and 27 s for faults, and the tests took 107 s, 60 to
-90 s of it the input-reset bench that tests/test_input_reset.py simulates. The 2-core run was not repeated for it.
+benches), 82 s for arcs, 70 s for abutment, 57 s for logic and 27 s for faults. The tests took 107 s, including one run of the input-reset bench at tt that
+tests/test_input_reset.py simulates. The 2-core run was not repeated for it.
 
 In the 2-core run of e6b67a6 the checks' own times, from build/signoff/zolp/report.json, were 134 s for arcs, 103 s
 for logic, 87 s for spec, 51 s for abutment, 40 s for drc, 29 s for routed, 13 s for faults and under 10 s for each
