@@ -153,7 +153,7 @@ def resolution(library):
     """Leakage resolution of the characterisation in pW, VDD times its current tolerance."""
     if "nom_voltage" not in library.simple:
         raise liberty.LibertyError("the library has no nom_voltage")
-    return float(library.simple["nom_voltage"]) * deck.LEAKAGE_ABSTOL * 1e12
+    return deck.leakage_floor(float(library.simple["nom_voltage"])) * 1e12
 
 
 def shown(picowatts, floor):

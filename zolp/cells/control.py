@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from zolp import layers, rules, template
-from zolp.cells.completion import fingers, supplies
+from zolp.cells.completion import JOG, fingers, supplies
 from zolp.cells.dand2 import CONTACT_HIGH, CONTACT_LOW, CONTACT_MID, jumper, pad, via, wire
 from zolp.cells.frame import Cell, frame
 from zolp.pcells import keeper, stack
@@ -12,9 +12,9 @@ from zolp.pcells.mos import Finger, Terminal, chain, finger_row, gate_contact, j
 N_LENGTH = template.NMOS_LENGTH
 P_LENGTH = template.PMOS_LENGTH
 NARROW   = 0.30    # one contact, Cnt.a plus twice Cnt.c
-JOG      = 2.30    # gate columns step from the NMOS to the PMOS length
 HALF     = rules.CNT_A / 2
-LANDING  = rules.V1_A / 2 + 0.01    # half width of a Via1 landing across its Metal1
+LANDING  = rules.V1_A / 2 + 0.01            # half width of a Via1 landing across its Metal1
+ALONG    = rules.V1_A / 2 + rules.V1_C1      # half length of a Via1 landing, end caps included
 
 
 # ------------------------------------------------------------------------------
@@ -37,14 +37,12 @@ def down_contact(canvas, gate, y, left, right):
 
 def stub(canvas, x, top, y):
     """Metal1 from a gate contact at height top down to a Via1 landing at y."""
-    low = y - rules.V1_A / 2 - rules.V1_C1
-    wire(canvas, x - LANDING, low, x + LANDING, top)
+    wire(canvas, x - LANDING, y - ALONG, x + LANDING, top)
 
 
 def landing(x, y):
     """Metal1 box of a Via1 landing at (x, y) for a pin, 0.21 wide and 0.29 high."""
-    along = rules.V1_A / 2 + rules.V1_C1
-    return (x - LANDING, y - along, x + LANDING, y + along)
+    return (x - LANDING, y - ALONG, x + LANDING, y + ALONG)
 
 
 def strap(canvas, column, bottom, top):
@@ -145,7 +143,7 @@ def ac2_1(layout):
     pc_left, pc_right = n_left.gates[1], n_middle.gates[2]
     pad(canvas, centre(pc_left), CONTACT_MID, AC2_TRACK_PC - LANDING, centre(pc_left), pc_left)
     stub(canvas, centre(pc_left), CONTACT_MID + HALF, AC2_JUMPER_PC)
-    canvas.pin("PC", AC2_TRACK_PC - LANDING, CONTACT_MID - 0.145, centre(pc_left) + LANDING, CONTACT_MID + 0.145)
+    canvas.pin("PC", AC2_TRACK_PC - LANDING, CONTACT_MID - ALONG, centre(pc_left) + LANDING, CONTACT_MID + ALONG)
     pad(canvas, centre(pc_right), CONTACT_LOW, centre(pc_right), centre(pc_right), pc_right)
     stub(canvas, centre(pc_right), CONTACT_LOW + HALF, AC2_JUMPER_PC)
     jumper(canvas, centre(pc_left), centre(pc_right), AC2_JUMPER_PC)
@@ -199,10 +197,10 @@ def ac2_1(layout):
     # XB from both drains of its inverter to the keeper gate, on Metal2
     xb_n, xb_p = n_right.columns[0], p_end.columns[0]
     keeper_gate = n_middle.gates[6]
-    strap(canvas, xb_n, xb_n[3], AC2_JUMPER_XB + 0.145)
-    wire(canvas, AC2_XB_DROP - LANDING, AC2_JUMPER_XB - 0.145, AC2_XB_DROP + LANDING, AC2_JUMPER_XB + 0.145)
+    strap(canvas, xb_n, xb_n[3], AC2_JUMPER_XB + ALONG)
+    wire(canvas, AC2_XB_DROP - LANDING, AC2_JUMPER_XB - ALONG, AC2_XB_DROP + LANDING, AC2_JUMPER_XB + ALONG)
     xb_top = round((xb_p[3] + xb_p[4]) / 2, 3)
-    wire(canvas, AC2_XB_DROP - LANDING, xb_top - 0.30, AC2_XB_DROP + LANDING, xb_top + 0.145)    # M1.d
+    wire(canvas, AC2_XB_DROP - LANDING, xb_top - 0.30, AC2_XB_DROP + LANDING, xb_top + ALONG)    # M1.d
     pad(canvas, centre(keeper_gate), CONTACT_LOW, centre(keeper_gate), centre(keeper_gate), keeper_gate)
     stub(canvas, centre(keeper_gate), CONTACT_LOW + HALF, AC2_JUMPER_XB)
     jumper(canvas, centre(keeper_gate), AC2_XB_DROP, AC2_JUMPER_XB)

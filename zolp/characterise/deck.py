@@ -18,6 +18,11 @@ MAX_STEPS = 20           # least number of time points across the measured windo
 LEAKAGE_ABSTOL = 1e-15   # A
 
 
+def leakage_floor(vdd):
+    """Least leakage the runs resolve and write, in W."""
+    return vdd * LEAKAGE_ABSTOL
+
+
 @dataclasses.dataclass(frozen=True)
 class Sweep:
     """One arc in one side state at one corner, over the whole grid or some of its points."""

@@ -180,5 +180,5 @@ class Plan:
         found += [self.cell(corner, name, results) for name in self.models]
         comment = (f"zolp thick-oxide cells at {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C), "
                    "NLDM from ngspice on the netlists of signoff extract, leakage resolved to "
-                   f"{corner.vdd * deck.LEAKAGE_ABSTOL * 1e12:.4g} pW and never written below it")
+                   f"{deck.leakage_floor(corner.vdd) * 1e12:.4g} pW and never written below it")
         return liberty.library_text(corner, found, comment)

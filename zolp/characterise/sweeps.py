@@ -105,9 +105,9 @@ def run_leakage(job, folder):
 
 
 def floored(watts, vdd, where):
-    """Leakage in W, raised to the runs' resolution of VDD times LEAKAGE_ABSTOL.
-    A figure more negative than that floor is no measurement and stops the run."""
-    floor = vdd * deck.LEAKAGE_ABSTOL
+    """Leakage in W, raised to the runs' resolution. A figure more negative
+    than minus that floor is no measurement and stops the run."""
+    floor = deck.leakage_floor(vdd)
     if watts < -floor:
         raise CharacteriseError(f"{where} leaks {watts:.3g} W, below minus the resolution of {floor:.3g} W")
     return max(watts, floor)
