@@ -368,8 +368,8 @@ the lookahead twin's precharge window came out at -185 ps at tt and -292 ps at
 ss (section 2.4). The plan then changed. PC(N) is D(N+1) as a wire, RESET acts
 through a set input on the last C-element of each stage's detector, and the
 lookahead styles take EVALB = NAND(D(N+2), RESETB). A review of that change
-found the five faults below, and the plan was fixed before any cell of the
-change was drawn. The step that covers each is listed in the following table.
+found the five faults below, and the plan was fixed for each. The part that
+covers each is listed in the following table.
 
 ====  ===========  ==========================================  ====================================================
 Id    Severity     Failing case                                Fix and coverage
