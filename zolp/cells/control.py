@@ -179,7 +179,7 @@ def ac2_1(layout):
     # below, so that A's landing keeps M1.b
     b_gate, a_gate = n_middle.gates[4], n_middle.gates[5]
     b_box = landing(AC2_TRACK_B, CONTACT_LOW)
-    b_box = (b_box[0] - 0.065, b_box[1], centre(b_gate) + HALF, b_box[3])
+    b_box = (b_box[0] - 0.065, b_box[1], centre(b_gate) + HALF, b_box[3])    # M1.d
     canvas.rect(layers.GATPOLY, b_gate[1], b_gate[4] - rules.GAT_C, b_gate[2], CONTACT_LOW)
     gate_contact(canvas, centre(b_gate), CONTACT_LOW, b_gate[1], b_gate[2], pad=b_box)
     canvas.pin("B", *b_box)
