@@ -6,10 +6,10 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 OPENROAD ?= openroad
 
-.PHONY: all gds lib verilog datasheets block views test signoff check band-trial clean
+.PHONY: all gds lib verilog datasheets block fifo views test signoff check checks band-trial clean
 
 # Library
-all: gds lib verilog datasheets block
+all: gds lib verilog datasheets block fifo
 
 gds:
 	$(PYTHON) -m zolp --gds build/gds --lef build/lef
@@ -33,6 +33,11 @@ block: gds
 	    || { tail -n 5 build/block/zolp_rowtest.log; exit 1; }
 	$(PYTHON) flow/merge_gds.py
 
+# FIFO netlists, token deck and environment
+fifo:
+	$(PYTHON) -m zolp.fifo --out build/fifo
+	iverilog -o build/fifo/fifo_env.vvp benches/fifo_env.v
+
 # Committed views from the last build, in the order each depends on the last
 views: gds lib
 	cp build/lef/*.lef lef/
@@ -43,13 +48,18 @@ views: gds lib
 	cp build/doc/cells/*.rst doc/cells/
 
 # Checks
-test:
+test: gds
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lib verilog block
+signoff: gds lib verilog block fifo
 	$(SIGNOFF) run signoff/zolp.toml
 
-check: gds lib verilog datasheets block test signoff
+# Run the tests and the block beside characterisation, to take their minutes
+# off CI
+check:
+	$(MAKE) -j 3 checks
+
+checks: gds lib verilog datasheets block fifo test signoff
 
 # Row template trial, run by hand, results in doc/row_template.rst
 band-trial:

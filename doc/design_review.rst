@@ -29,7 +29,9 @@ Liberty files at tt and ss, the Verilog models with their specify delays, the
 datasheets, the ``keeper_hold`` bench and the routed block ``zolp_rowtest``.
 Steps 3 and 4 have built the lookahead twin and the completion parts with
 the same views, the twin's early-path bench, the C-elements' start-up bench
-and the precharge-window budget of section 2.4.
+and the precharge-window budget of section 2.4. Step 5 has built the stage
+control cells and the PS0 FIFO with its token bench, its Verilog ends, its
+stage delays for the timing study and its gate-level test.
 
 The findings are listed in the following table. The last column marks each
 item that exists now as built, and each other item with the step that brings
@@ -59,10 +61,15 @@ it.
        section 4.2). Its area is counted.
      - Built. The rows ``c2_startup_q`` and ``ac2_startup_q`` hold both
        C-elements at Q = 0 after power-up with their inputs low (PC high for
-       ``zolp_ac2_1``), at both corners. Step 5. The phantom rows of every
-       FIFO (``ps0_phantom`` and the like, at most 0 tokens) and the highest
-       X and Z before release, at both corners. A patch that holds RESET low
-       must fail them.
+       ``zolp_ac2_1``), at both corners. The PS0 token bench prints
+       ``phantom_tokens``, which the row ``ps0_phantom`` holds at 0, and
+       stage 10's highest output rail before release over VDD, at both
+       corners. It does not print X. With RESET low, ngspice's operating
+       point alone left every stage clean and the FIFO carried its tokens,
+       also from a 2 ns supply ramp, so the bench starts with both rails of
+       every bit of stages 1 to 9 high and only RESET clears them. The
+       patch that holds RESET low (tests/faults/reset_low.patch) then fails
+       ``ps0_errors``. Step 5. The same for the lookahead FIFOs.
    * - R2
      - operation
      - serious
@@ -113,9 +120,10 @@ it.
        two tokens or more, and its row fails when it is absent (the
        architecture, section 4.4).
      - Built. The foot's patch fails lvs in the faults of ``signoff run``.
-       Step 5. Post-processing tests with an empty log, 63 tokens, two
-       swapped tokens, an extra token and a truncated line. The same patch
-       fails the PS0 token row on ``tokens_delivered`` = 0 with no script
+       tests/test_fifo_post.py runs the post-processing on an empty log, 63
+       tokens, two swapped tokens, an extra token, a truncated line and a
+       phantom word, among others. A second entry of the same patch fails
+       the row ``ps0_delivered`` on ``tokens_delivered`` = 0 with no script
        error.
    * - R6
      - limits
@@ -134,8 +142,10 @@ it.
        check of ``signoff`` accepts at both corners. The ``keeper_hold`` row
        (benches/keeper_hold.sp) drops B1 during evaluate and holds Z1 at
        VDD for 1 us, over three times the longest FIFO run at ss, at both
-       corners. Step 5. The PS0 FIFO carries 64 tokens in a gate-level
-       Icarus run of the models.
+       corners. tests/test_fifo_gate.py carries the 64 tokens in order
+       through the PS0 FIFO in a gate-level Icarus run of the models with
+       their specify delays, between the token bench's own ends. Step 5. The
+       same for the lookahead FIFOs.
    * - R7
      - budgets
      - serious
@@ -219,6 +229,10 @@ The case holds for the plan. The right end comes in step 5 and follows this
 rule. D(12) lags D(11) by T_EVAL as measured at the corner. The environment's
 influence is tested by shortening d slightly, with ``cycle_ns`` within 1 % of
 the run at d, and not by doubling d.
+
+The PS0 right end is built to this rule. Its D(12) rises T_EVAL after D(11),
+and the run with every end delay 10 % shorter is reported in the timing
+study, section 4. The ends of the lookahead styles are not built.
 
 2.2 Input-reset margin sign reversed
 ------------------------------------

@@ -2,18 +2,12 @@
 # test_input_reset.py  Input-reset bench against a hand calculation
 # ------------------------------------------------------------------------------
 
-import math
-import pathlib
-import shutil
-import subprocess
-
 import pytest
 
-from zolp import liberty
+from conftest import bench_at_tt, capacitance, typical_library
+from zolp import fifo, liberty
 from zolp.characterise.liberty import Table
 
-ROOT    = pathlib.Path(__file__).resolve().parents[1]
-TYPICAL = ROOT / "lib" / "zolp_tt_3p30V_27C.lib"
 EVENTS  = ("t_d0_rise", "t_cn0_fall", "t_cn1_fall", "t_d1_rise", "t_d1_fall", "t_enable", "margin_ps")
 
 # Wire allowance of the bench, pF
@@ -33,45 +27,17 @@ TOLERANCE = 60.0    # ps
 
 def figures(text, corner="tt"):
     """{name: value} of the bench's summary line at one corner."""
-    lines = [line for line in text.splitlines() if line.startswith(f"input_reset {corner}: ")]
-    if len(lines) != 1:
-        raise ValueError(f"{len(lines)} summary lines of input_reset at {corner}")
-    found = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
-        name, _, value = item.partition("=")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise ValueError(f"input_reset: {item!r} is not a figure") from None
-    missing = [name for name in EVENTS if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise ValueError(f"input_reset prints no {', '.join(missing)}")
-    return found
+    return fifo.bench_figures(text, "input_reset", corner, EVENTS)
 
 
 @pytest.fixture(scope="module")
 def bench():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "sim", "signoff/zolp.toml", "input_reset", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return figures(run.stdout)
+    return figures(bench_at_tt("input_reset"))
 
 
 # ------------------------------------------------------------------------------
 # Hand calculation from the Liberty tables
 # ------------------------------------------------------------------------------
-
-def library():
-    if not TYPICAL.exists():
-        pytest.fail(f"{TYPICAL.relative_to(ROOT)} is missing; run make lib")
-    return liberty.read(TYPICAL)
-
-
-def capacitance(lib, cell, pin):
-    return float(lib.one("cell", cell).one("pin", pin).simple["capacitance"])
-
 
 def arc(lib, cell, pin, related, kind, slew, load):
     """One table of an arc at (slew ns, load pF), the worst of its timing groups."""
@@ -126,11 +92,11 @@ def test_margin_runs_from_the_last_data_input(bench):
 
 
 def test_margin_matches_hand_calculation(bench):
-    assert bench["margin_ps"] == pytest.approx(hand_margin(library()), abs=TOLERANCE)
+    assert bench["margin_ps"] == pytest.approx(hand_margin(typical_library()), abs=TOLERANCE)
 
 
 def test_hand_calculation_tells_a_swapped_edge(bench):
-    assert abs(hand_margin(library(), "rise") - bench["margin_ps"]) > TOLERANCE
+    assert abs(hand_margin(typical_library(), "rise") - bench["margin_ps"]) > TOLERANCE
 
 
 LINE = ("input_reset tt: t_d0_rise=4.8766e-09, t_cn0_fall=5.4936e-09, t_cn1_fall=5.4928e-09, t_d1_rise=5.0411e-09, "

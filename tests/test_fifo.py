@@ -1,0 +1,279 @@
+# ------------------------------------------------------------------------------
+# test_fifo.py  FIFO generator: stages, nets, netlists and decks
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from zolp import fifo
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+# Cells of one stage, counted by hand from the architecture's stage wiring
+EXPECTED = {
+    "ps0":  {"zolp_dand2_1": 4,   "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_c2s_1": 1,
+             "zolp_tiehi": 1, "zolp_tielo": 1},
+    "lp31": {"zolp_dand2la_1": 4, "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_c2s_1": 1,
+             "zolp_tiehi": 1, "zolp_tielo": 1, "zolp_nand2_1": 1},
+    "lp22": {"zolp_dand2_1": 4,   "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1,
+             "zolp_tiehi": 1, "zolp_tielo": 1},
+    "lp21": {"zolp_dand2la_1": 4, "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1,
+             "zolp_tiehi": 1, "zolp_tielo": 1, "zolp_nand2_1": 1},
+}
+
+
+@pytest.mark.parametrize("style", list(EXPECTED))
+def test_stage_counts(style):
+    assert fifo.stage_counts(style) == EXPECTED[style]
+
+
+@pytest.mark.parametrize("style, buffers", [("ps0", 1), ("lp31", 2), ("lp22", 1), ("lp21", 2)])
+def test_fifo_size(style, buffers):
+    per_stage = sum(EXPECTED[style].values())
+    assert len(fifo.fifo(style)) == fifo.STAGES * per_stage + buffers
+
+
+@pytest.mark.parametrize("name", ["ps9", "PS0", "", "lp3/1", None, 0])
+def test_unknown_style_fails(name):
+    with pytest.raises(fifo.FifoError):
+        fifo.fifo(name)
+
+
+def test_stage_outside_fifo_fails():
+    with pytest.raises(fifo.FifoError):
+        fifo.stage("ps0", 0)
+    with pytest.raises(fifo.FifoError):
+        fifo.stage("ps0", fifo.STAGES + 1)
+
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+def test_ps0_wiring():
+    parts = {part.name: part for part in fifo.fifo("ps0")}
+    gate = parts["gate3_2"]
+    assert (gate.net("B0"), gate.net("B1"), gate.net("PC")) == ("z2_2_0", "z2_2_1", "d4")
+    assert (gate.net("A0"), gate.net("A1")) == ("lo3", "hi3")
+    assert parts["or3_2"].net("A") == "z3_2_0"
+    assert parts["root3"].cell == "zolp_c2s_1"
+    assert (parts["root3"].net("S"), parts["root3"].net("Q")) == ("reset_set", "d3")
+
+
+def test_lp21_wiring():
+    parts = {part.name: part for part in fifo.fifo("lp21")}
+    assert parts["gate3_2"].net("EVALB") == "evalb3"
+    assert (parts["nand3"].net("A"), parts["nand3"].net("B")) == ("d5", "resetb")
+    assert parts["or3_2"].net("A") == "z2_2_0"
+    assert (parts["root3"].cell, parts["root3"].net("PC")) == ("zolp_ac2_1", "d4")
+
+
+@pytest.mark.parametrize("style", list(fifo.STYLES))
+def test_every_net_driven_once(style):
+    parts = fifo.fifo(style)
+    drivers = {}
+    for part in parts:
+        for pin, net in part.pins:
+            if pin in fifo.OUTPUTS:
+                drivers[net] = drivers.get(net, 0) + 1
+    assert set(drivers.values()) == {1}
+    inputs = {name for name, direction in fifo.ports(style) if direction == "input"}
+    assert not inputs & set(drivers)
+
+
+def test_second_driver_fails():
+    parts = fifo.fifo("ps0")
+    extra = fifo.instance("extra", "zolp_tiehi", HI="d5")
+    with pytest.raises(fifo.FifoError, match="d5"):
+        fifo.check(fifo.STYLES["ps0"], parts + [extra])
+
+
+def test_undriven_net_fails():
+    parts = [part for part in fifo.fifo("ps0") if part.name != "root5"]
+    with pytest.raises(fifo.FifoError):
+        fifo.check(fifo.STYLES["ps0"], parts)
+
+
+def test_wrong_pins_fail():
+    with pytest.raises(fifo.FifoError):
+        fifo.instance("bad", "zolp_or2_1", A="a", B="b")
+
+
+def test_pins_match_schematics():
+    for cell, pins in fifo.PINS.items():
+        text = open(f"cells/{cell}.cdl").read()
+        found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+        assert tuple(found[1].split()) == pins + fifo.SUPPLIES
+
+
+# ------------------------------------------------------------------------------
+# Structural Verilog
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("style", list(fifo.STYLES))
+def test_verilog_compiles(style, tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    netlist = tmp_path / f"zolp_fifo_{style}.v"
+    netlist.write_text(fifo.verilog(style))
+    models = sorted(f"verilog/{cell}.v" for cell in fifo.PINS)
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "fifo.vvp"), "-s", f"zolp_fifo_{style}",
+                             str(netlist), *models], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "generated by python3 -m zolp.fifo" in netlist.read_text().splitlines()[0]
+
+
+# ------------------------------------------------------------------------------
+# End delays and deck
+# ------------------------------------------------------------------------------
+
+DELAYS = {"t_eval_ps": 200, "t_eval_pc_ps": 220, "t_prech_ps": 240, "t_detect_rise_ps": 350,
+          "t_detect_fall_ps": 330, "z_rise_ps": 120, "z_fall_ps": 90, "d_rise_ps": 150, "d_fall_ps": 120}
+
+
+def table(tmp_path, text):
+    path = tmp_path / "end_delays.toml"
+    path.write_text(text)
+    return path
+
+
+def corner_text(name, values):
+    return f"[{name}]\n" + "".join(f"{key} = {value}\n" for key, value in values.items())
+
+
+def test_end_delays_read(tmp_path):
+    path = table(tmp_path, corner_text("tt", DELAYS) + corner_text("ss", DELAYS))
+    assert fifo.end_delays(path)["ss"]["t_prech_ps"] == 240
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[tt]\nt_eval_ps = 200\n",
+    corner_text("tt", {**DELAYS, "t_eval_ps": 0}),
+    corner_text("tt", {**DELAYS, "t_eval_ps": -5}),
+    corner_text("tt", {**DELAYS, "t_eval_ps": '"fast"'}),
+    "[tt\nt_eval_ps = 200\n",
+])
+def test_end_delays_garbled_fail(tmp_path, text):
+    with pytest.raises(fifo.FifoError):
+        fifo.end_delays(table(tmp_path, text))
+
+
+def test_end_delays_missing_file_fails(tmp_path):
+    with pytest.raises(fifo.FifoError):
+        fifo.end_delays(tmp_path / "none.toml")
+
+
+def test_environment_delay_by_hand():
+    own, rail_ramp, done_ramp = fifo.environment_arguments("ps0", "tt", DELAYS)
+
+    # D(11) after stage 10's last rail is T_EVAL + T_DETECT = 550 ps, less
+    # 1 ps into the environment, 50 ps out of it, 1 ps through its inverter
+    # and half of D's ramp
+    ramp = (150 / 0.6 + 120 / 0.6) / 2
+    assert done_ramp == pytest.approx(ramp)
+    assert own["d11_rise"] == round(550 - 2 - 50 - ramp / 2)
+
+    # D(12) after D(11) starts at an output of the environment, so both
+    # edges cross the same bridge and nothing is taken off
+    assert own["d12_rise"] == 200
+
+    # The falling rail's ramp is the shorter one, so both orders give the mean
+    swapped = {**DELAYS, "z_rise_ps": 90, "z_fall_ps": 120}
+    assert fifo.environment_arguments("ps0", "tt", swapped)[1] == pytest.approx(rail_ramp)
+
+
+def test_end_scale_shortens_every_delay():
+    own = fifo.environment_arguments("ps0", "tt", DELAYS)[0]
+    short = fifo.environment_arguments("ps0", "tt", DELAYS, 0.9)[0]
+    assert own["d11_rise"] - short["d11_rise"] == pytest.approx(0.1 * 550, abs=1)
+    assert own["d12_rise"] - short["d12_rise"] == pytest.approx(0.1 * 200, abs=1)
+
+
+def test_delay_shorter_than_bridges_fails():
+    # The spacer's bridges take 1 + 50 + 100 ps with 120 ps rail ramps
+    ramp = {"z_rise_ps": 120, "z_fall_ps": 120}
+    fifo.environment_arguments("ps0", "tt", {**DELAYS, **ramp, "t_prech_ps": 152})
+    with pytest.raises(fifo.FifoError, match="left_spacer"):
+        fifo.environment_arguments("ps0", "tt", {**DELAYS, **ramp, "t_prech_ps": 151})
+
+
+def test_expected_cycle_by_hand():
+    assert fifo.expected_cycle_ps("ps0", DELAYS) == 3 * 200 + 2 * 350 + 240
+    assert fifo.expected_cycle_ps("lp21", DELAYS) == 2 * 200 + 350
+
+
+CYCLES = {"ps0": {"tt": 2000, "ss": 3000}}
+
+
+def test_deck():
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+    for part in fifo.fifo("ps0"):
+        assert len(re.findall(rf"(?m)^x{part.name} ", text)) == 1
+    assert text.count(".model environment d_cosim") == 2
+    assert re.search(r"(?m)^\.if \(vdd == 3\.3\)$", text) and re.search(r"(?m)^\.elseif \(vdd == 3\.0\)$", text)
+    assert "+tokens:$ROOT/tests/cases/fifo_tokens.hex" in text
+
+    # Stop time by count of cycles: reset, fill and 64 x 1.3 cycles
+    stage = 200 + 350
+    stop = {corner: 30 * stage + 200 + 10 * stage + 64 * 1.3 * cycle for corner, cycle in CYCLES["ps0"].items()}
+    assert (f".param stop      = {{vdd == 3.3 ? {stop['tt'] * 1e-12:.4g} : vdd == 3.0 ? {stop['ss'] * 1e-12:.4g}"
+            " : -1}") in text
+
+
+def test_deck_measures_token_zero():
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+    first = fifo.first_token(fifo.TOKEN_FILE)
+    net = fifo.rail(fifo.STAGES, 0, first & 1)
+    assert f".meas tran t_right_0  when v({net})='vdd / 2' rise=1" in text
+
+
+def test_deck_spoils_the_start():
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+    spoiled = set(re.findall(r"v\((\w+)\)=\{vdd\}", "\n".join(re.findall(r"(?m)^\.ic .*$", text))))
+    inner = {fifo.rail(number, bit, value) for number in range(1, fifo.STAGES)
+             for bit in range(fifo.BITS) for value in fifo.RAILS}
+    assert spoiled == inner
+
+
+def test_cycles_read(tmp_path):
+    path = tmp_path / "cycles.toml"
+    path.write_text("[ps0]\ntt = 2250\nss = 3450\n")
+    assert fifo.expected_cycles(path)["ps0"]["ss"] == 3450
+
+
+@pytest.mark.parametrize("text", ["[ps9]\ntt = 2250\n", "[ps0]\ntt = 0\n", "[ps0]\ntt = -1\n",
+                                  "[ps0]\ntt = \"slow\"\n", "ps0 = 3\n", "[ps0\n"])
+def test_cycles_garbled_fail(tmp_path, text):
+    path = tmp_path / "cycles.toml"
+    path.write_text(text)
+    with pytest.raises(fifo.FifoError):
+        fifo.expected_cycles(path)
+
+
+def test_run_times_need_the_corner():
+    with pytest.raises(fifo.FifoError, match="ss"):
+        fifo.run_times("ps0", "ss", DELAYS, {"ps0": {"tt": 2000}})
+
+
+def test_deck_needs_both_corners():
+    with pytest.raises(fifo.FifoError, match="ss"):
+        fifo.deck("ps0", delays={"tt": DELAYS}, cycles=CYCLES)
+
+
+def test_deck_other_styles_not_yet():
+    with pytest.raises(fifo.FifoError):
+        fifo.deck("lp31", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+
+
+def test_may_fail_matches_the_deck():
+    config = tomllib.loads(open("signoff/zolp.toml").read())
+    bench = [bench for bench in config["bench"] if bench["name"] == "fifo_ps0"]
+    assert len(bench) == 1
+    assert bench[0]["may_fail"] == fifo.optional_measures(fifo.first_token(fifo.TOKEN_FILE))

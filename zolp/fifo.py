@@ -1,0 +1,676 @@
+# ------------------------------------------------------------------------------
+# fifo.py  FIFO netlists and token decks of the four styles
+# ------------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+BITS   = 4
+STAGES = 10
+RAILS  = (0, 1)            # false rail, true rail
+
+# Token bench
+TOKENS        = 64
+CYCLE_MARGIN  = 1.3        # expected cycles simulated per token
+RESET_STAGES  = 30         # nominal stage delays of RESET from t = 0
+STEP_LIMIT_PS = 50         # transient step limit, the architecture, section 9
+RESET_RAMP_PS = 200
+
+TOKEN_FILE  = "tests/cases/fifo_tokens.hex"
+END_DELAYS  = "benches/fifo_end_delays.toml"
+CYCLES      = "benches/fifo_cycles.toml"
+ENVIRONMENT = "benches/fifo_env.v"
+LOG_NAME    = "fifo_env.txt"
+
+# Locked corners and their supplies
+CORNER_SUPPLIES = (("tt", 3.3), ("ss", 3.0))
+
+
+class FifoError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Styles
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Style:
+    name:  str
+    title: str
+    gate:  str
+    early: bool            # done detected before the gates, on their inputs
+
+    @property
+    def lookahead(self):
+        return self.gate == "zolp_dand2la_1"
+
+
+STYLES = {
+    "ps0":  Style("ps0",  "PS0",   "zolp_dand2_1",   early=False),
+    "lp31": Style("lp31", "LP3/1", "zolp_dand2la_1", early=False),
+    "lp22": Style("lp22", "LP2/2", "zolp_dand2_1",   early=True),
+    "lp21": Style("lp21", "LP2/1", "zolp_dand2la_1", early=True),
+}
+
+
+def style_of(name):
+    if isinstance(name, Style) and STYLES.get(name.name) == name:
+        return name
+    if not isinstance(name, str) or name not in STYLES:
+        raise FifoError(f"unknown FIFO style {name!r}, not one of {', '.join(STYLES)}")
+    return STYLES[name]
+
+
+# ------------------------------------------------------------------------------
+# Cells and their pins
+# ------------------------------------------------------------------------------
+
+# Pin order of each cell's schematic, power last
+PINS = {
+    "zolp_dand2_1":   ("A0", "A1", "B0", "B1", "PC", "Z0", "Z1"),
+    "zolp_dand2la_1": ("A0", "A1", "B0", "B1", "PC", "EVALB", "Z0", "Z1"),
+    "zolp_or2_1":     ("A", "B", "Y"),
+    "zolp_c2_1":      ("A", "B", "Q"),
+    "zolp_c2s_1":     ("A", "B", "S", "Q"),
+    "zolp_ac2_1":     ("A", "B", "PC", "S", "Q"),
+    "zolp_nand2_1":   ("A", "B", "Y"),
+    "zolp_inv_1":     ("A", "Y"),
+    "zolp_buf_2":     ("A", "Y"),
+    "zolp_tiehi":     ("HI",),
+    "zolp_tielo":     ("LO",),
+}
+OUTPUTS = {"Z0", "Z1", "Y", "Q", "HI", "LO"}
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: tuple            # (pin, net) in the schematic's order
+
+    def net(self, pin):
+        return dict(self.pins)[pin]
+
+
+def instance(name, cell, **nets):
+    order = PINS[cell]
+    if set(nets) != set(order):
+        raise FifoError(f"{name}: pins {sorted(nets)} are not those of {cell}")
+    return Instance(name, cell, tuple((pin, nets[pin]) for pin in order))
+
+
+# ------------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------------
+
+def rail(stage, bit, value):
+    """Rail of a bit at the output of a stage; stage 0 is the left input."""
+    return f"z{stage}_{bit}_{value}"
+
+
+def done(stage):
+    return f"d{stage}"
+
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+def stage(style, number):
+    """Instances of one stage of a FIFO."""
+    style = style_of(style)
+    if not 1 <= number <= STAGES:
+        raise FifoError(f"stage {number} is outside 1 to {STAGES}")
+    n, high, low = number, f"hi{number}", f"lo{number}"
+    parts = [instance(f"tiehi{n}", "zolp_tiehi", HI=high),
+             instance(f"tielo{n}", "zolp_tielo", LO=low)]
+
+    # Gates, operand A the constant 1
+    for bit in range(BITS):
+        nets = dict(A0=low, A1=high, B0=rail(n - 1, bit, 0), B1=rail(n - 1, bit, 1), PC=done(n + 1),
+                    Z0=rail(n, bit, 0), Z1=rail(n, bit, 1))
+        if style.lookahead:
+            nets["EVALB"] = f"evalb{n}"
+        parts.append(instance(f"gate{n}_{bit}", style.gate, **nets))
+
+    # EVALB(N) = NAND(D(N+2), RESETB)
+    if style.lookahead:
+        parts.append(instance(f"nand{n}", "zolp_nand2_1", A=done(n + 2), B="resetb", Y=f"evalb{n}"))
+
+    # Completion detector, on the outputs or on the inputs
+    seen = n - 1 if style.early else n
+    for bit in range(BITS):
+        parts.append(instance(f"or{n}_{bit}", "zolp_or2_1", A=rail(seen, bit, 0), B=rail(seen, bit, 1),
+                              Y=f"any{n}_{bit}"))
+    for half in range(BITS // 2):
+        parts.append(instance(f"ce{n}_{half}", "zolp_c2_1", A=f"any{n}_{2 * half}", B=f"any{n}_{2 * half + 1}",
+                              Q=f"half{n}_{half}"))
+    if style.early:
+        parts.append(instance(f"root{n}", "zolp_ac2_1", A=f"half{n}_0", B=f"half{n}_1", PC=done(n + 1),
+                              S="reset_set", Q=done(n)))
+    else:
+        parts.append(instance(f"root{n}", "zolp_c2s_1", A=f"half{n}_0", B=f"half{n}_1", S="reset_set",
+                              Q=done(n)))
+    return parts
+
+
+def stage_counts(style):
+    """Cells of one stage with their numbers of instances."""
+    counts = {}
+    for part in stage(style, 1):
+        counts[part.cell] = counts.get(part.cell, 0) + 1
+    return counts
+
+
+# ------------------------------------------------------------------------------
+# FIFO
+# ------------------------------------------------------------------------------
+
+def ports(style):
+    """(net, direction) of a FIFO's ports, in order."""
+    style = style_of(style)
+    found = [("RESET", "input")]
+    found += [(rail(0, bit, value), "input") for bit in range(BITS) for value in RAILS]
+    found += [(rail(STAGES, bit, value), "output") for bit in range(BITS) for value in RAILS]
+    found += [(done(1), "output"), (done(2), "output"), (done(STAGES + 1), "input")]
+    if style.lookahead:
+        found.append((done(STAGES + 2), "input"))
+    return found
+
+
+def fifo(style):
+    """Instances of a whole FIFO with its RESET and RESETB buffers."""
+    style = style_of(style)
+    parts = [instance("reset_buffer", "zolp_buf_2", A="RESET", Y="reset_set")]
+    if style.lookahead:
+        parts.append(instance("resetb_inverter", "zolp_inv_1", A="RESET", Y="resetb"))
+    for number in range(1, STAGES + 1):
+        parts += stage(style, number)
+    check(style, parts)
+    return parts
+
+
+def check(style, parts):
+    """Every net driven once and read, every input driven."""
+    drivers, readers = {}, {}
+    for name, direction in ports(style):
+        (drivers if direction == "input" else readers).setdefault(name, []).append("port")
+    names = set()
+    for part in parts:
+        if part.name in names:
+            raise FifoError(f"instance {part.name} appears twice")
+        names.add(part.name)
+        for pin, net in part.pins:
+            (drivers if pin in OUTPUTS else readers).setdefault(net, []).append(f"{part.name}.{pin}")
+    for net, where in drivers.items():
+        if len(where) > 1:
+            raise FifoError(f"net {net} has {len(where)} drivers: {', '.join(where)}")
+        if net not in readers:
+            raise FifoError(f"net {net} is driven by {where[0]} and read by nothing")
+    undriven = sorted(set(readers) - set(drivers))
+    if undriven:
+        raise FifoError(f"nets read but not driven: {', '.join(undriven)}")
+
+
+# ------------------------------------------------------------------------------
+# Structural Verilog
+# ------------------------------------------------------------------------------
+
+def verilog(style):
+    """Structural Verilog of one FIFO."""
+    style = style_of(style)
+    parts = fifo(style)
+    port_list = ports(style)
+    port_names = {name for name, _ in port_list}
+    wires = sorted({net for part in parts for _, net in part.pins} - port_names, key=natural)
+    lines = [f"// {module_name(style)}.v  generated by python3 -m zolp.fifo, do not edit",
+             f"// {style.title} FIFO, {BITS} bits by {STAGES} stages",
+             "",
+             f"module {module_name(style)} ("]
+    lines += [f"  {name}," for name, _ in port_list[:-1]] + [f"  {port_list[-1][0]}", ");", ""]
+    lines += [f"  {direction:6s} {name};" for name, direction in port_list]
+    lines += ["", "  supply1 VDD;", "  supply0 VSS;", ""]
+    lines += [f"  wire   {net};" for net in wires]
+    lines.append("")
+    for part in parts:
+        pins = ", ".join(f".{pin}({net})" for pin, net in part.pins)
+        lines.append(f"  {part.cell} {part.name} ({pins}, .VDD(VDD), .VSS(VSS));")
+    lines += ["", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def module_name(style):
+    return f"zolp_fifo_{style.name}"
+
+
+def natural(text):
+    return [int(piece) if piece.isdigit() else piece for piece in re.split(r"(\d+)", text)]
+
+
+# ------------------------------------------------------------------------------
+# End delays of the environment
+# ------------------------------------------------------------------------------
+
+END_KEYS = ("t_eval_ps", "t_eval_pc_ps", "t_prech_ps", "t_detect_rise_ps", "t_detect_fall_ps",
+            "z_rise_ps", "z_fall_ps", "d_rise_ps", "d_fall_ps")
+
+
+def end_delays(path=None):
+    """{corner: {key: ps}} of the committed end delays, every key a positive number."""
+    path = pathlib.Path(path or ROOT / END_DELAYS)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FifoError(f"end delays {path}: {error}") from None
+    corners = {name: values for name, values in table.items() if isinstance(values, dict)}
+    if not corners:
+        raise FifoError(f"end delays {path}: no corner table")
+    for name, values in corners.items():
+        missing = [key for key in END_KEYS if key not in values]
+        if missing:
+            raise FifoError(f"end delays {path}: corner {name} lacks {', '.join(missing)}")
+        for key in END_KEYS:
+            value = values[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise FifoError(f"end delays {path}: {name}.{key} = {value!r}, not a positive number")
+    return corners
+
+
+def bench_figures(text, bench, corner, names):
+    """{name: value} of one summary line that signoff sim prints for a bench."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if len(lines) != 1:
+        raise FifoError(f"{len(lines)} summary lines of {bench} at {corner}")
+    found = {}
+    for item in lines[0].split(": ", 1)[1].split(", "):
+        name, _, value = item.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FifoError(f"{bench}: {item!r} is not a figure") from None
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise FifoError(f"{bench} prints no {', '.join(missing)} at {corner}")
+    return found
+
+
+def end_delay_table(text, corners=("tt", "ss")):
+    """Text of the end delay file from the timing bench's summary lines."""
+    lines = [f"# {END_DELAYS.split('/')[-1]}  generated by python3 -m zolp.fifo --end-delays, do not edit",
+             "# End delays of the FIFO environment, ps, from signoff sim of timing_ps0"]
+    for corner in corners:
+        found = bench_figures(text, "timing_ps0", corner, END_KEYS)
+        lines += ["", f"[{corner}]"]
+        lines += [f"{key:16s} = {found[key]:.2f}" for key in END_KEYS]
+    return "\n".join(lines) + "\n"
+
+
+def write_end_delays(path):
+    """Run the timing bench at both corners and write the end delay file."""
+    run = subprocess.run(["signoff", "sim", "signoff/zolp.toml", "timing_ps0"], cwd=ROOT,
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise FifoError(f"signoff sim timing_ps0 failed: {run.stdout[-500:]}{run.stderr[-500:]}")
+    text = end_delay_table(run.stdout)
+    end_delays_text(text)
+    pathlib.Path(path).write_text(text)
+
+
+def end_delays_text(text):
+    """Check a written table by reading it back."""
+    with tempfile.TemporaryDirectory() as folder:
+        check = pathlib.Path(folder) / "end_delays.toml"
+        check.write_text(text)
+        return end_delays(check)
+
+
+EXPRESSIONS = {"ps0":  "3 T_EVAL + 2 T_DETECT + T_PRECH",
+               "lp31": "3 T_EVAL + T_DETECT",
+               "lp22": "2 T_EVAL + 2 T_DETECT",
+               "lp21": "2 T_EVAL + T_DETECT"}
+
+
+def expected_cycle_ps(style, delays):
+    """The reference's cycle expression for a style, ps."""
+    style = style_of(style)
+    t_eval, t_prech = delays["t_eval_ps"], delays["t_prech_ps"]
+    t_detect = delays["t_detect_rise_ps"]
+    terms = {"ps0":  3 * t_eval + 2 * t_detect + t_prech,
+             "lp31": 3 * t_eval + t_detect,
+             "lp22": 2 * t_eval + 2 * t_detect,
+             "lp21": 2 * t_eval + t_detect}
+    return terms[style.name]
+
+
+# ------------------------------------------------------------------------------
+# Token deck
+# ------------------------------------------------------------------------------
+
+# Bridges: thresholds at half VDD, 1 ps into the environment and one step
+# limit out of it. The environment's own delays take out the bridges' time
+# and half of each output ramp.
+BRIDGE_PS = 1
+
+# Hold the co-simulation's output delay at the step limit or more. A shorter
+# one makes d_cosim cut the analog step back past an output that Icarus has
+# already made, and ngspice then logs time reversals.
+COSIM_DELAY_PS = STEP_LIMIT_PS
+
+
+def ramp_ps(rise_20_80):
+    """Full linear ramp whose 20-80 % time matches a measured one."""
+    return rise_20_80 / 0.6
+
+
+def environment_arguments(style, corner, delays, scale=1.0):
+    """Plusargs of the environment at one corner, delays in ps, each intended delay times scale."""
+    rail_ramp = (ramp_ps(delays["z_rise_ps"]) + ramp_ps(delays["z_fall_ps"])) / 2
+    done_ramp = (ramp_ps(delays["d_rise_ps"]) + ramp_ps(delays["d_fall_ps"])) / 2
+    overhead_rail = BRIDGE_PS + COSIM_DELAY_PS + rail_ramp / 2
+    overhead_done = 2 * BRIDGE_PS + COSIM_DELAY_PS + done_ramp / 2
+    t_eval, t_detect = delays["t_eval_ps"], delays["t_detect_rise_ps"]
+    t_prech, t_detect_fall = delays["t_prech_ps"], delays["t_detect_fall_ps"]
+    # Take the bridges' share only from a delay that starts at a sensed net.
+    # One that starts at another output of the environment crosses the same
+    # bridge and ramp at both ends.
+    intended = {
+        "left_token":  (delays["t_eval_pc_ps"], overhead_rail),
+        "left_spacer": (t_prech, overhead_rail),
+        "d11_rise":    (t_eval + t_detect, overhead_done),
+        "d11_rise_pc": (delays["t_eval_pc_ps"] + t_detect, 0),
+        "d12_rise":    (t_eval, 0),
+        "d11_fall":    (t_prech + t_detect_fall, 0),
+        "d12_fall":    (t_eval + t_prech + t_detect_fall, 0),
+        "release":     (t_detect_fall, overhead_done),
+    }
+    found = {}
+    for name, (total, overhead) in intended.items():
+        own = round(total * scale - overhead)
+        if own < 1:
+            raise FifoError(f"{corner}: end delay {name} of {total} ps is shorter than the bridges' {overhead} ps")
+        found[name] = own
+    return found, rail_ramp, done_ramp
+
+
+def expected_cycles(path=None):
+    """{style: {corner: ps}} of the committed expected cycles."""
+    path = pathlib.Path(path or ROOT / CYCLES)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FifoError(f"expected cycles {path}: {error}") from None
+    for name, corners in table.items():
+        style_of(name)
+        if not isinstance(corners, dict) or not corners:
+            raise FifoError(f"expected cycles {path}: {name} is not a table of corners")
+        for corner, value in corners.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise FifoError(f"expected cycles {path}: {name}.{corner} = {value!r}, not a positive number")
+    return table
+
+
+def run_times(style, corner, delays, cycles):
+    """(RESET release, stop) of a token run in ps, by count of stage delays and cycles."""
+    style = style_of(style)
+    try:
+        cycle = cycles[style.name][corner]
+    except KeyError:
+        raise FifoError(f"no expected cycle of {style.title} at {corner}") from None
+    stage_delay = delays["t_eval_ps"] + delays["t_detect_rise_ps"]
+    release = RESET_STAGES * stage_delay
+    fill = STAGES * stage_delay
+    stop = release + RESET_RAMP_PS + fill + TOKENS * CYCLE_MARGIN * cycle
+    return release, stop
+
+
+def first_token(path):
+    """Value of the token file's first token."""
+    try:
+        lines = (ROOT / path).read_text().splitlines()
+    except OSError as error:
+        raise FifoError(f"token file {path}: {error}") from None
+    values = [line.strip() for line in lines if line.strip() and not line.startswith("//")]
+    if not values or not re.fullmatch(r"[0-9a-f]", values[0]):
+        raise FifoError(f"token file {path} does not start with a hex digit")
+    return int(values[0], 16)
+
+
+def environment_measures(token):
+    """Measures of the environment's delays around the first token."""
+    half = "'vdd / 2'"
+    left = [rail(0, bit, (token >> bit) & 1) for bit in range(BITS)]
+    right = [rail(STAGES, bit, (token >> bit) & 1) for bit in range(BITS)]
+    d1, d11, d12 = done(1), done(STAGES + 1), done(STAGES + 2)
+    lines = ["* Environment's delays around token 0, each 50 % to 50 %"]
+
+    # Left end: D(1) falls first at release, then rises once stage 1 holds
+    # token 0
+    lines += [f".meas tran t_d1_fall   when v({d1})={half} fall=1",
+              f".meas tran t_d1_rise   when v({d1})={half} rise=1"]
+    for bit, net in enumerate(left):
+        lines += [f".meas tran t_left_{bit}   when v({net})={half} rise=1",
+                  f".meas tran t_spacer_{bit} when v({net})={half} fall=1"]
+    lines += [f".meas tran env_left_token_ps  param='(t_left_0 - t_d1_fall) * 1e12'",
+              f".meas tran env_left_spacer_ps param='(t_spacer_0 - t_d1_rise) * 1e12'"]
+
+    # Right end: token 0's last rail, then D(11) and D(12) after release
+    for bit, net in enumerate(right):
+        lines.append(f".meas tran t_right_{bit}  when v({net})={half} rise=1")
+    last = "t_right_0"
+    for bit in range(1, BITS):
+        last = f"max({last}, t_right_{bit})"
+    # D(11) and D(12) fall first at release, so token 0 makes their first
+    # rise and second fall
+    lines += [f".meas tran t_word      param='{last}'",
+              f".meas tran t_d11_rise  when v({d11})={half} rise=1",
+              f".meas tran t_d12_rise  when v({d12})={half} rise=1",
+              f".meas tran t_d11_fall  when v({d11})={half} fall=2",
+              f".meas tran t_d12_fall  when v({d12})={half} fall=2",
+              ".meas tran env_d11_rise_ps param='(t_d11_rise - t_word) * 1e12'",
+              ".meas tran env_d12_rise_ps param='(t_d12_rise - t_d11_rise) * 1e12'",
+              ".meas tran env_d11_fall_ps param='(t_d11_fall - t_d12_rise) * 1e12'",
+              ".meas tran env_d12_fall_ps param='(t_d12_fall - t_d12_rise) * 1e12'",
+              ""]
+
+    # Cycle from the waveform, D(11) rising for the first and last token
+    lines += ["* Cycle from D(11), a second path beside the environment's log",
+              f".meas tran t_d11_first when v({d11})={half} rise=1",
+              f".meas tran t_d11_last  when v({d11})={half} rise={TOKENS}",
+              f".meas tran wave_cycle_ns param='(t_d11_last - t_d11_first) / {TOKENS - 1} * 1e9'",
+              ""]
+    return lines
+
+
+def optional_measures(token):
+    """Names of the measures that a stalled run leaves without a value."""
+    names = []
+    for line in environment_measures(token):
+        found = re.match(r"\.meas tran (\w+)", line)
+        if found:
+            names.append(found[1])
+    return names
+
+
+def deck(style, tokens=None, delays=None, cycles=None, scale=1.0):
+    """ngspice token deck of a FIFO at both locked corners, end delays times scale."""
+    style = style_of(style)
+    if style.name != "ps0":
+        raise FifoError(f"no token deck for {style.title} yet")
+    delays = delays or end_delays()
+    cycles = cycles or expected_cycles()
+    tokens = tokens or TOKEN_FILE
+    parts = fifo(style)
+    lines = [f"* {style.name} token deck, generated by python3 -m zolp.fifo, do not edit",
+             f".title fifo_{style.name} {style.title} FIFO, {BITS} bits by {STAGES} stages, {TOKENS} tokens",
+             ""]
+    if scale != 1.0:
+        lines += [f"* Every end delay times {scale:g}, a study run outside CI", ""]
+    lines += [f"* The reference's cycle, {EXPRESSIONS[style.name]}, from the end delays: "
+              + ", ".join(f"{expected_cycle_ps(style, delays[corner]):.0f} ps at {corner}"
+                          for corner, _ in CORNER_SUPPLIES if corner in delays), ""]
+
+    # Corners, told apart by the locked supply. ngspice reads every .param
+    # whatever branch of .if holds it, so the figures are chosen by VDD in
+    # each expression, and any other VDD gives a negative stop time and an
+    # undefined environment model, so the run fails.
+    figures, models = {}, []
+    keyword = ".if"
+    for corner, vdd in CORNER_SUPPLIES:
+        if corner not in delays:
+            raise FifoError(f"end delays have no corner {corner}")
+        values = delays[corner]
+        own, rail_ramp, done_ramp = environment_arguments(style, corner, values, scale)
+        release, stop = run_times(style, corner, values, cycles)
+        for name, value in (("release", release), ("stop", stop), ("rail_ramp", rail_ramp),
+                            ("done_ramp", done_ramp)):
+            figures.setdefault(name, []).append((vdd, value))
+
+        # Write plusargs as +name:value, because ngspice reads =name on a
+        # model line as a parameter to substitute
+        plusargs = " ".join(f'"+{name}:{value}"' for name, value in own.items())
+        models += [f"{keyword} (vdd == {vdd})",
+                   f".model environment d_cosim simulation=\"ivlng\" delay={COSIM_DELAY_PS}e-12",
+                   f"+ sim_args=[\"$ROOT/build/fifo/fifo_env.vvp\" \"+style:{style.name}\" \"+corner:{corner}\"",
+                   f"+ \"+tokens:$ROOT/{tokens}\" \"+log:{LOG_NAME}\" {plusargs}]"]
+        keyword = ".elseif"
+    for name, choices in figures.items():
+        expression = "-1"
+        for vdd, value in reversed(choices):
+            expression = f"vdd == {vdd} ? {value * 1e-12:.4g} : {expression}"
+        lines.append(f".param {name:9s} = {{{expression}}}")
+    lines += models + [".endif", ""]
+
+    # Supply and RESET
+    lines += ["* Supply, RESET high from t = 0",
+              "vvdd vdd 0 {vdd}",
+              f"vreset RESET 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release + {RESET_RAMP_PS}p}} 0)",
+              ""]
+
+    # Bridges
+    left = [rail(0, bit, value) for value in (1, 0) for bit in reversed(range(BITS))]
+    right = [rail(STAGES, bit, value) for value in (1, 0) for bit in reversed(range(BITS))]
+    sensed = ["RESET", done(1), done(2)] + right
+    digital_in = [f"{net}_digital" for net in sensed]
+    digital_rail = [f"{net}_digital" for net in left]
+    # Invert D(11) and D(12) digitally before their bridge, so that they read
+    # high in the operating point, which d_cosim solves with every output at
+    # 0. A bridge with its levels swapped crossed half VDD 150 ps early.
+    digital_low = [f"{net}_low" for net in (done(STAGES + 1), done(STAGES + 2))]
+    digital_done = [f"{net}_digital" for net in (done(STAGES + 1), done(STAGES + 2))]
+    lines += ["* Environment: stage 0 on the left, stages 11 and 12 on the right",
+              ".model sense  adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2}",
+              f"+ rise_delay = {BRIDGE_PS}e-12 fall_delay = {BRIDGE_PS}e-12)",
+              ".model rails  dac_bridge(out_low = 0 out_high = {vdd} t_rise = {rail_ramp} t_fall = {rail_ramp})",
+              ".model dones  dac_bridge(out_low = 0 out_high = {vdd} t_rise = {done_ramp} t_fall = {done_ramp})",
+              f".model invert d_inverter(rise_delay = {BRIDGE_PS}e-12 fall_delay = {BRIDGE_PS}e-12)",
+              f"asense [{' '.join(sensed)}] [{' '.join(digital_in)}] sense",
+              f"aenvironment [{' '.join(digital_in)}] [{' '.join(digital_rail + digital_low)}] environment",
+              f"arails [{' '.join(digital_rail)}] [{' '.join(left)}] rails"]
+    lines += [f"ainvert_{low} {low} {high} invert" for low, high in zip(digital_low, digital_done)]
+    lines += [
+
+              f"adones [{' '.join(digital_done)}] [{done(STAGES + 1)} {done(STAGES + 2)}] dones",
+              ""]
+
+    # End loads
+    lines += ["* Stage 0's four PC pins on D(1), stage 11's four B pins on stage 10",
+              "xend_high end_high vdd 0 zolp_tiehi",
+              "xend_low end_low vdd 0 zolp_tielo"]
+    for bit in range(BITS):
+        lines.append(f"xstage0_{bit} end_low end_high end_low end_low {done(1)} "
+                     f"stage0_{bit}_0 stage0_{bit}_1 vdd 0 {style.gate}")
+    for bit in range(BITS):
+        lines.append(f"xstage11_{bit} end_low end_high {rail(STAGES, bit, 0)} {rail(STAGES, bit, 1)} "
+                     f"{done(STAGES + 2)} stage11_{bit}_0 stage11_{bit}_1 vdd 0 {style.gate}")
+    lines.append("")
+
+    # FIFO
+    lines.append(f"* {style.title} FIFO")
+    for part in parts:
+        nets = " ".join(net for _, net in part.pins)
+        lines.append(f"x{part.name} {nets} vdd 0 {part.cell}")
+    lines.append("")
+
+    # Highest output rail before release, finding R1
+    lines.append("* Highest output rail of stage 10 before release")
+    names = []
+    for bit in range(BITS):
+        for value in RAILS:
+            name = f"before_{bit}_{value}"
+            names.append(name)
+            lines.append(f".meas tran {name} max v({rail(STAGES, bit, value)}) from=0 to={{release}}")
+    highest = names[0]
+    for name in names[1:]:
+        highest = f"max({highest}, {name})"
+    lines += [f".meas tran rail_before_release_over_vdd param='{highest} / vdd'", ""]
+
+    # Environment's effective delays around token 0, 50 % to 50 %
+    first = first_token(tokens)
+    lines += environment_measures(first)
+
+    # Spoil the start: both rails of every bit of stages 1 to 9 high in the
+    # operating point. Without it the operating point alone was clean, and a
+    # FIFO whose RESET never rose carried its tokens unharmed.
+    lines.append("* Spoiled start, every rail of stages 1 to 9 high until RESET clears it")
+    spoiled = [rail(number, bit, value) for number in range(1, STAGES) for bit in range(BITS) for value in RAILS]
+    for first in range(0, len(spoiled), 6):
+        lines.append(".ic " + " ".join(f"v({net})={{vdd}}" for net in spoiled[first:first + 6]))
+    lines.append("")
+
+    # Run. Give every node 1 Tohm to ground, 3.3 pA at VDD against keepers of
+    # microamps, so that a gate left floating by a layout fault still has an
+    # operating point; without it the foot fault ended the run in an error.
+    lines += ["* Run, one thread, KLU",
+              ".options klu rshunt=1e12",
+              f".tran {STEP_LIMIT_PS}p {{stop}}",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zolp.fifo", description="FIFO netlists and token decks")
+    parser.add_argument("--out", default="build/fifo", help="folder of the written files")
+    parser.add_argument("--style", action="append", help="style, every style when not given")
+    parser.add_argument("--end-scale", type=float, default=1.0,
+                        help="end delays times this factor, for the study's environment run outside CI")
+    parser.add_argument("--end-delays", action="store_true",
+                        help=f"measure the end delays with signoff sim and rewrite {END_DELAYS}")
+    args = parser.parse_args(argv)
+    names = args.style or list(STYLES)
+    try:
+        if args.end_delays:
+            write_end_delays(ROOT / END_DELAYS)
+            print(END_DELAYS)
+            return 0
+        styles = [style_of(name) for name in names]
+        out = pathlib.Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for style in styles:
+            (out / f"{module_name(style)}.v").write_text(verilog(style))
+            print(f"{module_name(style)}.v  {len(fifo(style))} instances")
+            if style.name == "ps0":
+                (out / f"fifo_{style.name}.sp").write_text(deck(style, scale=args.end_scale))
+                print(f"fifo_{style.name}.sp")
+    except FifoError as error:
+        print(f"zolp.fifo: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

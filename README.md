@@ -11,12 +11,14 @@ The two commands are listed in the following table.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, and places and routes the block zolp_rowtest |
+| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, places and routes the block zolp_rowtest, and writes the FIFO netlists, the PS0 token deck and its compiled environment into build/fifo |
 | `make check` | all of `make`, the tests (pytest) and `signoff run signoff/zolp.toml` |
 
 `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/cells/, which
 are committed; `signoff run` checks that the committed views equal the built ones. `make band-trial` repeats the
-row template's band trial and is not part of `make check`.
+row template's band trial and is not part of `make check`. `python3 -m zolp.fifo --end-delays` measures the FIFO
+environment's end delays with the timing bench and rewrites benches/fifo_end_delays.toml, and
+`python3 -m zolp.fifo --end-scale 0.9` writes the token deck of the study's shortened-environment run.
 
 ## 2. Tools
 
@@ -25,9 +27,10 @@ The project needs the machine's `signoff` command, the sign-off of this library.
 open items, which also names every cell, row and fault of the plan not built yet. No release is cut while it holds
 a row.
 
-It also needs Python 3 with the `klayout` module, numpy and pytest, ngspice, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout and OpenROAD, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs make and patch with apt where
-they are missing and the Python packages with pip, checks that the other tools are on PATH, and calls `make check`.
+It also needs Python 3 with the `klayout` module, numpy and pytest, ngspice with XSPICE and its Icarus co-simulation
+library ivlng (for the FIFO benches), Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD, and the IHP SG13G2
+kit under `PDK_ROOT`. `.ci/run` installs make and patch with apt where they are missing and the Python packages with
+pip, checks that the other tools are on PATH, and calls `make check`.
 
 ## 3. Layout of the project
 
@@ -35,14 +38,14 @@ The folders are listed in the following table.
 
 | folder | content |
 |---|---|
-| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area |
+| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area, fifo (FIFO netlists and token decks) |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views; verilog/function/ holds the hand-written function models |
-| benches/ | ngspice decks behind the specification's rows and the budgets, the band trial |
+| benches/ | ngspice decks behind the specification's rows and the budgets, the FIFO environment (Verilog), its end delays, expected cycles and post-processing, the band trial |
 | flow/ | OpenROAD and KLayout scripts of the routed block |
 | signoff/ | zolp.toml, the locked zolp.limits.toml, pending |
 | tests/ | pytest, tests/cases (inputs the project writes), tests/faults (planted faults) |
-| doc/ | row template, design review, cell datasheets |
+| doc/ | row template, design review, cell datasheets, the timing study |
 
 ## 4. Run times
 
