@@ -159,9 +159,10 @@ it.
      - Built for steps 1 to 4. ``taskset -c 0,1 bash .ci/run`` on a
        clean clone of all 14 cells took 44 min 54 s, 42.2 min of it
        characterisation, with each check's time read from report.json and
-       recorded in the README. Step 5. The FIFO benches, which the plan
-       budgets at 92 core-minutes, do not fit beside it in 60 minutes on
-       2 cores.
+       recorded in the README. With the PS0 FIFO, ``bash .ci/run`` on a
+       clean clone took 37 min 43 s on 8 cores, each PS0 token run 10 to
+       11 minutes (README, section 4). No 2-core run has been made with the
+       FIFO benches. Step 5. The lookahead FIFOs.
    * - R8
      - budgets
      - serious
@@ -173,9 +174,10 @@ it.
        bench sets ``minutes``, and four fault runs are budgeted (the
        architecture, section 9).
      - Built. The two LVS faults of ``zolp_dand2_1`` run in the faults of
-       ``signoff run``. Step 5. ``signoff run signoff/zolp.toml --only
-       faults -v`` shows each FIFO fault caught by its row, with its log
-       time within the budget.
+       ``signoff run``. In the CI run of the PS0 FIFO the faults check
+       caught the foot's second entry by ``ps0_delivered`` (0 tokens) and
+       the RESET-low patch by ``ps0_errors``, each corner's run in 212 to
+       356 s. Step 5. The same for the fault of the LP2/2 FIFO.
    * - R9
      - budgets
      - serious

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from conftest import fresh_layout
-from zolp import area, rules, template
+from zolp import area, fifo, rules, template
 from zolp.cells import CELLS
 from zolp.pcells.mos import Finger, Terminal, row_width
 
@@ -16,16 +16,8 @@ from zolp.pcells.mos import Finger, Terminal, row_width
 # Stages
 # ------------------------------------------------------------------------------
 
-# Cells of one stage over four bits: four gates and four OR2, a detector
-# whose last C-element takes RESET on its set input, one tie pair, and in the
-# lookahead styles one NAND2 for EVALB
-SHARED = {"zolp_or2_1": 4, "zolp_tiehi": 1, "zolp_tielo": 1}
-STAGES = {
-    "PS0":   {"zolp_dand2_1": 4,   "zolp_c2_1": 2, "zolp_c2s_1": 1, **SHARED},
-    "LP3/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_c2s_1": 1, **SHARED, "zolp_nand2_1": 1},
-    "LP2/2": {"zolp_dand2_1": 4,   "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED},
-    "LP2/1": {"zolp_dand2la_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1, **SHARED, "zolp_nand2_1": 1},
-}
+# Cells of one stage over four bits, from the FIFO generator
+STAGES = {style.title: fifo.stage_counts(style.name) for style in fifo.STYLES.values()}
 TARGETS = {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}     # um2 per bit-stage
 
 

@@ -60,6 +60,12 @@ of `.ci/run` on a clean clone with an empty HOME are listed in the following tab
 | 2026-12-20 | e6b67a6, all 14 cells | 2 (`taskset -c 0,1`) | 44 min 54 s | 44 min 51 s | 42.2 min, 556 ngspice runs |
 | 2026-12-20 | b4d6261, repairs of steps 1 to 4 | 8 | 13 min 55 s | 13 min 52 s | 12.5 min, 556 ngspice runs |
 | 2026-12-20 | 372e1fd, 16 cells with the stage control cells | 8 | 17 min 45 s | 17 min 42 s | 12.3 min, 659 ngspice runs |
+| 2026-12-20 | c2d4302, the PS0 FIFO with its token bench and faults | 8 | 37 min 43 s | 37 min 39 s | 16.2 min, 659 ngspice runs, beside the tests |
+
+In the 8-core run of c2d4302 `make check` ran the tests (311 s) and the block beside characterisation. The checks' own
+times, from build/signoff/zolp/report.json, were 688 s for spec, nearly all of it the two PS0 token runs (617 s at tt and
+642 s at ss), and 594 s for faults, whose two PS0 token faults ran their corners one after the other (212 to 356 s a
+run). Every other check took 2 minutes or less. The 2-core run was not repeated.
 
 In the 8-core run of 372e1fd the checks' own times, from the signoff log, were 178 s for spec (the new stage
 benches), 82 s for arcs, 70 s for abutment, 57 s for logic and 27 s for faults. The tests took 107 s, including one run of the input-reset bench at tt that
