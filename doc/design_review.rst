@@ -174,7 +174,7 @@ it.
        bench sets ``minutes``, and four fault runs are budgeted (the
        architecture, section 9).
      - Built. The two LVS faults of ``zolp_dand2_1`` run in the faults of
-       ``signoff run``. In the CI run of the PS0 FIFO the faults check
+       ``signoff run``. In the CI run of c2d4302 the faults check
        caught the foot's second entry by ``ps0_delivered`` (0 tokens) and
        the RESET-low patch by ``ps0_errors``, each corner's run in 212 to
        356 s. Step 5. The same for the fault of the LP2/2 FIFO.
