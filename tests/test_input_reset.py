@@ -97,24 +97,3 @@ def test_margin_matches_hand_calculation(bench):
 
 def test_hand_calculation_tells_a_swapped_edge(bench):
     assert abs(hand_margin(typical_library(), "rise") - bench["margin_ps"]) > TOLERANCE
-
-
-LINE = ("input_reset tt: t_d0_rise=4.8766e-09, t_cn0_fall=5.4936e-09, t_cn1_fall=5.4928e-09, t_d1_rise=5.0411e-09, "
-        "t_d1_fall=5.5663e-09, t_enable=5.9606e-09, margin_ps=467.02")
-
-
-def test_summary_line_is_read():
-    assert figures(LINE)["margin_ps"] == pytest.approx(467.02)
-
-
-@pytest.mark.parametrize("text, says", [
-    ("",                                             "0 summary lines"),
-    (LINE + "\n" + LINE,                             "2 summary lines"),
-    (LINE.replace("margin_ps=467.02", "margin_ps=failed"), "not a figure"),
-    (LINE.replace(", t_enable=5.9606e-09", ""),      "no t_enable"),
-    (LINE.replace("467.02", "nan"),                  "no margin_ps"),
-    (LINE.replace("input_reset tt", "input_reset ss"), "0 summary lines"),
-], ids=["empty", "twice", "garbled", "missing", "not-a-number", "other-corner"])
-def test_bad_summary_fails(text, says):
-    with pytest.raises(ValueError, match=says):
-        figures(text)

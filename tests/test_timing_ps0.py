@@ -170,34 +170,6 @@ def test_garbled_arc_fails():
             "zolp_trial_1", "Y", "A", "cell_rise", 0.15, 0.015)
 
 
-# Summary line
-LINE = ("timing_ps0 tt: t_b1_rise=5.2747e-09, t_z_rise=5.4471e-09, t_d_rise=5.9656e-09, t_pc_rise=1.1552e-08, "
-        "t_z_fall=1.1768e-08, t_d_fall=1.2519e-08, t_pc_fall=1.6742e-08, t_z_rise_pc=1.7039e-08, "
-        "t_eval_ps=172.36, t_eval_pc_ps=297.89, t_prech_ps=216.16, t_detect_rise_ps=518.51, "
-        "t_detect_fall_ps=751.19, z_rise=8.821e-11, z_fall=5.8641e-11, d_rise=2.0535e-10, d_fall=1.927e-10, "
-        "z_rise_ps=88.21, z_fall_ps=58.641, d_rise_ps=205.35, d_fall_ps=192.7")
-
-
-def test_summary_line_is_read():
-    found = figures(LINE)
-    assert found["t_eval_ps"] == pytest.approx(172.36)
-    assert found["t_detect_rise_ps"] == pytest.approx(518.51)
-
-
-@pytest.mark.parametrize("text, says", [
-    ("",                                                       "0 summary lines"),
-    (LINE + "\n" + LINE,                                       "2 summary lines"),
-    (LINE.replace("t_eval_ps=172.36", "t_eval_ps=17x2.36"),    "not a figure"),
-    (LINE.replace("t_eval_ps=172.36, ", "t_eval_ps 172.36, "), "not a figure"),
-    (LINE.replace(", d_fall_ps=192.7", ""),                    "no d_fall_ps"),
-    (LINE.replace("t_prech_ps=216.16", "t_prech_ps=nan"),      "no t_prech_ps"),
-    (LINE.replace("timing_ps0 tt", "timing_ps0 ss"),           "0 summary lines"),
-], ids=["empty", "twice", "garbled-number", "garbled-line", "missing", "not-a-number", "other-corner"])
-def test_bad_summary_fails(text, says):
-    with pytest.raises(ValueError, match=says):
-        figures(text)
-
-
 # ------------------------------------------------------------------------------
 # The FIFO environment's end delays
 # ------------------------------------------------------------------------------

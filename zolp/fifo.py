@@ -9,7 +9,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import tempfile
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -266,24 +265,36 @@ END_KEYS = ("t_eval_ps", "t_eval_pc_ps", "t_prech_ps", "t_detect_rise_ps", "t_de
             "z_rise_ps", "z_fall_ps", "d_rise_ps", "d_fall_ps")
 
 
+def read_table(path, what):
+    """A TOML table of a committed file."""
+    try:
+        return tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FifoError(f"{what} {path}: {error}") from None
+
+
+def positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise FifoError(f"{where} = {value!r}, not a positive number")
+    return value
+
+
 def end_delays(path=None):
     """{corner: {key: ps}} of the committed end delays, every key a positive number."""
-    path = pathlib.Path(path or ROOT / END_DELAYS)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FifoError(f"end delays {path}: {error}") from None
+    path = path or ROOT / END_DELAYS
+    return checked_end_delays(read_table(path, "end delays"), f"end delays {path}")
+
+
+def checked_end_delays(table, where):
     corners = {name: values for name, values in table.items() if isinstance(values, dict)}
     if not corners:
-        raise FifoError(f"end delays {path}: no corner table")
+        raise FifoError(f"{where}: no corner table")
     for name, values in corners.items():
         missing = [key for key in END_KEYS if key not in values]
         if missing:
-            raise FifoError(f"end delays {path}: corner {name} lacks {', '.join(missing)}")
+            raise FifoError(f"{where}: corner {name} lacks {', '.join(missing)}")
         for key in END_KEYS:
-            value = values[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise FifoError(f"end delays {path}: {name}.{key} = {value!r}, not a positive number")
+            positive(values[key], f"{where}: {name}.{key}")
     return corners
 
 
@@ -323,16 +334,8 @@ def write_end_delays(path):
     if run.returncode != 0:
         raise FifoError(f"signoff sim timing_ps0 failed: {run.stdout[-500:]}{run.stderr[-500:]}")
     text = end_delay_table(run.stdout)
-    end_delays_text(text)
+    checked_end_delays(tomllib.loads(text), "measured end delays")
     pathlib.Path(path).write_text(text)
-
-
-def end_delays_text(text):
-    """Check a written table by reading it back."""
-    with tempfile.TemporaryDirectory() as folder:
-        check = pathlib.Path(folder) / "end_delays.toml"
-        check.write_text(text)
-        return end_delays(check)
 
 
 EXPRESSIONS = {"ps0":  "3 T_EVAL + 2 T_DETECT + T_PRECH",
@@ -398,25 +401,22 @@ def environment_arguments(style, corner, delays, scale=1.0):
     for name, (total, overhead) in intended.items():
         own = round(total * scale - overhead)
         if own < 1:
-            raise FifoError(f"{corner}: end delay {name} of {total} ps is shorter than the bridges' {overhead} ps")
+            raise FifoError(f"{corner}: end delay {name} of {total * scale} ps is shorter than the bridges' "
+                            f"{overhead} ps")
         found[name] = own
     return found, rail_ramp, done_ramp
 
 
 def expected_cycles(path=None):
     """{style: {corner: ps}} of the committed expected cycles."""
-    path = pathlib.Path(path or ROOT / CYCLES)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FifoError(f"expected cycles {path}: {error}") from None
+    path = path or ROOT / CYCLES
+    table = read_table(path, "expected cycles")
     for name, corners in table.items():
         style_of(name)
         if not isinstance(corners, dict) or not corners:
             raise FifoError(f"expected cycles {path}: {name} is not a table of corners")
         for corner, value in corners.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise FifoError(f"expected cycles {path}: {name}.{corner} = {value!r}, not a positive number")
+            positive(value, f"expected cycles {path}: {name}.{corner}")
     return table
 
 
@@ -449,20 +449,19 @@ def first_token(path):
 def environment_measures(token):
     """Measures of the environment's delays around the first token."""
     half = "'vdd / 2'"
-    left = [rail(0, bit, (token >> bit) & 1) for bit in range(BITS)]
+    left = rail(0, 0, token & 1)
     right = [rail(STAGES, bit, (token >> bit) & 1) for bit in range(BITS)]
     d1, d11, d12 = done(1), done(STAGES + 1), done(STAGES + 2)
     lines = ["* Environment's delays around token 0, each 50 % to 50 %"]
 
-    # Left end: D(1) falls first at release, then rises once stage 1 holds
-    # token 0
+    # Left end, bit 0: D(1) falls first at release, then rises once stage 1
+    # holds token 0
     lines += [f".meas tran t_d1_fall   when v({d1})={half} fall=1",
-              f".meas tran t_d1_rise   when v({d1})={half} rise=1"]
-    for bit, net in enumerate(left):
-        lines += [f".meas tran t_left_{bit}   when v({net})={half} rise=1",
-                  f".meas tran t_spacer_{bit} when v({net})={half} fall=1"]
-    lines += [f".meas tran env_left_token_ps  param='(t_left_0 - t_d1_fall) * 1e12'",
-              f".meas tran env_left_spacer_ps param='(t_spacer_0 - t_d1_rise) * 1e12'"]
+              f".meas tran t_d1_rise   when v({d1})={half} rise=1",
+              f".meas tran t_left      when v({left})={half} rise=1",
+              f".meas tran t_spacer    when v({left})={half} fall=1",
+              ".meas tran env_left_token_ps  param='(t_left - t_d1_fall) * 1e12'",
+              ".meas tran env_left_spacer_ps param='(t_spacer - t_d1_rise) * 1e12'"]
 
     # Right end: token 0's last rail, then D(11) and D(12) after release
     for bit, net in enumerate(right):
@@ -485,9 +484,8 @@ def environment_measures(token):
 
     # Cycle from the waveform, D(11) rising for the first and last token
     lines += ["* Cycle from D(11), a second path beside the environment's log",
-              f".meas tran t_d11_first when v({d11})={half} rise=1",
               f".meas tran t_d11_last  when v({d11})={half} rise={TOKENS}",
-              f".meas tran wave_cycle_ns param='(t_d11_last - t_d11_first) / {TOKENS - 1} * 1e9'",
+              f".meas tran wave_cycle_ns param='(t_d11_last - t_d11_rise) / {TOKENS - 1} * 1e9'",
               ""]
     return lines
 
@@ -578,10 +576,7 @@ def deck(style, tokens=None, delays=None, cycles=None, scale=1.0):
               f"aenvironment [{' '.join(digital_in)}] [{' '.join(digital_rail + digital_low)}] environment",
               f"arails [{' '.join(digital_rail)}] [{' '.join(left)}] rails"]
     lines += [f"ainvert_{low} {low} {high} invert" for low, high in zip(digital_low, digital_done)]
-    lines += [
-
-              f"adones [{' '.join(digital_done)}] [{done(STAGES + 1)} {done(STAGES + 2)}] dones",
-              ""]
+    lines += [f"adones [{' '.join(digital_done)}] [{done(STAGES + 1)} {done(STAGES + 2)}] dones", ""]
 
     # End loads
     lines += ["* Stage 0's four PC pins on D(1), stage 11's four B pins on stage 10",
@@ -616,16 +611,15 @@ def deck(style, tokens=None, delays=None, cycles=None, scale=1.0):
     lines += [f".meas tran rail_before_release_over_vdd param='{highest} / vdd'", ""]
 
     # Environment's effective delays around token 0, 50 % to 50 %
-    first = first_token(tokens)
-    lines += environment_measures(first)
+    lines += environment_measures(first_token(tokens))
 
     # Spoil the start: both rails of every bit of stages 1 to 9 high in the
     # operating point. Without it the operating point alone was clean, and a
     # FIFO whose RESET never rose carried its tokens unharmed.
     lines.append("* Spoiled start, every rail of stages 1 to 9 high until RESET clears it")
     spoiled = [rail(number, bit, value) for number in range(1, STAGES) for bit in range(BITS) for value in RAILS]
-    for first in range(0, len(spoiled), 6):
-        lines.append(".ic " + " ".join(f"v({net})={{vdd}}" for net in spoiled[first:first + 6]))
+    for start in range(0, len(spoiled), 6):
+        lines.append(".ic " + " ".join(f"v({net})={{vdd}}" for net in spoiled[start:start + 6]))
     lines.append("")
 
     # Run. Give every node 1 Tohm to ground, 3.3 pA at VDD against keepers of
