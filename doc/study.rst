@@ -176,11 +176,14 @@ The token runs use KLU, a 50 ps step limit and ngspice's default tolerances.
 Every node has 1 Tohm to ground (``rshunt``), 3.3 pA at VDD against keepers
 of microamps, so that a gate left floating by a layout fault still has an
 operating point.
+
 ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, and the
 configuration's ``set xtrtol=7`` keeps the default, as every other bench
 runs. Two trials at tt over the first tokens measured what both choices cost,
-as the following table lists. Each ran 36 ns, of which 20.7 ns are reset,
-on the deck before its spoiled start and ``rshunt`` were added.
+as the following table lists (``signoff sim`` of 2026-12-20 with scratch
+configurations in build/scratch, whose run folders were not kept). Each ran
+36 ns, of which 20.7 ns are reset, on the deck before its spoiled start and
+``rshunt`` were added.
 
 ==============================  =====================  ===============
 Setting                         Cycle, first 5 tokens  Analysis time
@@ -189,8 +192,9 @@ trtol 7, step limit 50 ps       2.245 ns               110 s
 trtol 7, step limit 15 ps       2.207 ns               212 s
 ==============================  =====================  ===============
 
-An earlier trial, with estimated end delays and before the environment of
-section 4, compared trtol 1 with trtol 7 at a 50 ps step limit. Over four
+An earlier trial of the same day, with estimated end delays and before the
+environment of section 4, compared trtol 1 with trtol 7 at a 50 ps step
+limit (scratch configurations, run folders not kept). Over four
 tokens at tt it read 2.207 ns against 2.238 ns, 1.4 % apart, and took 142 s
 against 87 s.
 
