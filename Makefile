@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 OPENROAD ?= openroad
 
-.PHONY: all gds lib verilog datasheets block fifo views test signoff check checks band-trial clean
+.PHONY: all gds lib verilog datasheets block fifo decks views test signoff check checks band-trial clean
 
 # Library
 all: gds lib verilog datasheets block fifo
@@ -26,15 +26,22 @@ verilog:
 datasheets:
 	$(PYTHON) -m zolp.datasheet --out build/doc/cells
 
-# Routed block of every row cell
+# Routed block of the four FIFOs, its GDS and its parasitics at tt and ss
 block: gds
+	$(PYTHON) -m zolp.fifo --netlists --out build/fifo
 	mkdir -p build/block
-	$(OPENROAD) -exit -no_init flow/zolp_rowtest.tcl > build/block/zolp_rowtest.log 2>&1 \
-	    || { tail -n 5 build/block/zolp_rowtest.log; exit 1; }
+	$(OPENROAD) -exit -no_init flow/zolp_fifos.tcl > build/block/zolp_fifos.log 2>&1 \
+	    || { tail -n 5 build/block/zolp_fifos.log; exit 1; }
 	$(PYTHON) flow/merge_gds.py
+	$(OPENROAD) -exit -no_init flow/extract.tcl > build/block/extract.log 2>&1 \
+	    || { tail -n 5 build/block/extract.log; exit 1; }
 
-# FIFO netlists, token deck and environment
-fifo:
+# FIFO netlists, token deck with the block's wires, and environment
+fifo: block
+	$(MAKE) decks
+
+# The same from the last block, for the faults' copies, which keep it
+decks:
 	$(PYTHON) -m zolp.fifo --out build/fifo
 	iverilog -o build/fifo/fifo_env.vvp benches/fifo_env.v
 

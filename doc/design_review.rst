@@ -26,12 +26,16 @@ abutment, lvs, pex, lef and original. It has also built the two LVS faults of
 contact removed), the area floor test tests/test_area.py and the Icarus test
 of the gate's Verilog model, tests/test_verilog.py. Step 2 has built the
 Liberty files at tt and ss, the Verilog models with their specify delays, the
-datasheets, the ``keeper_hold`` bench and the routed block ``zolp_rowtest``.
+datasheets, the ``keeper_hold`` bench and the routed block ``zolp_rowtest``,
+which step 5 has retired.
 Steps 3 and 4 have built the lookahead twin and the completion parts with
 the same views, the twin's early-path bench, the C-elements' start-up bench
 and the precharge-window budget of section 2.4. Step 5 has built the stage
 control cells and the PS0 FIFO with its token bench, its Verilog ends, its
-stage delays for the timing study and its gate-level test.
+stage delays for the timing study and its gate-level test. It has then built
+the routed block ``zolp_fifos`` of all four FIFOs, whose extracted wires the
+PS0 token deck carries, the ends of every style, the gate-level tests of all
+four FIFOs and the area figures.
 
 The findings are listed in the following table. The last column marks each
 item that exists now as built, and each other item with the step that brings
@@ -143,9 +147,12 @@ it.
        (benches/keeper_hold.sp) drops B1 during evaluate and holds Z1 at
        VDD for 1 us, over three times the longest FIFO run at ss, at both
        corners. tests/test_fifo_gate.py carries the 64 tokens in order
-       through the PS0 FIFO in a gate-level Icarus run of the models with
-       their specify delays, between the token bench's own ends. Step 5. The
-       same for the lookahead FIFOs.
+       through the PS0, LP2/2 and LP2/1 FIFOs in gate-level Icarus runs of
+       the models with their specify delays, between the token bench's own
+       ends. The LP3/1 run stalls after two tokens, because the C-element
+       models swallow the 320 ps spacer that its early evaluation leaves.
+       It is a listed miss and stands on signoff/pending until the LP3/1
+       token bench of step 5 shows what the cells do.
    * - R7
      - budgets
      - serious

@@ -8,13 +8,16 @@ zolp timing study of the FIFO styles
 The study compares the cycle time of Williams' PS0 pipeline with the
 lookahead styles of Singh and Nowick (LP3/1, LP2/2, LP2/1), each built as a
 4-bit, 10-stage FIFO of zolp cells, as the architecture's sections 4.1 to 4.5
-define them. This revision holds the PS0 row. The lookahead rows, the
-asymmetric C-element's delays, the routed block's wires and the area study
-are not yet built and stand on signoff/pending.
+define them. This revision holds the PS0 row of the timing study and the
+area of all four styles. The lookahead rows and the asymmetric C-element's
+delays are not yet built and stand on signoff/pending.
 
-Every figure below comes from ngspice on the netlists that ``signoff
-extract`` writes from the drawn cells, with no wire between cells. The
-corners are tt (mos_tt, 3.3 V, 27 C) and ss (mos_ss, 3.0 V, 125 C).
+The stage delays of section 2 come from ngspice on the netlists that
+``signoff extract`` writes from the drawn cells, with no wire between cells.
+The token runs of sections 3 and 4 also carry the wires of the routed block
+``zolp_fifos`` (the datasheet of zolp_fifos), which OpenRCX extracts with the kit's
+nominal rules at both corners. The corners are tt (mos_tt, 3.3 V, 27 C) and
+ss (mos_ss, 3.0 V, 125 C).
 
 2. Stage delays
 ===============
@@ -69,31 +72,51 @@ end acting as stage 0 to a right end acting as stages 11 and 12. Its
 first token to the last. RESET is released after 30 stage delays of
 T_EVAL + T_DETECT, and each run stops after the release, a fill of 10 stage
 delays and 64 x 1.3 expected cycles from benches/fifo_cycles.toml, so a
-FIFO that stalls runs no longer than one that passes. The simulated cycle
-is listed beside the
-reference's expression, 3 T_EVAL + 2 T_DETECT + T_PRECH, in the following
-table (``signoff sim signoff/zolp.toml fifo_ps0`` of 2026-12-20, runs in
-build/signoff/zolp.sim.fifo_ps0).
+FIFO that stalls runs no longer than one that passes.
 
-=====  ======  ============  ==============  ==========================
-Style  Corner  ``cycle_ns``  Expression, ns  Simulated over expression
-=====  ======  ============  ==============  ==========================
-PS0    tt      2.2323        1.770           1.26
-PS0    ss      3.4292        2.698           1.27
-=====  ======  ============  ==============  ==========================
+The FIFO in the deck is the one placed in ``zolp_fifos``, with the buffers of
+its output ports, and each of its nets carries its extracted resistors and
+capacitors. Couplings to nets of other FIFOs are grounded. The ends sense
+stage 10's word and D(1) and D(2) at their drivers, before the output
+buffers, where a next stage would sit.
 
-The simulated cycle is about a quarter longer than the expression. The
-expression counts the rising T_DETECT twice, but one of the two detections
-in PS0's loop is a fall, which is 233 ps slower at tt. With the falling
-T_DETECT in place of one rising one the expression gives 2.003 ns at tt,
-still 0.23 ns short of the simulated cycle. The rest is not accounted for
-here.
+The simulated cycle is listed beside the reference's expression,
+3 T_EVAL + 2 T_DETECT + T_PRECH, in the following table. The runs with wires
+are the deck that CI runs (``signoff run signoff/zolp.toml`` of 2026-12-20,
+runs in build/signoff/zolp/spec/fifo_ps0). The runs without wires are the
+same deck written by ``python3 -m zolp.fifo --no-wires`` (``signoff sim`` of
+2026-12-20 with a scratch configuration, runs in
+build/signoff/nowires.sim.fifo_ps0). The last rows are the deck of c2d4302,
+before the block existed, with neither wires nor output buffers
+(``signoff sim`` of 2026-12-20, runs in build/signoff/zolp.sim.fifo_ps0,
+since overwritten).
 
-The cycle was read a second way from the same run's waveform. At tt D(11)
-rose for the first token at 24.2079 ns and for the 64th at 164.844 ns, so
-the cycle is (164.844 - 24.2079) / 63 = 2.2323 ns, equal to ``cycle_ns``
-from the environment's log. tests/test_fifo_post.py holds the two within
-1 % on that run's log, tests/cases/fifo_env_ps0_tt.txt.
+==================================  ======  ============  ==============  ==========================
+Deck                                Corner  ``cycle_ns``  Expression, ns  Simulated over expression
+==================================  ======  ============  ==============  ==========================
+With wires                          tt      2.4685        1.770           1.39
+With wires                          ss      3.8018        2.698           1.41
+No wires                            tt      2.2692        1.770           1.28
+No wires                            ss      3.4644        2.698           1.28
+No wires, no output buffers         tt      2.2323        1.770           1.26
+No wires, no output buffers         ss      3.4292        2.698           1.27
+==================================  ======  ============  ==============  ==========================
+
+The wires lengthen the cycle by 8.8 % at tt and 9.7 % at ss. The output
+buffers, which load stage 10's rails and D(1) and D(2), added 1.7 % and
+1.0 %. Without wires the simulated cycle is about a quarter longer than the
+expression. The expression counts the rising T_DETECT twice, but one of the
+two detections in PS0's loop is a fall, which is 233 ps slower at tt. With
+the falling T_DETECT in place of one rising one the expression gives
+2.003 ns at tt, still 0.27 ns short of the simulated cycle without wires.
+The rest is not accounted for here.
+
+The cycle was read a second way from the same run's waveform. At tt with
+wires D(11) rose for the first token at 24.6259 ns and for the 64th at
+180.144 ns, so the cycle is (180.144 - 24.6259) / 63 = 2.4685 ns, equal to
+``cycle_ns`` from the environment's log. tests/test_fifo_post.py holds the
+two within 1 % on the log of the c2d4302 run at tt,
+tests/cases/fifo_env_ps0_tt.txt.
 
 4. Environment
 ==============
@@ -133,14 +156,14 @@ operating point alone left every stage clean, and a FIFO whose RESET was held
 low carried its tokens unharmed.
 
 The effective delays read from the waveform around the first token are
-listed in the following table (same run as section 3).
+listed in the following table (the runs with wires of section 3).
 
 ====================================  ===========  ===========  ===========  ===========
 Event                                 tt intended  tt read      ss intended  ss read
 ====================================  ===========  ===========  ===========  ===========
-Left token after D(1) falls, ps       297.9        299.4        448.5        492.9
-Left spacer after D(1) rises, ps      216.2        243.0        336.1        373.0
-D(11) rises after the last rail, ps   690.9        710.5        1048.8       1094.8
+Left token after D(1) falls, ps       297.9        330.8        448.5        485.0
+Left spacer after D(1) rises, ps      216.2        218.7        336.1        355.5
+D(11) rises after the last rail, ps   690.9        705.1        1048.8       1062.8
 D(12) rises after D(11), ps           172.4        172.0        264.7        265.0
 D(11) falls after D(12) rises, ps     967.4        967.0        1532.8       1533.0
 D(12) falls after D(12) rises, ps     1139.7       1140.0       1797.5       1798.0
@@ -148,26 +171,28 @@ D(12) falls after D(12) rises, ps     1139.7       1140.0       1797.5       179
 
 Outputs timed from other outputs land within 1 ps of the intended delay,
 which the environment rounds to whole ps. Delays that start at a sensed net
-come out 2 to 46 ps late, because the bridges' outputs follow the 50 ps step
-limit. At a 15 ps limit the same delays at tt came out 1 to 7 ps late
+come out 2 to 37 ps late, because the bridges' outputs follow the 50 ps step
+limit and the left word's wires lie between the bridge and the gates. At a 15 ps limit the same delays at tt came out 1 to 7 ps late
 (section 5). Beyond the rounding, no end event comes sooner than a real
 stage would make it.
 
 Whether the environment sets the cycle was tried once outside CI. Every end
 delay was made 10 % shorter (``python3 -m zolp.fifo --end-scale 0.9``) and
-the FIFO run again at both corners. The results are listed in the
-following table (``signoff sim`` of 2026-12-20, runs in
-build/signoff/scaled.sim.fifo_ps0, deck build/scratch/scaled/fifo_ps0.sp).
+the FIFO with wires run again at both corners. The results are listed in
+the following table (``signoff sim`` of 2026-12-20 with a scratch
+configuration, runs in build/signoff/scaled.sim.fifo_ps0, deck
+build/scratch/scaled/fifo_ps0.sp).
 
 ======  ============  ==================  ========
 Corner  ``cycle_ns``  End delays -10 %    Change
 ======  ============  ==================  ========
-tt      2.2323        2.2288              -0.16 %
-ss      3.4292        3.4207              -0.25 %
+tt      2.4685        2.4706              +0.09 %
+ss      3.8018        3.8017              -0.00 %
 ======  ============  ==================  ========
 
 Both changes lie within the 1 % of the architecture's section 4.3, so the
-environment does not set the PS0 cycle.
+environment does not set the PS0 cycle. The same trial without wires, on
+the deck of c2d4302, gave -0.16 % at tt and -0.25 % at ss.
 
 5. Simulation settings
 ======================
@@ -203,9 +228,50 @@ run time. Both run times matter to CI's budget of 60 minutes, so the token
 rows run at 50 ps and trtol 7, and ``cycle_ns`` carries that bias. The token
 rows themselves judge order and count, which neither setting changes.
 
-6. Not yet run
+6. Area
+=======
+
+The area per bit-stage of each style is its FIFO's cell area by the LEF
+sizes, divided by its 10 stages and 4 bits (``python3 -m zolp.area``). A
+stage counts its four gates, four OR2s, two ``zolp_c2_1``, its root, its two
+ties and, in the lookahead styles, its NAND2. The FIFO's RESET buffer and
+RESETB inverter count a tenth to each stage. The block's output buffers are
+its interface and count to none.
+
+The figures are listed beside the targets of the architecture's section 5 in
+the following table. The last column is the kit's latch-based bit-stage
+doing the same work, one ``sg13g2_dlhq_1`` (8.16 x 3.78 um) and one
+``sg13g2_and2_1`` (2.40 x 3.78 um) by the kit's LEF, for context only. Those
+are thin-oxide 1.2 V cells on a 3.78 um row.
+
+=====  ========================  ============  ====================
+Style  Area per bit-stage, um2   Target, um2   Kit latch stage, um2
+=====  ========================  ============  ====================
+PS0    89.93                     95            39.92
+LP3/1  97.98                     100           39.92
+LP2/2  95.38                     97            39.92
+LP2/1  103.42                    102           39.92
+=====  ========================  ============  ====================
+
+LP2/1 is 1.42 um2 over its target. The early-done styles end their detector
+in a ``zolp_ac2_1`` of 25 sites in place of a ``zolp_c2s_1`` of 16, which
+adds 5.44 um2 per bit-stage. The lookahead twin with its NAND2 and its share
+of the RESETB inverter adds 8.04 um2 more. tests/test_area.py repeats the PS0 figure by a hand sum of
+the LEF widths.
+
+signoff's spec check refuses the area command, because its figure reads no
+extracted netlist, so all four area rows stand on signoff/pending with a
+``tool:`` reason. tests/test_area.py stands in for them. It holds PS0, LP3/1
+and LP2/2 within their targets and lists LP2/1's miss.
+
+The routed block ``zolp_fifos`` has a core of
+27,303 um2. Its logic cells take 16,146 um2 of it (59.1 %), and with the
+taps 17,764 um2 (65.1 %), by ``make block`` of 2026-12-20.
+
+7. Not yet run
 ==============
 
-The lookahead FIFOs, their margins and their rows of this study are not
-built. No run here carries the routed block's wires. The comparison at
-reltol 1e-4 of the architecture's section 9 has not been run.
+The lookahead FIFOs' token runs, their margins and their rows of this study
+are not built. The ss wires are the nominal ones, for the reason
+that section 5 of the datasheet of zolp_fifos gives. The comparison at reltol 1e-4 of the
+architecture's section 9 has not been run.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-DESIGN = "zolp_rowtest"
+DESIGN = "zolp_fifos"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"

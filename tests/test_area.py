@@ -184,3 +184,55 @@ def test_bit_stage_floor():
     lists = {"one": nmos(0.45), "three": nmos(0.45, 0.45, 0.45)}
     expected = (2 * 1.44 + 1 * 3.36) * template.ROW_HEIGHT / 4
     assert area.bit_stage_floor({"one": 2, "three": 1}, lists) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Drawn area per bit-stage, the area study
+# ------------------------------------------------------------------------------
+
+def test_ps0_area_by_hand():
+    # Four gates, four OR2, two C-elements, the root, two ties, a tenth of the
+    # RESET buffer, LEF widths in um over one 5.04 um row
+    widths = 4 * 9.60 + 4 * 3.36 + 2 * 4.32 + 7.68 + 1.44 + 1.44 + 3.36 / 10
+    assert area.style_areas()["ps0"] == pytest.approx(widths * 5.04 / 4, abs=1e-6)
+
+
+def test_bit_stage_area():
+    sizes = {"small": (1.44, 5.04), "large": (9.60, 5.04)}
+    assert area.bit_stage_area({"small": 2, "large": 0.5}, sizes) == pytest.approx((2 * 1.44 + 4.80) * 5.04 / 4)
+
+
+def test_bit_stage_area_without_size_fails():
+    with pytest.raises(rules.RuleError, match="no LEF size for large"):
+        area.bit_stage_area({"small": 1, "large": 1}, {"small": (1.44, 5.04)})
+
+
+@pytest.mark.parametrize("size", [(0, 5.04), (1.44, -5.04), ("1.44", 5.04)], ids=["zero", "negative", "text"])
+def test_bit_stage_area_garbled_size_fails(size):
+    with pytest.raises(rules.RuleError, match="not two positive numbers"):
+        area.bit_stage_area({"cell": 1}, {"cell": size})
+
+
+def test_style_areas_without_lef_fail(tmp_path):
+    with pytest.raises(OSError):
+        area.style_areas(tmp_path)
+
+
+def test_style_areas_garbled_lef_fails(tmp_path):
+    for name in fifo.PINS:
+        (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.44 BY ;\nEND {name}\n")
+    with pytest.raises(ValueError, match="0 SIZE lines"):
+        area.style_areas(tmp_path)
+
+
+# Stand-in for signoff's area rows, which its spec check refuses because the
+# figure reads no extracted netlist (signoff/pending)
+@pytest.mark.parametrize("style", [name for name in STAGES if name != "LP2/1"])
+def test_area_within_target(style):
+    name = next(key for key, value in fifo.STYLES.items() if value.title == style)
+    assert area.style_areas()[name] <= TARGETS[style]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: LP2/1 is over its 102 um2 (signoff/pending zolp:spec:lp21_*)")
+def test_lp21_area_within_target():
+    assert area.style_areas()["lp21"] <= TARGETS["LP2/1"]

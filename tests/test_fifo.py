@@ -130,6 +130,49 @@ def test_verilog_compiles(style, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+def test_block_holds_four_fifos_and_their_buffers():
+    parts = fifo.block()
+    outputs = sum(1 for style in fifo.STYLES for _, direction in fifo.ports(style) if direction == "output")
+    assert len(parts) == sum(len(fifo.fifo(style)) for style in fifo.STYLES) + outputs
+    assert len({part.name for part in parts}) == len(parts)
+
+
+def test_block_shares_reset_alone():
+    readers = {part.name for part in fifo.block() if "RESET" in dict(part.pins).values()}
+    assert readers == {"ps0_reset_buffer", "lp31_reset_buffer", "lp31_resetb_inverter", "lp22_reset_buffer",
+                       "lp21_reset_buffer", "lp21_resetb_inverter"}
+    assert fifo.block_net("lp22", "d4") == "lp22_d4"
+
+
+def test_block_outputs_buffered():
+    parts = {part.name: part for part in fifo.block()}
+    buffer = parts["lp31_buffer_z10_2_1"]
+    assert (buffer.cell, buffer.net("A"), buffer.net("Y")) == ("zolp_buf_2", "lp31_z10_2_1", "lp31_out_z10_2_1")
+    outputs = [name for name, direction in fifo.block_ports() if direction == "output"]
+    assert all(name.split("_")[1] == "out" for name in outputs)
+
+
+def test_block_second_driver_fails():
+    extra = fifo.instance("extra", "zolp_tiehi", HI="lp22_d5")
+    with pytest.raises(fifo.FifoError, match="lp22_d5"):
+        fifo.check_nets(fifo.block_ports(), fifo.block() + [extra])
+
+
+def test_block_verilog_compiles(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    netlist = tmp_path / "zolp_fifos.v"
+    netlist.write_text(fifo.block_verilog())
+    models = sorted(f"verilog/{cell}.v" for cell in fifo.PINS)
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "block.vvp"), "-s", "zolp_fifos", str(netlist),
+                             *models], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+# ------------------------------------------------------------------------------
 # End delays and deck
 # ------------------------------------------------------------------------------
 
@@ -213,8 +256,8 @@ CYCLES = {"ps0": {"tt": 2000, "ss": 3000}}
 
 
 def test_deck():
-    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
-    for part in fifo.fifo("ps0"):
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False)
+    for part in fifo.block_fifo("ps0"):
         assert len(re.findall(rf"(?m)^x{part.name} ", text)) == 1
     assert text.count(".model environment d_cosim") == 2
     assert re.search(r"(?m)^\.if \(vdd == 3\.3\)$", text) and re.search(r"(?m)^\.elseif \(vdd == 3\.0\)$", text)
@@ -228,18 +271,91 @@ def test_deck():
 
 
 def test_deck_measures_token_zero():
-    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False)
     first = fifo.first_token(fifo.TOKEN_FILE)
-    net = fifo.rail(fifo.STAGES, 0, first & 1)
+    net = fifo.block_net("ps0", fifo.rail(fifo.STAGES, 0, first & 1))
     assert f".meas tran t_right_0  when v({net})='vdd / 2' rise=1" in text
 
 
 def test_deck_spoils_the_start():
-    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False)
     spoiled = set(re.findall(r"v\((\w+)\)=\{vdd\}", "\n".join(re.findall(r"(?m)^\.ic .*$", text))))
-    inner = {fifo.rail(number, bit, value) for number in range(1, fifo.STAGES)
+    inner = {fifo.block_net("ps0", fifo.rail(number, bit, value)) for number in range(1, fifo.STAGES)
              for bit in range(fifo.BITS) for value in fifo.RAILS}
     assert spoiled == inner
+
+
+# ------------------------------------------------------------------------------
+# Wires of the routed block
+# ------------------------------------------------------------------------------
+
+def extraction(style, ohms, leave_out=()):
+    """SPEF text of a style's block nets, each load one resistor from its driver."""
+    parts = fifo.block_fifo(style)
+    ports = dict(fifo.block_ports())
+    pins = {}
+    for part in parts:
+        for pin, net in part.pins:
+            direction = "O" if pin in fifo.OUTPUTS else "I"
+            pins.setdefault(net, []).append((f"{part.name}:{pin}", direction, part.cell))
+    lines = ["*SPEF \"ieee 1481-1999\"", "*DESIGN \"zolp_fifos\"", "*DIVIDER /", "*DELIMITER :",
+             "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+             "*PORTS"]
+    lines += [f"{net} {'I' if direction == 'input' else 'O'}" for net, direction in ports.items() if net in pins]
+    lines.append("")
+    for net, connections in pins.items():
+        if net in leave_out:
+            continue
+        entries = [(f"*I {name} {direction} *D {cell}", name, direction) for name, direction, cell in connections]
+        if net in ports:
+            entries.append((f"*P {net} {'I' if ports[net] == 'input' else 'O'}", net,
+                            "O" if ports[net] == "input" else "I"))
+        source = next(name for _, name, direction in entries if direction == "O")
+        lines += [f"*D_NET {net} 2", "*CONN"] + [entry for entry, _, _ in entries]
+        lines += ["*CAP", f"1 {source} 2", "*RES"]
+        lines += [f"{number} {source} {name} {ohms}"
+                  for number, (_, name, _) in enumerate([entry for entry in entries if entry[1] != source], 1)]
+        lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def wired_deck(ss_text=None):
+    parasitics = {"tt": fifo.spef.read(extraction("ps0", 10)),
+                  "ss": fifo.spef.read(ss_text or extraction("ps0", 20))}
+    return fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, parasitics=parasitics)
+
+
+def test_deck_carries_each_corners_wires():
+    text = wired_deck()
+    tt = text[text.index("* Wires of zolp_fifos at tt"):text.index("* Wires of zolp_fifos at ss")]
+    ss = text[text.index("* Wires of zolp_fifos at ss"):text.index(".endif", text.index("* Wires of zolp_fifos at ss"))]
+    assert re.search(r"(?m)^Rtt_ps0_d5_\d+ ps0_d5 ps0_d5__ps0_gate4_0_PC 10$", tt)
+    assert re.search(r"(?m)^Rss_ps0_d5_\d+ ps0_d5 ps0_d5__ps0_gate4_0_PC 20$", ss)
+    assert re.search(r"(?m)^\.elseif \(vdd == 3\.0\)\n\* Wires of zolp_fifos at ss$", text)
+
+
+def test_deck_pins_land_on_their_pieces():
+    text = wired_deck()
+    line = next(line for line in text.splitlines() if line.startswith("xps0_gate4_0 "))
+    assert "ps0_d5__ps0_gate4_0_PC" in line.split()
+    assert line.split()[6:8] == ["ps0_z4_0_0", "ps0_z4_0_1"]
+
+
+def test_deck_net_missing_from_extraction_fails():
+    with pytest.raises(fifo.FifoError, match="missing from the extraction: ps0_d5"):
+        wired_deck(extraction("ps0", 20, leave_out=("ps0_d5",)))
+
+
+def test_deck_corners_on_other_nodes_fail():
+    # The ss extraction joins every pin straight to its driver's node
+    with pytest.raises(fifo.FifoError, match="other nodes at ss"):
+        wired_deck(extraction("ps0", 0))
+
+
+def test_deck_without_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fifo, "PARASITICS", str(tmp_path / "none.{corner}.spef"))
+    with pytest.raises(fifo.FifoError, match="parasitics of zolp_fifos at tt"):
+        fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
 
 
 def test_cycles_read(tmp_path):

@@ -2,6 +2,8 @@
 # area.py  Template floors of cell width and stage area
 # ------------------------------------------------------------------------------
 
+import pathlib
+import sys
 from numbers import Real
 
 from zolp import rules, template
@@ -81,3 +83,54 @@ def bit_stage_floor(counts, devices, bits=4):
     if missing:
         raise rules.RuleError(f"no device list for {', '.join(missing)}")
     return sum(count * floor_area(devices[name]) for name, count in counts.items()) / bits
+
+
+# ------------------------------------------------------------------------------
+# Drawn area per bit-stage
+# ------------------------------------------------------------------------------
+
+def bit_stage_area(counts, sizes, bits=4):
+    """Cell area of one stage per bit from LEF sizes, um2.
+
+    counts gives each cell of the stage with its number of instances, sizes
+    each cell's (width, height) in um."""
+    missing = sorted(set(counts) - set(sizes))
+    if missing:
+        raise rules.RuleError(f"no LEF size for {', '.join(missing)}")
+    total = 0.0
+    for name, count in counts.items():
+        width, height = sizes[name]
+        if not all(isinstance(value, Real) and value > 0 for value in (width, height)):
+            raise rules.RuleError(f"{name} has size {width!r} by {height!r}, not two positive numbers")
+        total += count * width * height
+    return total / bits
+
+
+def style_areas(lef_folder="lef"):
+    """{style: um2 per bit-stage} of every FIFO style, from its netlist and the committed LEF.
+
+    The FIFO's RESET buffer and RESETB inverter count a tenth to each
+    stage, the block's output buffers to none."""
+    from zolp import fifo, lef
+
+    found = {}
+    for style in fifo.STYLES.values():
+        counts = {name: count / fifo.STAGES for name, count in fifo.cell_counts(fifo.fifo(style)).items()}
+        sizes = {name: lef.size(pathlib.Path(lef_folder) / f"{name}.lef") for name in counts}
+        found[style.name] = bit_stage_area(counts, sizes, fifo.BITS)
+    return found
+
+
+def main():
+    try:
+        areas = style_areas()
+    except (OSError, ValueError) as error:
+        print(f"zolp.area: {error}", file=sys.stderr)
+        return 1
+    for name, value in areas.items():
+        print(f"{name}_um2_per_bit_stage = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

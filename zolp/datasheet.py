@@ -103,7 +103,8 @@ CELLS["zolp_ac2_1"] = (
     "100 us, A, B and S at 0, PC on VDD, 10 fF load) reads Q at most 2.8 nV at tt and 283 nV at ss 1 us after the "
     "ramp, and the row ac2_startup_q keeps Q at most 0.1 VDD at both corners. In one LP2/2 stage of extracted cells "
     "(bench input_reset) the set path opens 394 ps at tt and 612 ps at ss after PC(N) falls, 467 and 754 ps after "
-    "the old word has cleared.")
+    "the old word has cleared. The Verilog model opens its set path after the same 394 ps (typical) and 612 ps "
+    "(maximum), so that a gate-level run never sets on an old word either.")
 CELLS["zolp_c2s_1"] = (
     "Muller C-element with set",
     "zolp_c2s_1 is a static Muller C-element with a set input. Q = S | state. With S low the state follows A and B "

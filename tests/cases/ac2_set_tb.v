@@ -77,6 +77,17 @@ module ac2_set_tb;
     apply(0, 0, 0, 0);
     check("release after set", 1'b0);
 
+    // An old word that clears within the enable delay never sets
+    apply(1, 1, 1, 0);
+    check("clear before old word", 1'b0);
+    {A, B, PC, S} = 4'b1100;
+    #0.2;
+    {A, B} = 2'b00;
+    #1;
+    check("old word clears in time", 1'b0);
+    apply(1, 1, 0, 0);
+    check("new word sets", 1'b1);
+
     // Unknown PC gives an unknown state
     apply(0, 0, 1'bx, 0);
     check("unknown PC", 1'bx);

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// fifo_gate_tb.v  PS0 FIFO of the Verilog models between the token ends
+// fifo_gate_tb.v  FIFO of the Verilog models between the token ends
 // ------------------------------------------------------------------------------
 
 `timescale 1ps/1ps
@@ -9,15 +9,20 @@ module fifo_gate_tb;
   wire [3:0] left1, left0, right1, right0;
   wire       d1, d2, d11_low, d12_low;
   wire       d11 = ~d11_low;
+  wire       d12 = ~d12_low;
   integer    reset_ps, stop_ps;
 
-  // FIFO
-  zolp_fifo_ps0 fifo (
+  // FIFO of the style that -DFIFO names. Define LOOKAHEAD for LP3/1 and
+  // LP2/1, whose stage 10 reads D(12).
+  `FIFO fifo (
     .RESET(RESET),
     .z0_0_0(left0[0]),   .z0_0_1(left1[0]),   .z0_1_0(left0[1]),   .z0_1_1(left1[1]),
     .z0_2_0(left0[2]),   .z0_2_1(left1[2]),   .z0_3_0(left0[3]),   .z0_3_1(left1[3]),
     .z10_0_0(right0[0]), .z10_0_1(right1[0]), .z10_1_0(right0[1]), .z10_1_1(right1[1]),
     .z10_2_0(right0[2]), .z10_2_1(right1[2]), .z10_3_0(right0[3]), .z10_3_1(right1[3]),
+`ifdef LOOKAHEAD
+    .d12(d12),
+`endif
     .d1(d1), .d2(d2), .d11(d11)
   );
 

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# zolp_rowtest.tcl  Place and route the zolp row test block
+# zolp_fifos.tcl  Place and route the four FIFOs as one block
 # ------------------------------------------------------------------------------
 
-# Run from the project root: openroad -exit -no_init flow/zolp_rowtest.tcl
+# Run from the project root: openroad -exit -no_init flow/zolp_fifos.tcl
 
-set design      zolp_rowtest
+set design      zolp_fifos
+set netlist     build/fifo/$design.v
 set output      build/block
 set kit         [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]/ihp-sg13g2
 set tech_lef    $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -13,9 +14,8 @@ set cells       {zolp_tap zolp_fill_1 zolp_fill_2 zolp_fill_4 zolp_fill_8
                  zolp_or2_1 zolp_c2_1 zolp_ac2_1 zolp_nand2_1 zolp_c2s_1}
 set fillers     {zolp_fill_8 zolp_fill_4 zolp_fill_2 zolp_fill_1}
 
-# Floorplan in um
-set rows        4
-set row_sites   96
+# Floorplan in um, utilisation of the logic cells in percent
+set utilisation 60
 set site_width  0.48
 set row_height  5.04
 set margin_x    2.88
@@ -28,11 +28,11 @@ set strap_pitch 19.20
 set strap_start 4.56
 
 # Placement and routing
-set density     0.6
+set density     0.70
 set router_seed 42
-set router_runs 32
+set router_runs 64
 
-set_thread_count 2
+set_thread_count 4
 file mkdir $output
 
 # Remove the last results, so that a failed run leaves none behind
@@ -50,17 +50,19 @@ read_lef lef/zolp_site.lef
 foreach cell $cells {
   read_lef lef/$cell.lef
 }
-read_verilog flow/$design.v
+read_verilog $netlist
 link_design $design
 
 # Supply nets and ports
-# The Verilog reader leaves the cells' supply pins open, so global_connect joins them.
+# Add the VDD and VSS ports here, since the netlist declares them as supply nets.
 set block [ord::get_db_block]
 foreach {name use} {VDD POWER VSS GROUND} {
   set net [$block findNet $name]
   $net setSpecial
   $net setSigType $use
-  [$block findBTerm $name] setSigType $use
+  set port [odb::dbBTerm_create $net $name]
+  $port setIoType INOUT
+  $port setSigType $use
 }
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -70,8 +72,18 @@ global_connect
 # Floorplan and tracks
 # ------------------------------------------------------------------------------
 
-# Core on a whole row from the die's edge
-# initialize_floorplan moves the core's lower edge to a multiple of the row height.
+# Logic cell area in um2
+set dbu        [$block getDbUnitsPerMicron]
+set cell_area  0.0
+foreach inst [$block getInsts] {
+  set master    [$inst getMaster]
+  set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+}
+
+# Square core of whole sites and rows, on the tracks from the die's edge
+set side        [expr {sqrt($cell_area / ($utilisation / 100.0))}]
+set row_sites   [expr {int(ceil($side / $site_width))}]
+set rows        [expr {int(ceil($side / $row_height))}]
 set core_width  [expr {$row_sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
 initialize_floorplan -site zolp_site \
@@ -108,8 +120,10 @@ pdngen
 # Pins and placement
 # ------------------------------------------------------------------------------
 
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
+# Cells first, then the pins beside their nets, then the cells again
 global_placement -density $density -skip_io
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
+global_placement -density $density
 detailed_placement
 optimize_mirroring
 check_placement -verbose
@@ -127,6 +141,12 @@ set_routing_layers -signal Metal1-Metal4
 global_route -verbose
 detailed_route -or_seed $router_seed -droute_end_iter $router_runs \
   -output_drc $output/$design.drc.rpt -verbose 1
+
+# Clean routing only
+set violations [detailed_route_num_drvs]
+if {$violations > 0} {
+  error "$design: the router left $violations violations, listed in $output/$design.drc.rpt"
+}
 
 # ------------------------------------------------------------------------------
 # Results

@@ -3,7 +3,8 @@
 zolp is a thick-oxide standard-cell library for IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos` at 3.3 V) and the
 study built on it, which compares the lookahead dynamic pipelines of Singh and Nowick with Williams' PS0 in area and
 cycle time. The plan is the architecture document. The project's table of its design review is doc/design_review.rst,
-the row template's datasheet doc/row_template.rst, and each cell's datasheet doc/cells/CELL.rst.
+the row template's datasheet doc/row_template.rst, each cell's datasheet doc/cells/CELL.rst, the routed block's
+doc/zolp_fifos.rst and the study doc/study.rst.
 
 ## 1. Commands
 
@@ -11,14 +12,16 @@ The two commands are listed in the following table.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, places and routes the block zolp_rowtest, and writes the FIFO netlists, the PS0 token deck and its compiled environment into build/fifo |
+| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, places and routes the block zolp_fifos of the four FIFOs and extracts its wires, and writes the FIFO netlists, the PS0 token deck with those wires and its compiled environment into build/fifo |
 | `make check` | all of `make`, the tests (pytest) and `signoff run signoff/zolp.toml` |
 
 `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/cells/, which
 are committed; `signoff run` checks that the committed views equal the built ones. `make band-trial` repeats the
 row template's band trial and is not part of `make check`. `python3 -m zolp.fifo --end-delays` measures the FIFO
 environment's end delays with the timing bench and rewrites benches/fifo_end_delays.toml, and
-`python3 -m zolp.fifo --end-scale 0.9` writes the token deck of the study's shortened-environment run.
+`python3 -m zolp.fifo --end-scale 0.9` writes the token deck of the study's shortened-environment run, and
+`--no-wires` one without the block's wires. `make decks` rewrites the decks from the last block, as the faults' copies
+do. `python3 -m zolp.area` prints the area per bit-stage of each style.
 
 ## 2. Tools
 
@@ -44,8 +47,8 @@ The folders are listed in the following table.
 | benches/ | ngspice decks behind the specification's rows and the budgets, the FIFO environment (Verilog), its end delays, expected cycles and post-processing, the band trial |
 | flow/ | OpenROAD and KLayout scripts of the routed block |
 | signoff/ | zolp.toml, the locked zolp.limits.toml, pending |
-| tests/ | pytest, tests/cases (inputs the project writes), tests/faults (planted faults) |
-| doc/ | row template, design review, cell datasheets, the timing study |
+| tests/ | pytest, tests/cases (inputs the project writes, among them SPEF cases), tests/faults (planted faults) |
+| doc/ | row template, design review, cell datasheets, the routed block's datasheet, the study |
 
 ## 4. Run times
 
