@@ -380,7 +380,7 @@ def test_run_times_need_the_corner():
 
 def test_deck_needs_both_corners():
     with pytest.raises(fifo.FifoError, match="ss"):
-        fifo.deck("ps0", delays={"tt": DELAYS}, cycles=CYCLES)
+        fifo.deck("ps0", delays={"tt": DELAYS}, cycles=CYCLES, wires=False)
 
 
 def test_deck_other_styles_not_yet():
