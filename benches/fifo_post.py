@@ -8,14 +8,15 @@ import pathlib
 import re
 import sys
 
-LOG_NAME = "fifo_env.txt"
-STYLES   = ("ps0", "lp31", "lp22", "lp21")
-CORNERS  = ("tt", "ss")
-FIELDS   = {"release": 2, "drive": 4, "word": 4}
-DIGIT    = re.compile(r"[0-9a-f]")
-INTEGER  = re.compile(r"[0-9]+")
-COUNT    = re.compile(r"[1-9][0-9]*")
-RAILS    = 0xf   # one rail of each of the four bits
+LOG_NAME  = "fifo_env.txt"
+WAVE_NAME = "fifo_margins.txt"
+STYLES    = ("ps0", "lp31", "lp22", "lp21")
+CORNERS   = ("tt", "ss")
+FIELDS    = {"release": 2, "drive": 4, "word": 4}
+DIGIT     = re.compile(r"[0-9a-f]")
+INTEGER   = re.compile(r"[0-9]+")
+COUNT     = re.compile(r"[1-9][0-9]*")
+RAILS     = 0xf   # one rail of each of the four bits
 
 
 class LogError(ValueError):
@@ -192,10 +193,18 @@ def figures(path, tokens):
     return found
 
 
+# Release time of a log that figures has accepted, ps
+def release_time(path):
+    lines = read_text(path, "log").splitlines()
+    return next(record(line, path)[2] for line in lines[1:] if line.startswith("release "))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the token figures of a FIFO bench's environment log.")
     parser.add_argument("tokens", type=pathlib.Path, help="token file of the bench")
     parser.add_argument("--log", type=pathlib.Path, help=f"log to read in place of $SIGNOFF_DIR/{LOG_NAME}")
+    parser.add_argument("--margins", action="store_true",
+                        help=f"print the lookahead twins' margins from {WAVE_NAME} beside the log too")
     options = parser.parse_args(argv)
 
     # Log path
@@ -207,11 +216,23 @@ def main(argv=None):
 
     # Compute every figure before printing any
     try:
-        found = figures(log, read_tokens(options.tokens))
+        tokens = read_tokens(options.tokens)
+        found  = figures(log, tokens)
     except LogError as error:
         raise SystemExit(f"fifo_post: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if name == "cycle_ns" else f"{name} = {value}")
+
+    # Margins, after the token figures, which stand when the margins fail.
+    # Import numpy with the option alone, so that the PS0 bench runs as before.
+    if options.margins:
+        import fifo_margins
+        try:
+            margins = fifo_margins.margins(log.parent / WAVE_NAME, release_time(log), len(tokens))
+        except fifo_margins.MarginError as error:
+            raise SystemExit(f"fifo_post: {error}")
+        for name, value in margins.items():
+            print(f"{name} = {value:.1f}" if name.endswith("_ps") else f"{name} = {value}")
 
 
 if __name__ == "__main__":

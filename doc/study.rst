@@ -8,9 +8,10 @@ zolp timing study of the FIFO styles
 The study compares the cycle time of Williams' PS0 pipeline with the
 lookahead styles of Singh and Nowick (LP3/1, LP2/2, LP2/1), each built as a
 4-bit, 10-stage FIFO of zolp cells, as the architecture's sections 4.1 to 4.5
-define them. This revision holds the PS0 row of the timing study and the
-area of all four styles. The lookahead rows and the asymmetric C-element's
-delays are not yet built and stand on signoff/pending.
+define them. This revision holds the PS0 row of the timing study, the area
+of all four styles and a first LP3/1 run, which fails (section 7). The
+lookahead rows and the asymmetric C-element's delays are not met or not
+built and stand on signoff/pending.
 
 The stage delays of section 2 come from ngspice on the netlists that
 ``signoff extract`` writes from the drawn cells, with no wire between cells.
@@ -268,10 +269,55 @@ The routed block ``zolp_fifos`` has a core of
 27,303 um2. Its logic cells take 16,146 um2 of it (59.1 %), and with the
 taps 17,764 um2 (65.1 %), by ``make block`` of 2026-12-20.
 
-7. Not yet run
+7. LP3/1 FIFO
+=============
+
+The LP3/1 FIFO runs on the same deck as PS0, with the lookahead ends of the
+architecture's section 4.3 and the routed block's wires. It does not carry
+its tokens. At tt it delivered tokens 0 and 1 and then token 1 again, and
+the left end stopped sending (``signoff sim`` of 2026-12-20 with scratch
+configurations, runs in build/signoff/lp31.sim.fifo_lp31 and, for the
+waveforms of the first 30 ns, build/signoff/lp31w.sim.lp31_waves).
+
+The waveforms show the cause. D(1) to D(9) rose for token 0 and never fell
+again. In LP3/1 a stage's outputs hold the spacer only from the end of its
+precharge to its early evaluation, about T_EVAL + a NAND2 + T_EVAL from
+EVALB - T_PRECH. At stage 1 the first-level ``zolp_c2_1`` saw it, low from
+23.562 to 23.862 ns, 300 ps, but the root ``zolp_c2s_1`` never fell. The
+detector's root thus misses the spacer, D(N) never announces the next
+token, and the stages before it evaluate a word twice. The gate-level run
+of the Verilog models stalls for the same reason.
+
+The root alone was then driven with both inputs low for a given time, with
+120 ps ramps and one ``zolp_inv_1`` as its load. Its lowest Q over VDD is
+listed in the following table (``signoff sim`` of 2026-12-20 with a scratch
+configuration, runs in build/signoff/rootpulse.sim.rootpulse).
+
+==========  =================  =================
+Low time    Q over VDD, tt     Q over VDD, ss
+==========  =================  =================
+150 ps      0.75               0.95
+200 ps      0.36               0.92
+250 ps      0.02               0.86
+300 ps      -0.03              0.73
+400 ps      -0.04              0.23
+500 ps      -0.04              -0.02
+==========  =================  =================
+
+The root needs both halves low for about 250 ps at tt and 500 ps at ss,
+while the FIFO gives each half about 300 ps at tt. One trial delayed EVALB
+by two ``zolp_inv_1`` after each NAND2. The halves then stayed low for about
+350 ps, and D(6) to D(8) fell once, but D(1) to D(5) still did not (run in
+build/signoff/lp31d.sim.lp31_delay). No design change has been chosen. It
+must widen the spacer or speed up the root, and either costs area or cycle
+time, which this study will report with it. The six LP3/1 rows stand on
+signoff/pending.
+
+8. Not yet run
 ==============
 
-The lookahead FIFOs' token runs, their margins and their rows of this study
-are not built. The ss wires are the nominal ones, for the reason
-that section 5 of the datasheet of zolp_fifos gives. The comparison at reltol 1e-4 of the
-architecture's section 9 has not been run.
+The LP2/2 and LP2/1 token runs are not built. No lookahead FIFO has given
+its margins, because none carries its tokens yet. The ss wires are the
+nominal ones, for the reason that section 5 of the datasheet of zolp_fifos
+gives. The comparison at reltol 1e-4 of the architecture's section 9 has not
+been run.

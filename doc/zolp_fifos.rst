@@ -158,7 +158,8 @@ GDS passes the kit's DRC deck and matches the netlist in LVS, 5,768 devices.
 The routed check took 35 s on 8 cores.
 
 The PS0 token bench carries the wires of this block at both corners and
-passes its four rows. tests/test_fifo_gate.py runs all four FIFOs of the
+passes its four rows. The LP3/1 token bench runs on the same wires and
+fails, because its detectors miss the spacer (the timing study, section 7). tests/test_fifo_gate.py runs all four FIFOs of the
 Verilog models with their token ends. PS0, LP2/2 and LP2/1 carry the 64
 tokens in order. LP3/1 stalls after two tokens, because the C-element
 models swallow the 320 ps spacer that its early evaluation leaves at a

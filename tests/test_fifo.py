@@ -2,9 +2,11 @@
 # test_fifo.py  FIFO generator: stages, nets, netlists and decks
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -383,14 +385,87 @@ def test_deck_needs_both_corners():
         fifo.deck("ps0", delays={"tt": DELAYS}, cycles=CYCLES, wires=False)
 
 
-def test_deck_other_styles_not_yet():
-    with pytest.raises(fifo.FifoError):
-        fifo.deck("lp31", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
+def test_deck_needs_the_styles_cycle():
+    with pytest.raises(fifo.FifoError, match="no expected cycle of LP3/1"):
+        fifo.deck("lp31", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False, cells=LP_CELLS)
 
 
-def test_may_fail_matches_the_deck():
+# ------------------------------------------------------------------------------
+# Lookahead and early-done decks
+# ------------------------------------------------------------------------------
+
+LP_CELLS  = {corner: {"ac2_pc_q": (600, 270), "nand_a_y": (130, 110)} for corner in ("tt", "ss")}
+LP_CYCLES = {name: {"tt": 2000, "ss": 3000} for name in fifo.STYLES}
+
+
+def lookahead_deck(style="lp31"):
+    return fifo.deck(style, delays={"tt": DELAYS, "ss": DELAYS}, cycles=LP_CYCLES, wires=False, cells=LP_CELLS)
+
+
+def test_lookahead_deck_passes_its_own_delays():
+    text = lookahead_deck()
+    own, _, _ = fifo.environment_arguments("lp31", "tt", DELAYS, cells=LP_CELLS["tt"])
+    for name, value in own.items():
+        assert f'"+{name}:{value}"' in text
+    assert '"+d11_rise_eval:' in text and '"+d11_rise_early:' not in text
+
+
+def test_lookahead_deck_writes_every_margin_wave():
+    text = lookahead_deck()
+    written = re.search(r"(?m)^wrdata (\S+) (.*)$", text)
+    assert written[1] == fifo.MARGIN_WAVES == bench_module("fifo_post").WAVE_NAME
+    assert written[2].split() == bench_module("fifo_margins").vector_names()
+    assert "let x1_10_3 = v(xlp31_gate10_3.x1)" in text
+    assert "let evalb_4_2 = v(lp31_evalb4)" in text
+    assert text.split(".control\n", 1)[1].split("\n.endc", 1)[0].endswith("\nquit")
+
+
+def test_ps0_deck_writes_no_waves():
+    text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False)
+    assert ".control" not in text and "wrdata" not in text
+
+
+@pytest.mark.parametrize("style, loads", [
+    ("ps0",  {"zolp_dand2_1": 8}),
+    ("lp31", {"zolp_dand2la_1": 8, "zolp_nand2_1": 1}),
+    ("lp22", {"zolp_dand2_1": 8, "zolp_ac2_1": 2, "zolp_or2_1": 4}),
+    ("lp21", {"zolp_dand2la_1": 8, "zolp_nand2_1": 1, "zolp_ac2_1": 2, "zolp_or2_1": 4}),
+])
+def test_end_loads_of_each_style(style, loads):
+    cells = [line.split()[-1] for line in fifo.end_loads(style) if line.startswith("x")]
+    found = {cell: cells.count(cell) for cell in set(cells) - {"zolp_tiehi", "zolp_tielo"}}
+    assert found == loads
+
+
+def test_end_loads_sit_on_the_styles_nets():
+    lines = fifo.end_loads("lp21")
+    assert "xstage0_nand lp21_d2 end_high stage0_evalb vdd 0 zolp_nand2_1" in lines
+    assert "xstage11_root end_low end_low lp21_d12 end_low stage11_done vdd 0 zolp_ac2_1" in lines
+    assert "xstage11_or2 lp21_z10_2_0 lp21_z10_2_1 stage11_any_2 vdd 0 zolp_or2_1" in lines
+
+
+def test_lookahead_deck_reads_the_committed_liberty():
+    text = fifo.deck("lp31", delays={"tt": DELAYS, "ss": DELAYS}, cycles=LP_CYCLES, wires=False)
+    own, _, _ = fifo.environment_arguments("lp31", "tt", DELAYS, cells=fifo.cell_delays(fifo.ROOT / fifo.LIBERTY["tt"]))
+    assert f'"+left_token_eval:{own["left_token_eval"]}"' in text
+
+
+def bench_module(name):
+    """A post-processing script of benches/, loaded as a module."""
+    sys.path.insert(0, str(fifo.ROOT / "benches"))
+    try:
+        spec = importlib.util.spec_from_file_location(name, fifo.ROOT / "benches" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        sys.path.pop(0)
+    return module
+
+
+@pytest.mark.parametrize("name", ["fifo_ps0", "fifo_lp31"])
+def test_may_fail_matches_the_deck(name):
     config = tomllib.loads(open("signoff/zolp.toml").read())
-    bench = [bench for bench in config["bench"] if bench["name"] == "fifo_ps0"]
+    bench = [bench for bench in config["bench"] if bench["name"] == name]
     assert len(bench) == 1
     assert bench[0]["may_fail"] == fifo.optional_measures(fifo.first_token(fifo.TOKEN_FILE))
 

@@ -12,7 +12,7 @@ The two commands are listed in the following table.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, places and routes the block zolp_fifos of the four FIFOs and extracts its wires, and writes the FIFO netlists, the PS0 token deck with those wires and its compiled environment into build/fifo |
+| `make` | draws every cell into build/gds with its LEF, characterises the Liberty at tt and ss, writes the Verilog models and datasheets, places and routes the block zolp_fifos of the four FIFOs and extracts its wires, and writes the FIFO netlists, the PS0 and LP3/1 token decks with those wires and their compiled environment into build/fifo |
 | `make check` | all of `make`, the tests (pytest) and `signoff run signoff/zolp.toml` |
 
 `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/cells/, which
