@@ -55,7 +55,7 @@ views: gds lib
 	cp build/doc/cells/*.rst doc/cells/
 
 # Checks
-test: gds
+test: gds block
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds lib verilog block fifo

@@ -147,8 +147,8 @@ technology LEF's 20 ohm a cut. One net was checked by hand. lp21_d9 runs
 47.455 um on Metal2 and 25.920 um on Metal3, 0.20 um wide, and the
 technology LEF's area and edge capacitances give 6.80 fF. Its extracted
 ground capacitance is 6.74 fF, and 5.22 fF of coupling to its neighbours
-comes on top. tests/test_spef.py repeats the comparison on a copy of the
-net's SPEF in tests/cases.
+comes on top. tests/test_block.py repeats the comparison on every build,
+with the lengths read from the block's DEF, and holds the two within 5 %.
 
 6. Verification
 ===============

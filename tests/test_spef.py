@@ -282,23 +282,3 @@ def test_two_corners_in_ngspice(tmp_path):
     assert re.search(r"v\(a__u2_a\) = 3\.0+e\+00", run.stdout), run.stdout[-500:]
     assert re.search(r"@css_a_2\[capacitance\] = 2\.0+e-15", run.stdout), run.stdout[-500:]
 
-
-# ------------------------------------------------------------------------------
-# One routed net against a hand calculation
-# ------------------------------------------------------------------------------
-
-# lp21_d9 of zolp_fifos, routed 47.455 um on Metal2 and 25.920 um on Metal3,
-# 0.20 um wide, with 8 Via1 and 7 Via2, lengths summed from the block's DEF.
-# Per-length figures from the kit's sg13g2_tech.lef: CPERSQDIST 1.81e-5 and
-# 1.20e-5 pF/um2, EDGECAPACITANCE 4.47e-5 and 4.48e-5 pF/um, RPERSQ 0.103
-# ohm, 20 ohm a via cut. The tech LEF's figures hold no coupling to
-# neighbours, so the hand figure is set against the net's ground caps.
-def test_block_net_against_hand_calculation():
-    net = spef.read(CASES / "spef_lp21_d9.spef")["lp21_d9"]
-    metal2 = 47.455 * (0.20 * 1.81e-5 + 2 * 4.47e-5) * 1e-12
-    metal3 = 25.920 * (0.20 * 1.20e-5 + 2 * 4.48e-5) * 1e-12
-    grounded = sum(farads for _, farads in net.grounds)
-    assert grounded == pytest.approx(metal2 + metal3, rel=0.05)
-    assert net.total > grounded
-    ohms = (47.455 + 25.920) / 0.20 * 0.103 + 15 * 20
-    assert sum(resistor[2] for resistor in net.resistors) == pytest.approx(ohms, rel=0.05)
