@@ -644,7 +644,7 @@ def block_parasitics(corners=None):
 
 
 def wired(parts, parasitics):
-    """(instance lines, per-corner wire lines) of a FIFO with the routed block's nets."""
+    """(instance lines, {corner: wire lines}, {pin or port: node}) of a FIFO with the routed block's nets."""
     nets = list(dict.fromkeys(name for part in parts for _, name in part.pins))
     corners, nodes = {}, None
     for corner, _ in CORNER_SUPPLIES:
@@ -727,7 +727,7 @@ def deck(style, tokens=None, delays=None, cycles=None, scale=1.0, parasitics=Non
     if scale != 1.0:
         lines += [f"* Every end delay times {scale:g}, a study run outside CI", ""]
     if not wires:
-        lines += [f"* No wires between the cells, a study run outside CI", ""]
+        lines += ["* No wires between the cells, a study run outside CI", ""]
     lines += [f"* The reference's cycle, {EXPRESSIONS[style.name]}, from the end delays: "
               + ", ".join(f"{expected_cycle_ps(style, delays[corner]):.0f} ps at {corner}"
                           for corner, _ in CORNER_SUPPLIES if corner in delays), ""]

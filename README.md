@@ -64,6 +64,12 @@ of `.ci/run` on a clean clone with an empty HOME are listed in the following tab
 | 2026-12-20 | b4d6261, repairs of steps 1 to 4 | 8 | 13 min 55 s | 13 min 52 s | 12.5 min, 556 ngspice runs |
 | 2026-12-20 | 372e1fd, 16 cells with the stage control cells | 8 | 17 min 45 s | 17 min 42 s | 12.3 min, 659 ngspice runs |
 | 2026-12-20 | c2d4302, the PS0 FIFO with its token bench and faults | 8 | 37 min 43 s | 37 min 39 s | 16.2 min, 659 ngspice runs, beside the tests |
+| 2026-12-20 | 652232d, the block zolp_fifos, its wires in the PS0 deck, the LP3/1 bench | 8 | 43 min 48 s | 43 min 45 s | 16.5 min, 659 ngspice runs, beside the block and the tests |
+
+In the 8-core run of 652232d the block and the tests (344 s) ran beside characterisation. The checks' own times, from
+build/signoff/zolp/report.json, were 860 s for spec, with the PS0 token runs at 709 s (tt) and 774 s (ss) of ngspice
+analysis and the two LP3/1 runs beside them, and 770 s for faults, whose two PS0 token faults took 732 s and 759 s
+with their corners one after the other. The routed check of the block took 51 s. The 2-core run was not repeated.
 
 In the 8-core run of c2d4302 `make check` ran the tests (311 s) and the block beside characterisation. The checks' own
 times, from build/signoff/zolp/report.json, were 688 s for spec, nearly all of it the two PS0 token runs (617 s at tt and
