@@ -15,8 +15,8 @@ built and stand on signoff/pending.
 
 The stage delays of section 2 come from ngspice on the netlists that
 ``signoff extract`` writes from the drawn cells, with no wire between cells.
-The token runs of sections 3 and 4 also carry the wires of the routed block
-``zolp_fifos`` (the datasheet of zolp_fifos), which OpenRCX extracts with the kit's
+The token runs of sections 3, 4 and 7 also carry the wires of the routed
+block ``zolp_fifos`` (its datasheet), which OpenRCX extracts with the kit's
 nominal rules at both corners. The corners are tt (mos_tt, 3.3 V, 27 C) and
 ss (mos_ss, 3.0 V, 125 C).
 
