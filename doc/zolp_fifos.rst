@@ -6,12 +6,12 @@ zolp_fifos routed block of the four FIFOs
 =========
 
 zolp_fifos holds the four FIFOs of the timing study, PS0, LP3/1, LP2/2 and
-LP2/1, each 4 bits wide and 10 stages deep, as the architecture's section 4.1
-wires them. ``python3 -m zolp.fifo`` writes its structural Verilog,
-build/fifo/zolp_fifos.v, from the same stage description that gives the token
-decks. OpenROAD places and routes it by flow/zolp_fifos.tcl, flow/merge_gds.py
-merges the cells' GDS into the block's, and OpenRCX extracts its nets by
-flow/extract.tcl. ``make block`` runs all three.
+LP2/1, each 4 bits wide and 10 stages deep, as the architecture's section
+4.1 wires them. ``python3 -m zolp.fifo`` writes its structural Verilog,
+build/fifo/zolp_fifos.v, from the same stage description that gives the
+token decks. OpenROAD places and routes it by flow/zolp_fifos.tcl,
+flow/merge_gds.py merges the cells' GDS into the block's, and OpenRCX
+extracts its nets by flow/extract.tcl. ``make block`` runs all three.
 
 Each FIFO has its own RESET buffer, a ``zolp_buf_2`` that drives the set
 inputs of its ten stages. The lookahead FIFOs also have a ``zolp_inv_1``
@@ -44,10 +44,11 @@ VDD, VSS                          inout      3.3 V supply and ground
 Hold RESET high from power-up. Every stage then precharges, and every D is
 held at 1 by its set input. Hold D(11), D(12) and the left word at 0 during
 reset. Release RESET after 30 stage delays of T_EVAL + T_DETECT, 20.7 ns at
-tt and 31.5 ns at ss, and every D falls to 0. The left end then drives a token as stage 0
-would, and the right end answers with D(11) and D(12) as stages 11 and 12
-would. Each style's protocol at both ends is that of the environment
-benches/fifo_env.v, which the architecture's section 4.3 describes.
+tt and 31.5 ns at ss, and every D falls to 0. The left end then drives a
+token as stage 0 would, and the right end answers with D(11) and D(12) as
+stages 11 and 12 would. Each style's protocol at both ends is that of the
+environment benches/fifo_env.v, which the architecture's section 4.3
+describes.
 
 The outputs pass one ``zolp_buf_2`` each. The token benches sense stage 10's
 word and D(1) and D(2) before these buffers, where a next stage would sit,
@@ -74,8 +75,8 @@ The core is sized from the logic cell area at 60 % utilisation. Taps stand
 36 um apart and at both ends of every row, and the power grid is the row
 template's Metal1 rails with Metal4 straps at a 19.20 um pitch.
 
-The instances are listed in the following table. Every row cell of the
-library is placed, so the block needs no spare instance.
+The instances are listed in the following table (same run). Every row cell
+of the library is placed, so the block needs no spare instance.
 
 ==================  =========  ==================  =========
 Cell                Instances  Cell                Instances
@@ -91,8 +92,8 @@ zolp_nand2_1        20         zolp_fill_4         174
                                zolp_fill_1         205
 ==================  =========  ==================  =========
 
-The routing is summarised in the following table. The router runs on
-Metal1 to Metal4 with seed 42 and ends with no violation, and global
+The routing is summarised in the following table (same run). The router runs
+on Metal1 to Metal4 with seed 42 and ends with no violation, and global
 routing used 11 % of its resources with no overflow.
 
 ==================  ==========================================
@@ -119,7 +120,8 @@ capacitance agreed within 5 % and its resistance within 0.2 %, but its
 coupling was 5.9 times as large, so max.magic is no credible slow corner.
 
 The longest PC nets, each a D(N+1) that drives stage N's PC pins, are
-listed in the following table with their extracted totals.
+listed in the following table with their extracted totals (``make block``
+of 2026-12-20).
 
 ================  =============  ===========  ========
 Net               Length, um     C, fF        R, ohm
@@ -131,7 +133,7 @@ lp31_d4           69.4           9.71         330
 lp21_d10          66.2           10.56        451
 ================  =============  ===========  ========
 
-The longest EVALB nets are listed in the following table.
+The longest EVALB nets are listed in the following table (same run).
 
 ================  =============  ===========  ========
 Net               Length, um     C, fF        R, ohm
@@ -143,9 +145,9 @@ lp21_evalb7       42.1           8.11         300
 ================  =============  ===========  ========
 
 R is the sum of the net's resistors. Vias make about 90 % of it, at the
-technology LEF's 20 ohm a cut. One net was checked by hand. lp21_d9 runs
-47.455 um on Metal2 and 25.920 um on Metal3, 0.20 um wide, and the
-technology LEF's area and edge capacitances give 6.80 fF. Its extracted
+technology LEF's 20 ohm a cut. One net of the same run was checked by hand.
+lp21_d9 runs 47.455 um on Metal2 and 25.920 um on Metal3, 0.20 um wide, and
+the technology LEF's area and edge capacitances give 6.80 fF. Its extracted
 ground capacitance is 6.74 fF, and 5.22 fF of coupling to its neighbours
 comes on top. tests/test_block.py repeats the comparison on every build,
 with the lengths read from the block's DEF, and holds the two within 5 %.
@@ -155,12 +157,13 @@ with the lengths read from the block's DEF, and holds the two within 5 %.
 
 ``signoff run signoff/zolp.toml`` checks the block as its routed block. The
 GDS passes the kit's DRC deck and matches the netlist in LVS, 5,768 devices.
-The routed check took 35 s on 8 cores.
+The routed check took 40 s in the CI run of 2f604d3 on 8 cores.
 
 The PS0 token bench carries the wires of this block at both corners and
 passes its four rows. The LP3/1 token bench runs on the same wires and
-fails, because its detectors miss the spacer (the timing study, section 7). tests/test_fifo_gate.py runs all four FIFOs of the
-Verilog models with their token ends. PS0, LP2/2 and LP2/1 carry the 64
-tokens in order. LP3/1 stalls after two tokens, because the C-element
-models swallow the 320 ps spacer that its early evaluation leaves at a
-stage's outputs. That run is a listed miss and stands on signoff/pending.
+fails, because its detectors miss the spacer (the timing study, section 7).
+tests/test_fifo_gate.py runs all four FIFOs of the Verilog models with their
+token ends. PS0, LP2/2 and LP2/1 carry the 64 tokens in order. LP3/1 stalls
+after two tokens, because the C-element models swallow the 320 ps spacer
+that its early evaluation leaves at a stage's outputs. That run is a listed
+miss and stands on signoff/pending.

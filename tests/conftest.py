@@ -17,6 +17,17 @@ ROOT    = pathlib.Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "lib" / "zolp_tt_3p30V_27C.lib"
 
 
+def printed_figures(result):
+    """{name: number} of a post script's "name = number" lines, which must have run cleanly."""
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    found = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value) if "." in value else int(value)
+    return found
+
+
 def fresh_layout():
     layout = db.Layout()
     layout.dbu = DBU

@@ -166,6 +166,13 @@ def test_bench_needs_the_fifo_macro(tmp_path):
     assert build.returncode != 0
 
 
+def test_bench_without_its_times_fails(tmp_path, compiled):
+    run = subprocess.run([tool("vvp"), "-n", str(compiled["ps0"]), "+stop_ps:1000"], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "+reset_ps and +stop_ps are needed" in run.stdout + run.stderr
+
+
 def test_unknown_style_refused(tmp_path, compiled):
     run = subprocess.run([tool("vvp"), "-n", str(compiled["ps0"]), "+style:nokit", "+corner:tt",
                           f"+tokens:{ROOT / fifo.TOKEN_FILE}", f"+log:{tmp_path / fifo.LOG_NAME}",
@@ -386,4 +393,5 @@ def test_garbled_stimulus_fails(ends, tmp_path, line):
     path.write_text(f"1000 reset 0\n{line}8000 stop 0\n")
     run = subprocess.run([tool("vvp"), "-n", str(ends), f"+stimulus:{path}"], cwd=tmp_path,
                          capture_output=True, text=True)
-    assert "fifo_gate_tb_ends: " in run.stdout
+    assert run.returncode != 0
+    assert "fifo_gate_tb_ends: " in run.stdout + run.stderr

@@ -10,6 +10,8 @@ import sys
 import numpy
 import pytest
 
+from conftest import printed_figures as figures
+
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 POST    = ROOT / "benches" / "fifo_post.py"
 STAGES  = 10
@@ -138,16 +140,6 @@ def post(tmp_path, waves, margins=True):
     options = ["--margins"] if margins else []
     return subprocess.run([sys.executable, POST, tmp_path / "tokens.hex", "--log", tmp_path / "fifo_env.txt",
                            *options], cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value) if "." in value else int(value)
-    return found
 
 
 def margins(result):

@@ -8,6 +8,8 @@ import sys
 
 import pytest
 
+from conftest import printed_figures as figures
+
 ROOT       = pathlib.Path(__file__).resolve().parents[1]
 POST       = ROOT / "benches" / "fifo_post.py"
 GENERATOR  = ROOT / "benches" / "fifo_tokens.py"
@@ -48,16 +50,6 @@ def post(tmp_path, log_text, token_file=TOKEN_FILE):
     log.write_text(log_text)
     return subprocess.run([sys.executable, POST, token_file, "--log", log], cwd=ROOT,
                           capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value) if name == "cycle_ns" else int(value)
-    return found
 
 
 def fails(result, reason):

@@ -35,8 +35,7 @@ module fifo_gate_tb;
   // RESET high from t = 0, released and run to the deck's times
   initial begin
     if (!$value$plusargs("reset_ps:%d", reset_ps) || !$value$plusargs("stop_ps:%d", stop_ps)) begin
-      $display("fifo_gate_tb: +reset_ps and +stop_ps are needed");
-      $finish;
+      $fatal(1, "fifo_gate_tb: +reset_ps and +stop_ps are needed");
     end
     RESET = 1'b1;
     #(reset_ps);

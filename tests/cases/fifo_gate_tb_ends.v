@@ -36,23 +36,19 @@ module fifo_gate_tb_ends;
     right1 = 4'b0000;
     right0 = 4'b0000;
     if (!$value$plusargs("stimulus:%s", stimulus_path)) begin
-      $display("fifo_gate_tb_ends: +stimulus is needed");
-      $finish;
+      $fatal(1, "fifo_gate_tb_ends: +stimulus is needed");
     end
     file = $fopen(stimulus_path, "r");
     if (file == 0) begin
-      $display("fifo_gate_tb_ends: cannot read %0s", stimulus_path);
-      $finish;
+      $fatal(1, "fifo_gate_tb_ends: cannot read %0s", stimulus_path);
     end
     forever begin
       items = $fscanf(file, "%d %s %h\n", at, name, value);
       if (items != 3) begin
-        $display("fifo_gate_tb_ends: line after %0d ps does not read", $time);
-        $finish;
+        $fatal(1, "fifo_gate_tb_ends: line after %0d ps does not read", $time);
       end
       if (at < $time) begin
-        $display("fifo_gate_tb_ends: time %0d goes back from %0d", at, $time);
-        $finish;
+        $fatal(1, "fifo_gate_tb_ends: time %0d goes back from %0d", at, $time);
       end
       #(at - $time);
       case (name)
@@ -63,8 +59,7 @@ module fifo_gate_tb_ends;
         "right0": right0 = value;
         "stop":   $finish;
         default: begin
-          $display("fifo_gate_tb_ends: unknown input %0s", name);
-          $finish;
+          $fatal(1, "fifo_gate_tb_ends: unknown input %0s", name);
         end
       endcase
     end
