@@ -1,13 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_area.py  Template area floors against the bit-stage targets
+# test_area.py  Area floors, locked area goals and the generated stages
 # ------------------------------------------------------------------------------
 
 import math
+import pathlib
 
 import pytest
 
 from conftest import fresh_layout
-from zolp import area, fifo, rules, template
+from zolp import area, fifo, lef, rules, template
 from zolp.cells import CELLS
 from zolp.pcells.mos import Finger, Terminal, row_width
 
@@ -18,7 +19,10 @@ from zolp.pcells.mos import Finger, Terminal, row_width
 
 # Cells of one stage over four bits, from the FIFO generator
 STAGES = {style.title: fifo.stage_counts(style.name) for style in fifo.STYLES.values()}
-TARGETS = {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}     # um2 per bit-stage
+
+# Targets of the locked area goals, um2 per bit-stage
+GOALS   = area.area_goals()
+TARGETS = {style.title: GOALS[style.name][1] for style in fifo.STYLES.values()}
 
 
 # ------------------------------------------------------------------------------
@@ -225,14 +229,105 @@ def test_style_areas_garbled_lef_fails(tmp_path):
         area.style_areas(tmp_path)
 
 
-# Stand-in for signoff's area rows, which its spec check refuses because the
-# figure reads no extracted netlist (signoff/pending)
-@pytest.mark.parametrize("style", [name for name in STAGES if name != "LP2/1"])
-def test_area_within_target(style):
-    name = next(key for key, value in fifo.STYLES.items() if value.title == style)
-    assert area.style_areas()[name] <= TARGETS[style]
+# ------------------------------------------------------------------------------
+# Locked area goals against the generated stages
+# ------------------------------------------------------------------------------
+
+def test_targets_as_planned():
+    assert TARGETS == {"PS0": 95, "LP3/1": 100, "LP2/2": 97, "LP2/1": 102}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: LP2/1 is over its 102 um2 (signoff/pending zolp:spec:lp21_*)")
-def test_lp21_area_within_target():
-    assert area.style_areas()["lp21"] <= TARGETS["LP2/1"]
+def test_goal_counts_match_generator():
+    assert area.goal_mismatches() == []
+
+
+def test_goal_counts_by_hand():
+    # Four gates, four OR2, two C-elements and the root a stage, a tenth of
+    # the RESET buffer and RESETB inverter, over four bits
+    expected = {"zolp_dand2la_1": 1, "zolp_or2_1": 1, "zolp_c2_1": 0.5, "zolp_ac2_1": 0.25, "zolp_tiehi": 0.25,
+                "zolp_tielo": 0.25, "zolp_nand2_1": 0.25, "zolp_buf_2": 0.025, "zolp_inv_1": 0.025}
+    assert area.formula_counts(GOALS["lp21"][0]) == pytest.approx(expected)
+
+
+# The goal's formula over LEF sizes gives what the study reports
+@pytest.mark.parametrize("style", list(fifo.STYLES))
+def test_goal_formula_equals_style_area(style):
+    counts = area.formula_counts(GOALS[style][0])
+    sizes = {name: lef.size(pathlib.Path("lef") / f"{name}.lef") for name in counts}
+    assert area.bit_stage_area(counts, sizes, bits=1) == pytest.approx(area.style_areas()[style], abs=1e-9)
+
+
+def changed_lock(tmp_path, old, new):
+    text = area.LIMITS.read_text()
+    assert text.count(old) >= 1, f"the lock holds no {old!r}"
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# One count changed in a copy of the lock, first and last goal
+@pytest.mark.parametrize("old, new, line", [
+    ("4 * zolp_or2_1.area_um2", "3 * zolp_or2_1.area_um2", "ps0: the goal counts 3 zolp_or2_1 a stage, the generator builds 4"),
+    ("zolp_ac2_1.area_um2 + zolp_tiehi.area_um2 + zolp_tielo.area_um2 + zolp_nand2_1.area_um2",
+     "zolp_ac2_1.area_um2 + zolp_tiehi.area_um2 + zolp_tielo.area_um2 + 2 * zolp_nand2_1.area_um2",
+     "lp21: the goal counts 2 zolp_nand2_1 a stage, the generator builds 1"),
+    ("(zolp_buf_2.area_um2 + zolp_inv_1.area_um2) / 10) / 4\"\nmax    = 100",
+     "(zolp_buf_2.area_um2) / 10) / 4\"\nmax    = 100",
+     "lp31: the goal counts 0 zolp_inv_1 a stage, the generator builds 0.1"),
+], ids=["ps0-or2", "lp21-nand2", "lp31-resetb-dropped"])
+def test_changed_count_fails(tmp_path, old, new, line):
+    assert area.goal_mismatches(changed_lock(tmp_path, old, new)) == [line]
+
+
+def test_goal_for_a_cell_not_built_fails(tmp_path):
+    path = changed_lock(tmp_path, "zolp_buf_2.area_um2 / 10) / 4", "zolp_buf_2.area_um2 / 10 + zolp_fill_1.area_um2) / 4")
+    assert area.goal_mismatches(path) == ["ps0: the goal counts 1 zolp_fill_1 a stage, the generator builds 0"]
+
+
+def test_missing_goal_fails(tmp_path):
+    path = changed_lock(tmp_path, 'figure = "lp22_um2_per_bit_stage"', 'figure = "lp22_um2_per_bit_stage_old"')
+    assert area.goal_mismatches(path)[0] == f"{path} has no area goal for lp22"
+
+
+def test_goal_twice_fails(tmp_path):
+    path = changed_lock(tmp_path, 'figure = "lp22_um2_per_bit_stage"', 'figure = "ps0_um2_per_bit_stage"')
+    with pytest.raises(rules.RuleError, match="holds the goal ps0_um2_per_bit_stage twice"):
+        area.goal_mismatches(path)
+
+
+def test_garbled_lock_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[goal]\nfigure = 1\n")
+    with pytest.raises(rules.RuleError, match="limits.toml"):
+        area.area_goals(path)
+
+
+def test_missing_lock_fails(tmp_path):
+    with pytest.raises(OSError):
+        area.area_goals(tmp_path / "limits.toml")
+
+
+@pytest.mark.parametrize("formula, counts", [
+    ("(4 * a.area_um2 + b.area_um2) / 4",    {"a": 1, "b": 0.25}),
+    ("a.area_um2 * 2 - b.area_um2 / 2",      {"a": 2, "b": -0.5}),
+    ("-(a.area_um2 - a.area_um2) + c.area_um2", {"c": 1}),
+], ids=["sum", "product-right", "cancelled"])
+def test_formula_counts(formula, counts):
+    assert area.formula_counts(formula) == pytest.approx(counts)
+
+
+@pytest.mark.parametrize("formula, message", [
+    ("(4 * a.area_um2 + ",              "not a formula"),
+    ("a.width_um + b.area_um2",          "reads a.width_um"),
+    ("a.area_um2 * b.area_um2",          "not linear"),
+    ("4 / a.area_um2",                   "not linear"),
+    ("a.area_um2 / 0",                   "divides by zero"),
+    ("a.area_um2 + 1",                   "adds 1 um2"),
+    ("max(a.area_um2, b.area_um2)",      "not a sum of cell areas"),
+    ("a.area_um2 ** 2",                  "not a sum of cell areas"),
+    ("area_um2",                         "not a sum of cell areas"),
+    ("True * a.area_um2",                "not a sum of cell areas"),
+], ids=["cut", "other-figure", "product", "inverse", "zero", "offset", "call", "power", "bare-name", "boolean"])
+def test_garbled_formula_fails(formula, message):
+    with pytest.raises(rules.RuleError, match=message):
+        area.formula_counts(formula)

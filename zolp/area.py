@@ -2,8 +2,10 @@
 # area.py  Template floors of cell width and stage area
 # ------------------------------------------------------------------------------
 
+import ast
 import pathlib
 import sys
+import tomllib
 from numbers import Real
 
 from zolp import rules, template
@@ -118,6 +120,112 @@ def style_areas(lef_folder="lef"):
         counts = {name: count / fifo.STAGES for name, count in fifo.cell_counts(fifo.fifo(style)).items()}
         sizes = {name: lef.size(pathlib.Path(lef_folder) / f"{name}.lef") for name in counts}
         found[style.name] = bit_stage_area(counts, sizes, fifo.BITS)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Locked area goals
+# ------------------------------------------------------------------------------
+
+LIMITS      = pathlib.Path("signoff/zolp.limits.toml")
+GOAL_SUFFIX = "_um2_per_bit_stage"
+AREA_FIGURE = "area_um2"
+
+
+def area_goals(path=LIMITS):
+    """{style: (formula, max)} of the locked per-bit-stage area goals."""
+    try:
+        with open(path, "rb") as stream:
+            goals = tomllib.load(stream).get("goal", [])
+    except tomllib.TOMLDecodeError as error:
+        raise rules.RuleError(f"{path}: {error}") from None
+    if not isinstance(goals, list) or not all(isinstance(goal, dict) for goal in goals):
+        raise rules.RuleError(f"{path}: goal is not a list of tables")
+    found = {}
+    for goal in goals:
+        figure = goal.get("figure")
+        if not isinstance(figure, str) or not figure.endswith(GOAL_SUFFIX):
+            continue
+        style = figure[:-len(GOAL_SUFFIX)]
+        if style in found:
+            raise rules.RuleError(f"{path} holds the goal {figure} twice")
+        formula, bound = goal.get("value"), goal.get("max")
+        if not isinstance(formula, str) or not formula.strip():
+            raise rules.RuleError(f"{path}: goal {figure} has no formula")
+        if isinstance(bound, bool) or not isinstance(bound, Real):
+            raise rules.RuleError(f"{path}: goal {figure} has max {bound!r}, not a number")
+        found[style] = (formula, float(bound))
+    return found
+
+
+def linear(node, formula):
+    """(constant, {cell: coefficient}) of one node of an area formula."""
+    if isinstance(node, ast.Constant) and isinstance(node.value, Real) and not isinstance(node.value, bool):
+        return float(node.value), {}
+    if isinstance(node, ast.Attribute) and isinstance(node.value, ast.Name):
+        if node.attr != AREA_FIGURE:
+            raise rules.RuleError(f"{formula!r} reads {node.value.id}.{node.attr}, not a cell's {AREA_FIGURE}")
+        return 0.0, {node.value.id: 1.0}
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+        constant, terms = linear(node.operand, formula)
+        return -constant, {cell: -value for cell, value in terms.items()}
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub)):
+        (left, left_terms), (right, right_terms) = linear(node.left, formula), linear(node.right, formula)
+        sign = 1 if isinstance(node.op, ast.Add) else -1
+        terms = dict(left_terms)
+        for cell, value in right_terms.items():
+            terms[cell] = terms.get(cell, 0.0) + sign * value
+        return left + sign * right, terms
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Mult, ast.Div)):
+        (left, left_terms), (right, right_terms) = linear(node.left, formula), linear(node.right, formula)
+        if right_terms and (left_terms or isinstance(node.op, ast.Div)):
+            raise rules.RuleError(f"{formula!r} is not linear in the cells' areas")
+        if right_terms:
+            left, left_terms, right = right, right_terms, left
+        if isinstance(node.op, ast.Div):
+            if right == 0:
+                raise rules.RuleError(f"{formula!r} divides by zero")
+            right = 1 / right
+        return left * right, {cell: value * right for cell, value in left_terms.items()}
+    raise rules.RuleError(f"{formula!r} holds {ast.unparse(node)!r}, not a sum of cell areas")
+
+
+def formula_counts(formula):
+    """{cell: instances per bit-stage} that a linear area formula counts."""
+    try:
+        tree = ast.parse(formula, mode="eval")
+    except SyntaxError:
+        raise rules.RuleError(f"{formula!r} is not a formula") from None
+    constant, terms = linear(tree.body, formula)
+    if abs(constant) > 1e-12:
+        raise rules.RuleError(f"{formula!r} adds {constant:g} um2 that no cell accounts for")
+    return {cell: value for cell, value in terms.items() if value != 0}
+
+
+def stage_shares():
+    """{style: {cell: instances per bit-stage}} of the generated FIFOs, shared cells counted a tenth."""
+    from zolp import fifo
+
+    return {style.name: {name: count / fifo.STAGES / fifo.BITS
+                         for name, count in fifo.cell_counts(fifo.fifo(style)).items()}
+            for style in fifo.STYLES.values()}
+
+
+def goal_mismatches(path=LIMITS):
+    """Lines naming each count where a locked goal's formula and the generated stage differ."""
+    from zolp.fifo import BITS
+
+    goals, shares = area_goals(path), stage_shares()
+    found = [f"{path} has no area goal for {style}" for style in shares if style not in goals]
+    found += [f"{path} has an area goal for {style}, which the generator does not build"
+              for style in goals if style not in shares]
+    for style in sorted(set(goals) & set(shares)):
+        counted, built = formula_counts(goals[style][0]), shares[style]
+        for cell in sorted(set(counted) | set(built)):
+            locked, generated = counted.get(cell, 0.0), built.get(cell, 0.0)
+            if abs(locked - generated) > 1e-9:
+                found.append(f"{style}: the goal counts {locked * BITS:g} {cell} a stage, the generator "
+                             f"builds {generated * BITS:g}")
     return found
 
 
