@@ -196,9 +196,11 @@ it.
        LP2/2 97 and LP2/1 102 um2 per bit-stage, all overheads counted (the
        architecture, section 5).
      - Built. tests/test_area.py computes each drawn cell's floor from its
-       device list and fails if a target lies below it. Step 5. The area
-       rows (``ps0_area`` and the like) compare the LEF areas with the
-       targets. Section 2.3 finds the plan's floor formula short.
+       device list and fails if a target lies below it. signoff's goals
+       check judges the four locked area goals, each a formula over the
+       cells' placement areas, and tests/test_area.py holds every count of
+       those formulas to the stage that the FIFO generator builds. Section
+       2.3 finds the plan's floor formula short.
 
 2. Second review
 ================
