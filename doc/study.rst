@@ -156,6 +156,16 @@ RESET clears them before release. Without that spoiled start, ngspice's
 operating point alone left every stage clean, and a FIFO whose RESET was held
 low carried its tokens unharmed.
 
+ngspice lowercases every path on a model line, the compiled environment's and
+the plusargs' alike, so a deck that named them under the project's root failed
+in any clone whose path holds capitals. The deck's control section therefore
+links the compiled environment and the token file into the run folder before
+the analysis starts, and the model line names only the links. Without the
+compiled environment the run stops at once, because ngspice would otherwise
+carry on with a warning and no environment. tests/test_fifo_env_run.py runs
+the environment of both decks at both corners for 2 ns from a root named
+hbB.
+
 The effective delays read from the waveform around the first token are
 listed in the following table (the runs with wires of section 3).
 

@@ -263,7 +263,8 @@ def test_deck():
         assert len(re.findall(rf"(?m)^x{part.name} ", text)) == 1
     assert text.count(".model environment d_cosim") == 2
     assert re.search(r"(?m)^\.if \(vdd == 3\.3\)$", text) and re.search(r"(?m)^\.elseif \(vdd == 3\.0\)$", text)
-    assert "+tokens:$ROOT/tests/cases/fifo_tokens.hex" in text
+    assert '"+tokens:fifo_tokens.hex"' in text
+    assert 'shell ln -sf "$ROOT/tests/cases/fifo_tokens.hex" fifo_tokens.hex' in text
 
     # Stop time by count of cycles: reset, fill and 64 x 1.3 cycles
     stage = 200 + 350
@@ -422,7 +423,10 @@ def test_lookahead_deck_writes_every_margin_wave():
 
 def test_ps0_deck_writes_no_waves():
     text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False)
-    assert ".control" not in text and "wrdata" not in text
+    control = text.split(".control\n", 1)[1].split("\n.endc", 1)[0].splitlines()
+    assert [line for line in control if line.startswith(("run", "wrdata"))] == []
+    assert control[:2] == ['shell ln -sf "$ROOT/build/fifo/fifo_env.vvp" fifo_env.vvp',
+                           'shell ln -sf "$ROOT/tests/cases/fifo_tokens.hex" fifo_tokens.hex']
 
 
 @pytest.mark.parametrize("style, loads", [

@@ -33,7 +33,12 @@ LIBERTY     = {"tt": "lib/zolp_tt_3p30V_27C.lib", "ss": "lib/zolp_ss_3p00V_125C.
 END_DELAYS  = "benches/fifo_end_delays.toml"
 CYCLES      = "benches/fifo_cycles.toml"
 ENVIRONMENT = "benches/fifo_env.v"
+COMPILED    = "build/fifo/fifo_env.vvp"
 LOG_NAME    = "fifo_env.txt"
+
+# Links in the run folder to the compiled environment and its tokens
+COMPILED_LINK = "fifo_env.vvp"
+TOKEN_LINK    = "fifo_tokens.hex"
 
 # Locked corners and their supplies
 CORNER_SUPPLIES = (("tt", 3.3), ("ss", 3.0))
@@ -754,8 +759,8 @@ def deck(style, tokens=None, delays=None, cycles=None, scale=1.0, parasitics=Non
         plusargs = " ".join(f'"+{name}:{value}"' for name, value in own.items())
         models += [f"{keyword} (vdd == {vdd})",
                    f".model environment d_cosim simulation=\"ivlng\" delay={COSIM_DELAY_PS}e-12",
-                   f"+ sim_args=[\"$ROOT/build/fifo/fifo_env.vvp\" \"+style:{style.name}\" \"+corner:{corner}\"",
-                   f"+ \"+tokens:$ROOT/{tokens}\" \"+log:{LOG_NAME}\" {plusargs}]"]
+                   f"+ sim_args=[\"{COMPILED_LINK}\" \"+style:{style.name}\" \"+corner:{corner}\"",
+                   f"+ \"+tokens:{TOKEN_LINK}\" \"+log:{LOG_NAME}\" {plusargs}]"]
         keyword = ".elseif"
     for name, choices in figures.items():
         expression = "-1"
@@ -839,10 +844,25 @@ def deck(style, tokens=None, delays=None, cycles=None, scale=1.0, parasitics=Non
     # operating point; without it the foot fault ended the run in an error.
     lines += ["* Run, one thread, KLU",
               ".options klu rshunt=1e12",
-              f".tran {STEP_LIMIT_PS}p {{stop}}"]
+              f".tran {STEP_LIMIT_PS}p {{stop}}", ""]
+
+    # Link the environment and its tokens into the run folder before the
+    # analysis starts d_cosim. ngspice lowercases every path on a model line,
+    # so one under a $ROOT with capitals is not found. Stop at once without
+    # the compiled environment, which ngspice would leave out of the whole
+    # run with a warning.
+    lines += ["* Environment and tokens linked into the run folder, as paths on a model line lose their capitals"]
+    control = [f'shell ln -sf "$ROOT/{COMPILED}" {COMPILED_LINK}',
+               f'shell ln -sf "$ROOT/{tokens}" {TOKEN_LINK}',
+               f"shell test -r {COMPILED_LINK}",
+               "if $shellstatus > 0",
+               f"echo zolp.fifo: no compiled environment at {COMPILED}",
+               "quit 1",
+               "end"]
     if style.lookahead:
-        lines += [""] + margin_probes(style, parts, nodes)
-    lines += [".end", ""]
+        lines.append("* Waveforms of every twin's PC, EVALB and dynamic nodes, for the margins")
+        control += margin_probes(style, parts, nodes)
+    lines += [".control"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -869,9 +889,8 @@ def margin_probes(style, parts, nodes):
                 lets.append(f"let {name} = v(x{part.name}.{node})")
     # Quit after writing. Batch mode would otherwise run the analysis a
     # second time, where d_cosim can no longer start the environment.
-    return (["* Waveforms of every twin's PC, EVALB and dynamic nodes, for the margins",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run"]
-            + lets + [f"wrdata {MARGIN_WAVES} {' '.join(names)}", "quit", ".endc"])
+    return (["set wr_singlescale", "set wr_vecnames", "run"]
+            + lets + [f"wrdata {MARGIN_WAVES} {' '.join(names)}", "quit"])
 
 
 # ------------------------------------------------------------------------------
