@@ -9,7 +9,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from zolp import layers, liberty
+from zolp import fifo, layers, liberty
 from zolp.canvas import Canvas
 
 DBU     = 0.001
@@ -78,3 +78,37 @@ def typical_library():
 
 def capacitance(lib, cell, pin):
     return float(lib.one("cell", cell).one("pin", pin).simple["capacitance"])
+
+
+# ------------------------------------------------------------------------------
+# Wires of the routed block
+# ------------------------------------------------------------------------------
+
+def block_extraction(style, ohms, leave_out=()):
+    """SPEF text of a style's block nets, each load one resistor from its driver."""
+    parts = fifo.block_fifo(style)
+    ports = dict(fifo.block_ports())
+    pins = {}
+    for part in parts:
+        for pin, net in part.pins:
+            direction = "O" if pin in fifo.OUTPUTS else "I"
+            pins.setdefault(net, []).append((f"{part.name}:{pin}", direction, part.cell))
+    lines = ["*SPEF \"ieee 1481-1999\"", "*DESIGN \"zolp_fifos\"", "*DIVIDER /", "*DELIMITER :",
+             "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+             "*PORTS"]
+    lines += [f"{net} {'I' if direction == 'input' else 'O'}" for net, direction in ports.items() if net in pins]
+    lines.append("")
+    for net, connections in pins.items():
+        if net in leave_out:
+            continue
+        entries = [(f"*I {name} {direction} *D {cell}", name, direction) for name, direction, cell in connections]
+        if net in ports:
+            entries.append((f"*P {net} {'I' if ports[net] == 'input' else 'O'}", net,
+                            "O" if ports[net] == "input" else "I"))
+        source = next(name for _, name, direction in entries if direction == "O")
+        lines += [f"*D_NET {net} 2", "*CONN"] + [entry for entry, _, _ in entries]
+        lines += ["*CAP", f"1 {source} 2", "*RES"]
+        lines += [f"{number} {source} {name} {ohms}"
+                  for number, (_, name, _) in enumerate([entry for entry in entries if entry[1] != source], 1)]
+        lines += ["*END", ""]
+    return "\n".join(lines)

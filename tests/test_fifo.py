@@ -11,6 +11,7 @@ import tomllib
 
 import pytest
 
+from conftest import block_extraction as extraction
 from zolp import fifo
 
 # ------------------------------------------------------------------------------
@@ -291,36 +292,6 @@ def test_deck_spoils_the_start():
 # ------------------------------------------------------------------------------
 # Wires of the routed block
 # ------------------------------------------------------------------------------
-
-def extraction(style, ohms, leave_out=()):
-    """SPEF text of a style's block nets, each load one resistor from its driver."""
-    parts = fifo.block_fifo(style)
-    ports = dict(fifo.block_ports())
-    pins = {}
-    for part in parts:
-        for pin, net in part.pins:
-            direction = "O" if pin in fifo.OUTPUTS else "I"
-            pins.setdefault(net, []).append((f"{part.name}:{pin}", direction, part.cell))
-    lines = ["*SPEF \"ieee 1481-1999\"", "*DESIGN \"zolp_fifos\"", "*DIVIDER /", "*DELIMITER :",
-             "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
-             "*PORTS"]
-    lines += [f"{net} {'I' if direction == 'input' else 'O'}" for net, direction in ports.items() if net in pins]
-    lines.append("")
-    for net, connections in pins.items():
-        if net in leave_out:
-            continue
-        entries = [(f"*I {name} {direction} *D {cell}", name, direction) for name, direction, cell in connections]
-        if net in ports:
-            entries.append((f"*P {net} {'I' if ports[net] == 'input' else 'O'}", net,
-                            "O" if ports[net] == "input" else "I"))
-        source = next(name for _, name, direction in entries if direction == "O")
-        lines += [f"*D_NET {net} 2", "*CONN"] + [entry for entry, _, _ in entries]
-        lines += ["*CAP", f"1 {source} 2", "*RES"]
-        lines += [f"{number} {source} {name} {ohms}"
-                  for number, (_, name, _) in enumerate([entry for entry in entries if entry[1] != source], 1)]
-        lines += ["*END", ""]
-    return "\n".join(lines)
-
 
 def wired_deck(ss_text=None):
     parasitics = {"tt": fifo.spef.read(extraction("ps0", 10)),
