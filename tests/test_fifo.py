@@ -327,7 +327,7 @@ def test_deck_corners_on_other_nodes_fail():
 
 
 def test_deck_without_extraction_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(fifo, "PARASITICS", str(tmp_path / "none.{corner}.spef"))
+    monkeypatch.setattr(fifo.decks, "PARASITICS", str(tmp_path / "none.{corner}.spef"))
     with pytest.raises(fifo.FifoError, match="parasitics of zolp_fifos at tt"):
         fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
 

@@ -41,7 +41,7 @@ The folders are listed in the following table.
 
 | folder | content |
 |---|---|
-| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area, fifo (FIFO netlists and token decks) |
+| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area, fifo/ (FIFO stages, netlists of the FIFOs and the block, the environment's end delays, token decks) |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views; verilog/function/ holds the hand-written function models |
 | benches/ | ngspice decks behind the specification's rows and the budgets, the FIFO environment (Verilog), its end delays, expected cycles and post-processing, the band trial |
