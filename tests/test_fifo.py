@@ -11,6 +11,7 @@ import tomllib
 
 import pytest
 
+from conftest import block_extraction as extraction
 from zolp import fifo
 
 # ------------------------------------------------------------------------------
@@ -263,7 +264,8 @@ def test_deck():
         assert len(re.findall(rf"(?m)^x{part.name} ", text)) == 1
     assert text.count(".model environment d_cosim") == 2
     assert re.search(r"(?m)^\.if \(vdd == 3\.3\)$", text) and re.search(r"(?m)^\.elseif \(vdd == 3\.0\)$", text)
-    assert "+tokens:$ROOT/tests/cases/fifo_tokens.hex" in text
+    assert '"+tokens:fifo_tokens.hex"' in text
+    assert 'shell ln -sf "$ROOT/tests/cases/fifo_tokens.hex" fifo_tokens.hex' in text
 
     # Stop time by count of cycles: reset, fill and 64 x 1.3 cycles
     stage = 200 + 350
@@ -290,36 +292,6 @@ def test_deck_spoils_the_start():
 # ------------------------------------------------------------------------------
 # Wires of the routed block
 # ------------------------------------------------------------------------------
-
-def extraction(style, ohms, leave_out=()):
-    """SPEF text of a style's block nets, each load one resistor from its driver."""
-    parts = fifo.block_fifo(style)
-    ports = dict(fifo.block_ports())
-    pins = {}
-    for part in parts:
-        for pin, net in part.pins:
-            direction = "O" if pin in fifo.OUTPUTS else "I"
-            pins.setdefault(net, []).append((f"{part.name}:{pin}", direction, part.cell))
-    lines = ["*SPEF \"ieee 1481-1999\"", "*DESIGN \"zolp_fifos\"", "*DIVIDER /", "*DELIMITER :",
-             "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
-             "*PORTS"]
-    lines += [f"{net} {'I' if direction == 'input' else 'O'}" for net, direction in ports.items() if net in pins]
-    lines.append("")
-    for net, connections in pins.items():
-        if net in leave_out:
-            continue
-        entries = [(f"*I {name} {direction} *D {cell}", name, direction) for name, direction, cell in connections]
-        if net in ports:
-            entries.append((f"*P {net} {'I' if ports[net] == 'input' else 'O'}", net,
-                            "O" if ports[net] == "input" else "I"))
-        source = next(name for _, name, direction in entries if direction == "O")
-        lines += [f"*D_NET {net} 2", "*CONN"] + [entry for entry, _, _ in entries]
-        lines += ["*CAP", f"1 {source} 2", "*RES"]
-        lines += [f"{number} {source} {name} {ohms}"
-                  for number, (_, name, _) in enumerate([entry for entry in entries if entry[1] != source], 1)]
-        lines += ["*END", ""]
-    return "\n".join(lines)
-
 
 def wired_deck(ss_text=None):
     parasitics = {"tt": fifo.spef.read(extraction("ps0", 10)),
@@ -355,7 +327,7 @@ def test_deck_corners_on_other_nodes_fail():
 
 
 def test_deck_without_extraction_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(fifo, "PARASITICS", str(tmp_path / "none.{corner}.spef"))
+    monkeypatch.setattr(fifo.decks, "PARASITICS", str(tmp_path / "none.{corner}.spef"))
     with pytest.raises(fifo.FifoError, match="parasitics of zolp_fifos at tt"):
         fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES)
 
@@ -422,7 +394,10 @@ def test_lookahead_deck_writes_every_margin_wave():
 
 def test_ps0_deck_writes_no_waves():
     text = fifo.deck("ps0", delays={"tt": DELAYS, "ss": DELAYS}, cycles=CYCLES, wires=False)
-    assert ".control" not in text and "wrdata" not in text
+    control = text.split(".control\n", 1)[1].split("\n.endc", 1)[0].splitlines()
+    assert [line for line in control if line.startswith(("run", "wrdata"))] == []
+    assert control[:2] == ['shell ln -sf "$ROOT/build/fifo/fifo_env.vvp" fifo_env.vvp',
+                           'shell ln -sf "$ROOT/tests/cases/fifo_tokens.hex" fifo_tokens.hex']
 
 
 @pytest.mark.parametrize("style, loads", [
