@@ -242,38 +242,43 @@ rows themselves judge order and count, which neither setting changes.
 6. Area
 =======
 
-The area per bit-stage of each style is its FIFO's cell area by the LEF
-sizes, divided by its 10 stages and 4 bits (``python3 -m zolp.area``). A
-stage counts its four gates, four OR2s, two ``zolp_c2_1``, its root, its two
-ties and, in the lookahead styles, its NAND2. The FIFO's RESET buffer and
-RESETB inverter count a tenth to each stage. The block's output buffers are
-its interface and count to none.
+The area per bit-stage of each style is one stage's cell area by the
+placement areas of the LEF, divided by its 4 bits. A stage counts its four
+gates, four OR2s, two ``zolp_c2_1``, its root, its two ties and, in the
+lookahead styles, its NAND2. The FIFO's RESET buffer and RESETB inverter
+count a tenth to each stage. The block's output buffers are its interface
+and count to none. Each figure is a locked goal of the specification, a
+formula over the cells' ``area_um2`` figures, and signoff's goals check
+judges it against the target of the architecture's section 5.
 
-The figures are listed beside the targets of the architecture's section 5 in
-the following table. The last column is the kit's latch-based bit-stage
-doing the same work, one ``sg13g2_dlhq_1`` (8.16 x 3.78 um) and one
-``sg13g2_and2_1`` (2.40 x 3.78 um) by the kit's LEF, for context only. Those
-are thin-oxide 1.2 V cells on a 3.78 um row.
+The figures of the goals check are listed beside their targets in the
+following table (signoff run of 2026-12-20 on d9cc043, report
+build/signoff/zolp/report.json). The last column is the kit's latch-based
+bit-stage doing the same work, one ``sg13g2_dlhq_1`` (8.16 x 3.78 um) and
+one ``sg13g2_and2_1`` (2.40 x 3.78 um) by the kit's LEF, for context only.
+Those are thin-oxide 1.2 V cells on a 3.78 um row.
 
 =====  ========================  ============  ====================
 Style  Area per bit-stage, um2   Target, um2   Kit latch stage, um2
 =====  ========================  ============  ====================
-PS0    89.93                     95            39.92
-LP3/1  97.98                     100           39.92
-LP2/2  95.38                     97            39.92
+PS0    89.934                    95            39.92
+LP3/1  97.978                    100           39.92
+LP2/2  95.377                    97            39.92
 LP2/1  103.42                    102           39.92
 =====  ========================  ============  ====================
 
-LP2/1 is 1.42 um2 over its target. The early-done styles end their detector
-in a ``zolp_ac2_1`` of 25 sites in place of a ``zolp_c2s_1`` of 16, which
-adds 5.44 um2 per bit-stage. The lookahead twin with its NAND2 and its share
-of the RESETB inverter adds 8.04 um2 more. tests/test_area.py repeats the PS0 figure by a hand sum of
-the LEF widths.
+LP2/1 is 1.42 um2 over its target, and its goal stands on signoff/pending.
+The early-done styles end their detector in a ``zolp_ac2_1`` of 25 sites in
+place of a ``zolp_c2s_1`` of 16, which adds 5.44 um2 per bit-stage. The
+lookahead twin with its NAND2 and its share of the RESETB inverter adds
+8.04 um2 more.
 
-signoff's spec check refuses the area command, because its figure reads no
-extracted netlist, so all four area rows stand on signoff/pending with a
-``tool:`` reason. tests/test_area.py stands in for them. It holds PS0, LP3/1
-and LP2/2 within their targets and lists LP2/1's miss.
+tests/test_area.py holds every count of the four locked formulas to the
+stage that the FIFO generator builds, so a change of a stage's composition
+fails the test until the lock follows. It also evaluates each formula over
+the committed LEF sizes against ``python3 -m zolp.area``, which gives the
+same four figures, and checks the PS0 figure by a hand sum of the LEF
+widths.
 
 The routed block ``zolp_fifos`` has a core of
 27,303 um2. Its logic cells take 16,146 um2 of it (59.1 %), and with the
