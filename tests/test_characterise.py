@@ -5,6 +5,7 @@
 import itertools
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -183,6 +184,81 @@ def test_screen_keeps_a_state_slowest_at_one_point_in_slew_alone():
     assert screen.kept(found, [(0, 0), CENTRE]) == [0, 1]
 
 
+def twin_screens(offset, field="delay", point=CENTRE):
+    """Two states alike at the corners and centre, the second off by offset ns in one field at one point."""
+    at = screen.points(grid.SLEWS, grid.loads(1))
+    found = [{place: measure.Point(0.3, 0.6, 0.05, 0.01) for place in at} for _ in range(2)]
+    moved = found[1][point]
+    found[1][point] = measure.Point(**{**moved.__dict__, field: getattr(moved, field) + offset})
+    return found, at
+
+
+@pytest.mark.parametrize("field", screen.FIELDS)
+@pytest.mark.parametrize("sign", [1, -1], ids=["slower", "quicker"])
+def test_twins_within_the_tie_are_one_group_led_by_the_slower(field, sign):
+    found, at = twin_screens(sign * screen.TIE * (1 - 1e-6), field, (6, 0))
+    assert screen.twins(found, at, [0, 1]) == [(1, 0) if sign > 0 else (0, 1)]
+
+
+@pytest.mark.parametrize("field", screen.FIELDS)
+@pytest.mark.parametrize("sign", [1, -1], ids=["slower", "quicker"])
+def test_states_past_the_tie_at_one_point_are_no_twins(field, sign):
+    found, at = twin_screens(sign * screen.TIE * (1 + 1e-6), field, (6, 0))
+    assert screen.twins(found, at, [0, 1]) == ([(1,), (0,)] if sign > 0 else [(0,), (1,)])
+
+
+def test_twins_join_the_first_group_they_match():
+    found, at = twin_screens(0.0)
+    third = {place: measure.Point(0.3 + 2.5 * screen.TIE, 0.6, 0.05, 0.01) for place in at}
+    assert screen.twins([*found, third], at, [0, 1, 2]) == [(2,), (0, 1)]
+    assert screen.twins([*found, third], at, [1, 2]) == [(2,), (1,)]
+
+
+class ScriptedPool:
+    """A pool that answers each job from a function, without ngspice."""
+
+    def __init__(self, answer):
+        self.answer, self.jobs = answer, []
+
+    def map(self, function, jobs):
+        self.jobs += jobs
+        return [self.answer(job) for job in jobs]
+
+
+def test_twin_takes_the_sweep_of_its_group_and_keeps_its_screen(tmp_path):
+    model = cells.MODELS["zolp_dand2_1"]
+    name, arc_name = model.name, "B1-Z1.rise"
+    work = plan.Plan([TT], netlists(tmp_path / "extracted"), ROOT / "lef", models={name: model}, physical=())
+    every = grid.points(grid.SLEWS, grid.loads(1))
+
+    # B1 to Z1 rising: state 1 screened 0.1 ps slower than state 0, every other arc in one state
+    def answer(job):
+        if isinstance(job, deck.Rest):
+            return {}
+        if not isinstance(job, deck.Sweep):
+            return {at: 1e-12 for at in range(len(work.rests[name]))}
+        found = {}
+        for state, points in job.states:
+            slower = 0.0001 * state if job.arc.name == arc_name else 0.0
+            delay = (0.2 if job.screen else 0.25) + slower
+            found[state] = {point: measure.Point(delay, 0.4, 0.05, 0.01 + slower) for point in points or every}
+        return found
+
+    pool = ScriptedPool(answer)
+    results = work.run(pool)
+    assert work.twins[TT.name, name, arc_name] == ((1, 0),)
+    swept = next(job for job in pool.jobs if isinstance(job, deck.Sweep) and not job.screen and job.arc.name == arc_name)
+    assert [state for state, _ in swept.states] == [1]
+
+    # The twin's own screen, its group's sweep elsewhere
+    at = screen.points(grid.SLEWS, grid.loads(1))
+    twin = results["sweep", TT.name, name, arc_name, 0]
+    assert sorted(twin) == every
+    assert all(twin[point].delay == 0.2 and twin[point].charge == 0.01 for point in at)
+    assert all(twin[point].delay == pytest.approx(0.2501) for point in every if point not in at)
+    assert "kept  2 of  2, swept  1: [s1 s0]" in work.summary()
+
+
 def test_liberty_cell_leaves_out_unswept_states():
     model = cells.MODELS["zolp_dand2_1"]
     work = plan.Plan([TT], ROOT / "build" / "extracted", ROOT / "lef", models={model.name: model}, physical=())
@@ -210,10 +286,11 @@ def netlists(folder, held=None):
     return folder
 
 
-SCREEN_DECK = r"zolp_(dand2(la)?|a?c2)_1\.tt\.[\w-]+\.(rise|fall)\.s\d+\.screen\.sp"
+FIRST_DECK  = r"zolp_\w+\.tt\.(rest|leakage)\.sp"
+SCREEN_DECK = r"zolp_(dand2(la)?|a?c2s?)_1\.tt\.[\w-]+\.(rise|fall)\.screen\.sp"
 
 
-def test_failing_screening_run_stops_the_build(tmp_path):
+def test_failing_first_run_stops_the_build(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = netlists(tmp_path / "extracted", "m1 Z0 A0 VSS VSS no_such_model w=1u l=1u\n")
@@ -221,21 +298,31 @@ def test_failing_screening_run_stops_the_build(tmp_path):
                           "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--corners", "tt", "--jobs", "2"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
-    assert re.search(rf"^characterise: {SCREEN_DECK}: ngspice", run.stderr, re.M), run.stderr
-    assert all(".screen." in path.name for path in tmp_path.glob("work/worker*/*.sp"))
+    assert re.search(rf"^characterise: {FIRST_DECK}: ", run.stderr, re.M), run.stderr
+    assert all(re.fullmatch(FIRST_DECK, path.name) for path in tmp_path.glob("work/worker*/*.sp"))
     assert not list(tmp_path.glob("lib/*.lib"))
 
 
-def test_unreadable_screening_run_stops_the_build(tmp_path):
+def stand_in_rests(monkeypatch):
+    """Rest runs that return every node at 0 V, without ngspice."""
+    def rest(job, model, folder):
+        count = len(deck.restarted(job.netlist, job.cell, model.outputs))
+        return {state: (0.0,) * count for state, _ in job.states}
+    monkeypatch.setattr(sweeps, "run_rest", rest)
+
+
+def test_unreadable_screening_run_stops_the_build(tmp_path, monkeypatch):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+    stand_in_rests(monkeypatch)
     folder = netlists(tmp_path / "extracted")
     work = plan.Plan([TT], folder, ROOT / "lef", physical=())
     pool = sweeps.Workers(tmp_path / "work", 2)
-    with pytest.raises(CharacteriseError, match=rf"^{SCREEN_DECK}: at slew [\d.]+ ns and load [\d.]+ pF"):
+    with pytest.raises(CharacteriseError, match=rf"^{SCREEN_DECK}: s\d+ at slew [\d.]+ ns and load [\d.]+ pF"):
         work.run(pool)
-    assert pool.runs <= len(work.screens())
-    assert all(".screen." in path.name for path in tmp_path.glob("work/worker*/*.sp"))
+    decks = [path.name for path in tmp_path.glob("work/worker*/*.sp")]
+    assert len(decks) <= len(work.walks()) + len(work.screens())
+    assert all(re.fullmatch(rf"{FIRST_DECK}|{SCREEN_DECK}", name) for name in decks)
 
 
 # ------------------------------------------------------------------------------
@@ -347,20 +434,21 @@ def test_state_the_condition_excludes_is_never_simulated(tmp_path, name):
     work = plan.Plan([TT], netlists(tmp_path / "extracted"), ROOT / "lef", models={name: model}, physical=())
     screens = work.screens()
     at = screen.points(grid.SLEWS, grid.loads(model.drive))
-    screened = {key: {point: measure.Point(0.1, 0.2, 0.05, 0.01) for point in at} for key, _, _ in screens}
-    runs = [job for _, job, _ in [*screens, *work.jobs(screened)] if isinstance(job, deck.Sweep)]
+    screened = {(*key, state): {point: measure.Point(0.1, 0.2, 0.05, 0.01) for point in at}
+                for key, job, _ in screens for state, _ in job.states}
+    decks = [job for _, job, _ in [*screens, *work.jobs(screened)] if isinstance(job, deck.Sweep)]
+    runs = [(job, job.arc.states[state]) for job in decks for state, _ in job.states]
 
     # Every run moves its arc's input from a state the condition allows
     assert runs
-    for job in runs:
-        change = job.change
+    for job, change in runs:
         assert change.moved == job.arc.related
         assert change.before[0][model.inputs.index(change.moved)] == moves_from(job.arc)
         assert meets(model, WHEN[name][job.arc.name], change.before), job.stem
 
     # A data input moving while PC holds the state at 0 is no arc
     if "PC" in model.inputs:
-        assert not [job for job in runs if job.change.moved in ("A", "B") and job.change.before[0][model.inputs.index("PC")]]
+        assert not [job for job, change in runs if change.moved in ("A", "B") and change.before[0][model.inputs.index("PC")]]
 
 
 @pytest.mark.parametrize("name, arc, state", [("zolp_c2_1", "A-Q.rise", 0), ("zolp_c2_1", "B-Q.fall", 0),
@@ -386,7 +474,8 @@ def test_ac2_precharge_fall_takes_the_slowest_side_state(tmp_path, delays):
 
     # Screen every side state, then sweep the kept ones alone
     at = screen.points(grid.SLEWS, grid.loads(model.drive))
-    screened = {key: {point: results["sweep", *key[1:]][point] for point in at} for key, _, _ in work.screens()}
+    screened = {(*key, state): {point: results["sweep", *key[1:], state][point] for point in at}
+                for key, job, _ in work.screens() for state, _ in job.states}
     work.jobs(screened)
     assert work.kept[TT.name, name, arc] == (delays.index(0.3),)
     for state in range(len(delays)):
@@ -435,7 +524,7 @@ def test_garbled_output_fails(tmp_path, text, says):
 def inverter_sweep():
     model = cells.MODELS["zolp_inv_1"]
     arc = next(arc for arc in cells.arcs(model) if arc.name == "A-Y.fall")
-    return model, deck.Sweep(arc, 0, TT, str(INVERTER), ("A", "Y", "VDD", "VSS"))
+    return model, deck.Sweep(arc, TT, str(INVERTER), ("A", "Y", "VDD", "VSS"), ((0, None),))
 
 
 def test_flat_output_stops_with_deck_and_point(tmp_path):
@@ -444,8 +533,8 @@ def test_flat_output_stops_with_deck_and_point(tmp_path):
     rows = "\n".join(f"{t:.9e} {3.3 * (t > 1e-9):.6f} 3.3 0 0" for t in time)
     (tmp_path / "p.txt").write_text(HEADER + rows + "\n")
     path = tmp_path / "inv.sp"
-    with pytest.raises(CharacteriseError, match=r"^inv\.sp: at slew 0\.1 ns and load 0\.01 pF"):
-        sweeps.read_sweep(sweep, model, path, [(0.1, 0.01, "p.txt", 0.9, 4.0)], (0.1,), (0.01,))
+    with pytest.raises(CharacteriseError, match=r"^inv\.sp: s0 at slew 0\.1 ns and load 0\.01 pF"):
+        sweeps.read_sweep(sweep, model, path, [(0, 0.1, 0.01, "p.txt", 0.9, 4.0)], (0.1,), (0.01,))
 
 
 def test_short_run_stops(tmp_path):
@@ -454,7 +543,7 @@ def test_short_run_stops(tmp_path):
     rows = "\n".join(f"{t:.9e} {3.3 * (t > 1e-9):.6f} {3.3 * (t < 1.1e-9):.6f} 0 0" for t in time)
     (tmp_path / "p.txt").write_text(HEADER + rows + "\n")
     with pytest.raises(CharacteriseError, match="short of 4 ns"):
-        sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0.1, 0.01, "p.txt", 0.9, 4.0)], (0.1,), (0.01,))
+        sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0, 0.1, 0.01, "p.txt", 0.9, 4.0)], (0.1,), (0.01,))
 
 
 def test_failing_deck_names_itself(tmp_path):
@@ -638,16 +727,16 @@ def test_run_ending_just_short_of_its_end_stops(tmp_path, share):
     model, sweep = inverter_sweep()
     inverter_fall(tmp_path / "p.txt", 4.0 * share)
     with pytest.raises(CharacteriseError, match=r"^inv\.sp: p\.txt ends \S+ ns short of 4 ns"):
-        sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0.1, 0.01, "p.txt", START, 4.0)], (0.1,), (0.01,))
+        sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0, 0.1, 0.01, "p.txt", START, 4.0)], (0.1,), (0.01,))
 
 
 @pytest.mark.parametrize("share", [1 - 0.99e-6, 1.0])
 def test_run_ending_at_its_end_is_read(tmp_path, share):
     model, sweep = inverter_sweep()
     inverter_fall(tmp_path / "p.txt", 4.0 * share)
-    found = sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0.1, 0.01, "p.txt", START, 4.0)], (0.1,), (0.01,))
-    assert list(found) == [(0, 0)]
-    assert found[0, 0].delay == pytest.approx(0.12, abs=1e-3)
+    found = sweeps.read_sweep(sweep, model, tmp_path / "inv.sp", [(0, 0.1, 0.01, "p.txt", START, 4.0)], (0.1,), (0.01,))
+    assert list(found) == [0] and list(found[0]) == [(0, 0)]
+    assert found[0][0, 0].delay == pytest.approx(0.12, abs=1e-3)
     assert not (tmp_path / "p.txt").exists()
 
 
@@ -748,6 +837,156 @@ def test_worst_refuses_no_or_mismatched_tables(tables):
 
 
 # ------------------------------------------------------------------------------
+# Restarts from the rest states
+# ------------------------------------------------------------------------------
+
+def inverter_rest(tmp_path, monkeypatch, log):
+    """run_rest of the inverter's two states on a log that prints this."""
+    model = cells.MODELS["zolp_inv_1"]
+    paths, _ = cells.explore(model)
+    monkeypatch.setattr(ngspice, "run", lambda path, folder: log)
+    rest = deck.Rest(model.name, TT, str(INVERTER), ("A", "Y", "VDD", "VSS"), tuple(sorted(paths.items())))
+    return sweeps.run_rest(rest, model, tmp_path / "work")
+
+
+def rest_log(first, second):
+    """Printed ends of the inverter's walks, input low then high, Y the only node."""
+    return f"rest0_0 = {first}\nrest1_0 = {second}\n"
+
+
+def test_rest_reads_each_state(tmp_path, monkeypatch, stand_in_kit):
+    need(INVERTER)
+    found = inverter_rest(tmp_path, monkeypatch, rest_log("3.299999e+00", "1.2e-07"))
+    assert found == {((0,), ()): (3.299999,), ((1,), ()): (1.2e-07,)}
+
+
+@pytest.mark.parametrize("log, says", [
+    (rest_log("3.3e+0x", "0"),                       "is not a number"),
+    (rest_log("nan", "0"),                           "not finite"),
+    ("rest0_0 = 3.3\n",                             "rest1_0 0 times"),
+    (rest_log("3.3", "0") + "rest1_0 = 0\n",        "rest1_0 2 times"),
+    ("rest0_0 = 3.3 V\nrest1_0 = 0\n",              "rest0_0 0 times"),
+], ids=["garbled", "nan", "missing", "twice", "trailing-word"])
+def test_garbled_rest_line_fails(tmp_path, monkeypatch, stand_in_kit, log, says):
+    need(INVERTER)
+    with pytest.raises(CharacteriseError, match=rf"^zolp_inv_1\.tt\.rest\.sp: .*{says}"):
+        inverter_rest(tmp_path, monkeypatch, log)
+
+
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("side, passes", [(1 - 1e-6, True), (1 + 1e-6, False)], ids=["inside", "past"])
+def test_walk_must_end_in_its_state(tmp_path, monkeypatch, stand_in_kit, state, side, passes):
+    need(INVERTER)
+    ends = [VDD, 0.0]
+    ends[state] += 0.1 * VDD * side * (-1 if state == 0 else 1)
+    log = rest_log(f"{ends[0]:.12e}", f"{ends[1]:.12e}")
+    if passes:
+        assert inverter_rest(tmp_path, monkeypatch, log)[(state,), ()] == (pytest.approx(ends[state]),)
+    else:
+        with pytest.raises(CharacteriseError, match=rf"^zolp_inv_1\.tt\.rest\.sp: walk {state} ended with Y at"):
+            inverter_rest(tmp_path, monkeypatch, log)
+
+
+def dand2_sweep(states):
+    model = cells.MODELS["zolp_dand2_1"]
+    arc = next(arc for arc in cells.arcs(model) if arc.name == "PC-Z0.fall")
+    return model, arc, deck.Sweep(arc, TT, str(ROOT / "build" / "extracted" / "zolp_dand2_1.spice"), DAND2_PORTS,
+                                  tuple((state, ((0, 0), (6, 6))) for state in states))
+
+
+def test_sweep_deck_restarts_each_state_from_its_rest(stand_in_kit):
+    need(ROOT / "build" / "extracted" / "zolp_dand2_1.spice")
+    model, arc, sweep = dand2_sweep((3, 8))
+    nodes = deck.restarted(sweep.netlist, model.name, model.outputs)
+    rests = {arc.states[state].before: tuple(0.25 * state + 0.001 * at for at in range(len(nodes))) for state in (3, 8)}
+    text, points = deck.sweep_deck(sweep, model, rests, grid.SLEWS, grid.loads(1))
+    assert [line for line in text.split("\n") if line.startswith(".ic")] == \
+        [f".ic v({net})={{zolp_rest{at}}}" for at, net in enumerate(nodes)]
+    assert "v(xdut.x0)" in text and "v(z1)" in text
+
+    # Each state's voltages, a reset, then its points
+    blocks = text.split("reset\n")
+    assert len(blocks) == 3
+    for state, before in zip((3, 8), blocks):
+        wanted = [f"alterparam zolp_rest{at} = {value:.12g}" for at, value in enumerate(rests[arc.states[state].before])]
+        assert before.split("\n")[-len(nodes) - 1:-1] == wanted
+    assert [(point[0], point[1], point[2]) for point in points] == [(3, 0.02, 0.001), (3, 1.6, 0.08), (8, 0.02, 0.001), (8, 1.6, 0.08)]
+    assert all(blocks[1 + at].count("\ntran ") == 2 for at in range(2))
+
+
+@pytest.mark.parametrize("short", [1, -1], ids=["one-fewer", "one-more"])
+def test_sweep_deck_refuses_rests_of_another_netlist(stand_in_kit, short):
+    need(ROOT / "build" / "extracted" / "zolp_dand2_1.spice")
+    model, arc, sweep = dand2_sweep((3,))
+    count = len(deck.restarted(sweep.netlist, model.name, model.outputs)) - short
+    with pytest.raises(ValueError, match="rest voltages of s3"):
+        deck.sweep_deck(sweep, model, {arc.states[3].before: (0.0,) * count}, grid.SLEWS, grid.loads(1))
+
+
+def cut(after, line):
+    """A sweep_deck that puts line after its after-th point."""
+    made = deck.sweep_deck
+
+    def sweep_deck(*args):
+        text, points = made(*args)
+        parts = text.split("\ndestroy all\n")
+        return "\ndestroy all\n".join(parts[:after]) + f"\ndestroy all\n{line}\n" + "\ndestroy all\n".join(parts[after:]), points
+    return sweep_deck
+
+
+def inverter_plan(tmp_path):
+    model = cells.MODELS["zolp_inv_1"]
+    return plan.Plan([TT], ROOT / "build" / "extracted", stand_in_lef(tmp_path / "lef", model.name),
+                     models={model.name: model}, physical=())
+
+
+# A deck that ngspice leaves halfway, quietly or with an error, yields no
+# point of its arc, so that no table is ever written in part
+@pytest.mark.parametrize("line, says", [
+    ("quit",                         r"ngspice wrote no zolp_inv_1\.tt\.A-Y\.(rise|fall)\.s0\.\d_\d\.txt"),
+    ("alter @vin_nokit[pwl] = [ 0 0 ]", r"ngspice said"),
+], ids=["quit", "error"])
+def test_sweep_left_halfway_fails_the_cell(tmp_path, monkeypatch, line, says):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    need(INVERTER)
+    monkeypatch.setattr(deck, "sweep_deck", cut(20, line))
+    work = inverter_plan(tmp_path)
+    with pytest.raises(CharacteriseError, match=rf"^zolp_inv_1\.tt\.A-Y\.(rise|fall)\.sp: {says}"):
+        work.run(sweeps.Workers(tmp_path / "work", 1))
+    assert list(tmp_path.glob("work/worker*/zolp_inv_1.tt.A-Y.*.s0.0_0.txt"))
+
+
+# ------------------------------------------------------------------------------
+# CPU time of the ngspice runs
+# ------------------------------------------------------------------------------
+
+def test_tally_equals_the_children_cpu_time(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    path = tmp_path / "ladder.sp"
+    ladder = "".join(f"r{at} n{at} n{at + 1} 1k\nc{at} n{at + 1} 0 1p\n" for at in range(40))
+    path.write_text(f"* ladder\nv1 n0 0 pulse(0 1 0 1n 1n 50n 100n)\n{ladder}.control\ntran 10p 2u\nquit\n.endc\n.end\n")
+    before, counted = resource.getrusage(resource.RUSAGE_CHILDREN), ngspice.TALLY.seconds
+    ngspice.run(path, tmp_path)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    assert children > 0.2
+    assert ngspice.TALLY.seconds - counted == pytest.approx(children, rel=0.02, abs=0.005)
+    assert ngspice.TALLY.decks["ladder.sp"] == pytest.approx(children, rel=0.02, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tally_lists_the_dearest_deck_first(order):
+    tally = ngspice.Tally()
+    runs = [("cheap.sp", 1.0), ("dear.sp", 2.5)]
+    for at in order:
+        tally.add(runs[at][0], resource.struct_rusage((runs[at][1] - 0.5, 0.5) + (0,) * 14))
+    assert tally.listing() == "     2.5 s  dear.sp\n     1.0 s  cheap.sp\n"
+    assert (tally.runs, tally.seconds) == (2, 3.5)
+
+
+# ------------------------------------------------------------------------------
 # Ports of an extracted netlist
 # ------------------------------------------------------------------------------
 
@@ -790,6 +1029,36 @@ def test_ports_read_continuation_lines(tmp_path, head):
 def test_subckt_line_without_ports_fails(tmp_path):
     with pytest.raises(ValueError, match="zolp_dand2_1"):
         ports_of(tmp_path, ".subckt zolp_dand2_1\n" + DAND2_BODY)
+
+
+INNER_BODY = ("X0 VSS x0 Z0 VSS sg13_hv_nmos ad=0.15p w=1u l=0.45u\n"
+              "* a comment names nothing\n"
+              "X1 f phi\n+ VSS vss sg13_hv_nmos w=1u\n"
+              "Cw0 A0 n1 2.9e-17\n"
+              "m2 n2 PC f VSS nmos w=1u l=1u\n"
+              "r3 n2 Z1 1k\n"
+              ".ends\n")
+
+
+def inner_of(tmp_path, body, cell="zolp_dand2_1"):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt zolp_dand2_1 {' '.join(DAND2_PORTS)}\n{body}")
+    return deck.inner(path, cell)
+
+
+def test_inner_nets_in_the_order_they_appear(tmp_path):
+    assert inner_of(tmp_path, INNER_BODY) == ("x0", "f", "phi", "n1", "n2")
+
+
+@pytest.mark.parametrize("line", ["L1 x0 VSS 1n\n", "B1 x0 VSS v=1\n"], ids=["inductor", "source"])
+def test_inner_nets_refuse_an_element_of_unknown_kind(tmp_path, line):
+    with pytest.raises(ValueError, match=rf"holds '{line.split()[0]}"):
+        inner_of(tmp_path, line + INNER_BODY)
+
+
+def test_inner_nets_need_the_end_of_the_subckt(tmp_path):
+    with pytest.raises(ValueError, match="closed by .ends"):
+        inner_of(tmp_path, INNER_BODY.replace(".ends\n", ""))
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 
-from zolp.characterise import CharacteriseError, corners, plan, sweeps
+from zolp.characterise import CharacteriseError, corners, ngspice, plan, sweeps
 
 
 def extract(config, folder, work, jobs):
@@ -57,9 +57,10 @@ def main(argv=None):
         pool = sweeps.Workers(work, args.jobs)
         results = work_plan.run(pool)
 
-        # Side states swept after the screen
+        # Side states kept and swept, CPU time of each deck
         work.mkdir(parents=True, exist_ok=True)
         (work / "screen.txt").write_text(work_plan.summary())
+        (work / "runs.txt").write_text(ngspice.TALLY.listing())
 
         # Liberty, written only once every run has been read
         texts = {corner: work_plan.liberty(corner, results) for corner in chosen}
@@ -69,10 +70,10 @@ def main(argv=None):
     except (CharacteriseError, FileNotFoundError, ValueError) as error:
         sys.exit(f"characterise: {error}")
 
-    seconds = time.monotonic() - begun
-    print(f"characterise: {pool.runs} ngspice runs, {work_plan.screened} of them screening, on {args.jobs} workers, "
-          f"{seconds / 60:.1f} minutes")
-    print(f"characterise: side states swept listed in {work / 'screen.txt'}")
+    seconds, tally = time.monotonic() - begun, ngspice.TALLY
+    print(f"characterise: {tally.runs} ngspice runs, {work_plan.screened} of them screening, "
+          f"{tally.seconds / 60:.1f} core-minutes of ngspice CPU time, on {args.jobs} workers, {seconds / 60:.1f} minutes")
+    print(f"characterise: side states kept and swept listed in {work / 'screen.txt'}, CPU time of each deck in {work / 'runs.txt'}")
     for corner in chosen:
         print(f"characterise: wrote {out / (corner.library + '.lib')}")
 

@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -15,6 +16,31 @@ from zolp.characterise import CharacteriseError, corners
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"no such command|unable to open|could not find|undefined|gmin stepping failed|"
                     r"source stepping failed|is not a valid", re.I | re.M)
+
+
+class Tally:
+    """CPU time of each ngspice process, user and system, by deck."""
+
+    def __init__(self):
+        self.decks, self.runs, self.lock = {}, 0, threading.Lock()
+
+    def add(self, deck, usage):
+        with self.lock:
+            self.runs += 1
+            self.decks[deck] = self.decks.get(deck, 0.0) + usage.ru_utime + usage.ru_stime
+
+    @property
+    def seconds(self):
+        return sum(self.decks.values())
+
+    def listing(self):
+        """A line per deck, dearest first."""
+        ranked = sorted(self.decks.items(), key=lambda item: (-item[1], item[0]))
+        return "".join(f"{seconds:8.1f} s  {deck}\n" for deck, seconds in ranked)
+
+
+# Every run of this process
+TALLY = Tally()
 
 
 def run(deck, folder):
@@ -27,12 +53,16 @@ def run(deck, folder):
     log, messages = deck.with_suffix(".log"), deck.with_suffix(".err")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
-    # Messages apart, so that none lands inside a printed number
+    # Messages apart, so that none lands inside a printed number. The child
+    # is reaped here, with its own resource usage, not by Popen.
     with open(log, "w") as out, open(messages, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err, env=environment, check=False)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    TALLY.add(deck.name, usage)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise CharacteriseError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    if process.returncode != 0:
+        raise CharacteriseError(f"{deck.name}: ngspice exited with {process.returncode}; see {log}")
     for line in (text + "\n" + messages.read_text(errors="replace")).split("\n"):
         if ERRORS.search(line):
             raise CharacteriseError(f"{deck.name}: ngspice said '{line.strip()[:160]}'; see {log}")

@@ -52,7 +52,7 @@ class Plan:
         self.models, self.physical = models, physical
         self.arcs  = {name: cells.arcs(model) for name, model in models.items()}
         self.rests = {name: cells.rests(model) for name, model in models.items()}
-        self.kept, self.screened = {}, 0
+        self.kept, self.twins, self.screened, self.rested = {}, {}, 0, {}
 
     def netlist(self, cell):
         path = (self.extracted / f"{cell}.spice").resolve()
@@ -65,8 +65,22 @@ class Plan:
         netlist = self.netlist(name)
         return netlist, deck.ports(netlist, name), len(netlist.read_text().splitlines())
 
+    def walks(self):
+        """[(key, job, cost)] of the rest runs, one per cell and corner."""
+        found = []
+        for corner in self.corners:
+            for name, model in self.models.items():
+                netlist, ports, size = self.subcircuit(name)
+                paths, _ = cells.explore(model)
+                before = {change.before for arc in self.arcs[name] for change in arc.states}
+                states = tuple((state, paths[state]) for state in sorted(before))
+                if states:
+                    found.append((("rest", corner.name, name), deck.Rest(name, corner, str(netlist), ports, states),
+                                  size * sum(len(path) for _, path in states)))
+        return dearest(found)
+
     def screens(self):
-        """[(key, job, cost)] of the screening runs, a run per side state of each arc with several."""
+        """[(key, job, cost)] of the screening runs, a run per arc with several side states."""
         found = []
         for corner in self.corners:
             for name, model in self.models.items():
@@ -75,14 +89,14 @@ class Plan:
                 for arc in self.arcs[name]:
                     if len(arc.states) < 2:
                         continue
-                    for state, change in enumerate(arc.states):
-                        found.append((("screen", corner.name, name, arc.name, state),
-                                      deck.Sweep(arc, state, corner, str(netlist), ports, at, True),
-                                      size * len(change.path) * len(at)))
+                    states = tuple((state, at) for state in range(len(arc.states)))
+                    found.append((("screen", corner.name, name, arc.name),
+                                  deck.Sweep(arc, corner, str(netlist), ports, states, True),
+                                  size * len(states) * len(at)))
         return dearest(found)
 
     def jobs(self, screened):
-        """[(key, job, cost)] of the sweeps of the kept side states, and of the leakage runs."""
+        """[(key, job, cost)] of the sweeps, a run per arc over its kept side states, and of the leakage runs."""
         found = []
         for corner in self.corners:
             for name, model in self.models.items():
@@ -92,45 +106,68 @@ class Plan:
                 for arc in self.arcs[name]:
                     keys = [("screen", corner.name, name, arc.name, state) for state in range(len(arc.states))]
                     if len(arc.states) < 2:
-                        chosen = [0]
+                        chosen, groups = [0], [(0,)]
                     else:
-                        chosen = screen.kept([screened[key] for key in keys], at)
+                        screens = [screened[key] for key in keys]
+                        chosen = screen.kept(screens, at)
+                        groups = screen.twins(screens, at, chosen)
                     self.kept[corner.name, name, arc.name] = tuple(chosen)
+                    self.twins[corner.name, name, arc.name] = tuple(groups)
 
-                    # The points a state was screened at are not run again
-                    for state in chosen:
-                        rest = tuple(point for point in every if point not in screened.get(keys[state], {}))
-                        found.append((("sweep", corner.name, name, arc.name, state),
-                                      deck.Sweep(arc, state, corner, str(netlist), ports, rest),
-                                      size * len(arc.states[state].path) * len(rest)))
-                found.append((("leakage", corner.name, name), (name, model, self.rests[name], corner, str(netlist), ports), 0))
+                    # The first of each group of twins alone, without the points it was screened at
+                    states = tuple((group[0], tuple(point for point in every if point not in screened.get(keys[group[0]], {})))
+                                   for group in groups)
+                    found.append((("sweep", corner.name, name, arc.name),
+                                  deck.Sweep(arc, corner, str(netlist), ports, states),
+                                  size * sum(len(points) for _, points in states)))
+                found.append((("leakage", corner.name, name), (name, model, self.rests[name], corner, str(netlist), ports),
+                              size * len(self.rests[name])))
         return dearest(found)
 
     def one(self, job, folder):
+        if isinstance(job, deck.Rest):
+            return sweeps.run_rest(job, self.models[job.cell], folder)
         if isinstance(job, deck.Sweep):
-            return sweeps.run_sweep(job, self.models[job.arc.cell], folder)
+            return sweeps.run_sweep(job, self.models[job.arc.cell], self.rested[job.corner.name, job.arc.cell], folder)
         return sweeps.run_leakage(job, folder)
 
     def run(self, pool):
-        """Screen every side state, then sweep the kept ones; no sweep starts before the screen is read."""
+        """Walk to every rest state, screen the side states from there, then sweep the kept ones.
+        No phase starts before the last one is read. A twin takes the points of its group's first
+        state where it was not screened itself."""
+        results = {}
+        walks = self.walks()
+        for (key, _, _), found in zip(walks, pool.map(self.one, [job for _, job, _ in walks])):
+            self.rested[key[1:]] = found
+
+        # Screens, a result per side state
         screens = self.screens()
-        results = dict(zip([key for key, _, _ in screens], pool.map(self.one, [job for _, job, _ in screens])))
+        for (key, _, _), found in zip(screens, pool.map(self.one, [job for _, job, _ in screens])):
+            for state, points in found.items():
+                results[(*key, state)] = points
         self.screened = len(screens)
 
-        # Sweeps, each joined to its state's screening points
+        # Sweeps, each state joined to its screening points
         jobs = self.jobs(results)
         for (key, _, _), found in zip(jobs, pool.map(self.one, [job for _, job, _ in jobs])):
-            results[key] = {**results.get(("screen", *key[1:]), {}), **found} if key[0] == "sweep" else found
+            if key[0] == "leakage":
+                results[key] = found
+                continue
+            for group in self.twins[key[1:]]:
+                for state in group:
+                    results[("sweep", *key[1:], state)] = {**found[group[0]], **results.get(("screen", *key[1:], state), {})}
         return results
 
     def summary(self):
-        """A line per screened arc: the side states swept over the whole grid."""
+        """A line per screened arc: the side states kept, each group of twins in brackets, its first one swept."""
         lines = []
         for (corner, name, arc), chosen in self.kept.items():
             total = len(next(item for item in self.arcs[name] if item.name == arc).states)
             if total > 1:
-                states = " ".join(f"s{state}" for state in chosen)
-                lines.append(f"{corner:4} {name:14} {arc:12} swept {len(chosen):2} of {total:2}: {states}")
+                groups = self.twins[corner, name, arc]
+                states = " ".join(f"s{group[0]}" if len(group) == 1 else "[" + " ".join(f"s{state}" for state in group) + "]"
+                                  for group in groups)
+                lines.append(f"{corner:4} {name:14} {arc:13} kept {len(chosen):2} of {total:2}, swept {len(groups):2}: {states}")
         return "\n".join(lines) + "\n"
 
     # --------------------------------------------------------------------------

@@ -19,6 +19,13 @@ ALIKE_RELATIVE = 0.01
 ALIKE_ABSOLUTE = 0.0005  # ns
 TIE            = 0.0003  # ns, error of reltol 1e-5 against 1e-6, see deck.OPTIONS
 
+# Twins. Kept states that agree within TIE at every screening point are one
+# state to the solver; only the most pessimistic is swept, and the others
+# take its values at the points they were not screened at. Against sweeps of
+# every kept state of zolp_dand2_1, zolp_dand2la_1, zolp_ac2_1 and
+# zolp_c2s_1 at tt and ss, that left every delay and slew of the grid at
+# most 0.12 ps under the slowest state, and it halved their sweep points.
+
 FIELDS = ("delay", "slew")
 
 
@@ -35,6 +42,27 @@ def margin(slowest):
 
 def alike(slowest):
     return max(ALIKE_RELATIVE * slowest, ALIKE_ABSOLUTE)
+
+
+def pessimism(screen, at):
+    return sum(getattr(screen[point], field) for point in at for field in FIELDS)
+
+
+def twins(screens, at, chosen):
+    """Groups of the chosen states that agree within TIE in delay and slew at
+    every screening point, the most pessimistic state of each group first."""
+    order = sorted(chosen, key=lambda state: (-pessimism(screens[state], at), state))
+    groups = []
+    for state in order:
+        for group in groups:
+            first = screens[group[0]]
+            if all(abs(getattr(screens[state][point], field) - getattr(first[point], field)) <= TIE
+                   for point in at for field in FIELDS):
+                group.append(state)
+                break
+        else:
+            groups.append([state])
+    return [tuple(group) for group in groups]
 
 
 def kept(screens, at):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# sweeps.py  Arc sweeps and leakage runs spread over workers
+# sweeps.py  Rest, arc and leakage runs spread over workers
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
@@ -18,7 +18,6 @@ class Workers:
     def __init__(self, root, count):
         self.root, self.count = pathlib.Path(root), count
         self.local, self.numbers, self.lock = threading.local(), itertools.count(), threading.Lock()
-        self.runs = 0
 
     def folder(self):
         if not hasattr(self.local, "folder"):
@@ -40,37 +39,61 @@ class Workers:
         return [future.result() for future in futures]
 
     def _one(self, function, job):
-        with self.lock:
-            self.runs += 1
         return function(job, self.folder())
 
 
-def run_sweep(sweep, model, folder, slews=grid.SLEWS, loads=None):
-    """{(row, column): measure.Point} of one arc sweep."""
-    loads = loads or grid.loads(model.drive)
-    text, points = deck.sweep_deck(sweep, model, slews, loads)
-    path = pathlib.Path(folder) / f"{sweep.stem}.sp"
+def write(folder, stem, text):
+    path = pathlib.Path(folder) / f"{stem}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    return path
+
+
+def run_rest(rest, model, folder):
+    """{state: node voltages} at the end of each state's walk from power-up."""
+    text, names = deck.rest_deck(rest, model)
+    path = write(folder, rest.stem, text)
+    log = ngspice.run(path, folder)
+    vdd, found = rest.corner.vdd, {}
+    for at, (state, _) in enumerate(rest.states):
+        volts = ngspice.values(log, names[state], path.name)
+        found[state] = tuple(volts[name] for name in names[state])
+
+        # Each walk must have ended in its state; the outputs are the last nodes
+        levels = dict(zip(model.outputs, found[state][-len(model.outputs):]))
+        for pin, level in model.shown(state).items():
+            if abs(levels[pin] - level * vdd) > 0.1 * vdd:
+                raise CharacteriseError(f"{path.name}: walk {at} ended with {pin} at {levels[pin]:.3f} V, not {level * vdd:g} V")
+    return found
+
+
+def run_sweep(sweep, model, rests, folder, slews=grid.SLEWS, loads=None):
+    """{side state: {(row, column): measure.Point}} of one arc's deck."""
+    loads = loads or grid.loads(model.drive)
+    text, points = deck.sweep_deck(sweep, model, rests, slews, loads)
+    path = write(folder, sweep.stem, text)
     ngspice.run(path, folder)
     return read_sweep(sweep, model, path, points, slews, loads)
 
 
 def read_sweep(sweep, model, path, points, slews, loads):
-    arc, change = sweep.arc, sweep.change
-    rising_input = change.after[0][model.inputs.index(change.moved)] == 1
+    """Every point of the deck read before any is returned, so that a deck cut off halfway yields nothing."""
+    arc = sweep.arc
     probes = {"in": f"v({deck.node(arc.related)})", "out": f"v({deck.node(arc.pin)})",
               "ivdd": "i(vvdd)", "iin": f"i(vin_{deck.node(arc.related)})"}
-    found = {}
-    for slew, load, data, start, end in points:
+    found = {state: {} for state, _ in sweep.states}
+    for state, slew, load, data, start, end in points:
+        change = arc.states[state]
+        rising_input = change.after[0][model.inputs.index(change.moved)] == 1
         wave = ngspice.wave(path.parent / data, probes, path.name)
         if wave["time"][-1] < end * (1 - 1e-6):
             raise CharacteriseError(f"{path.name}: {data} ends {end - wave['time'][-1]:.3g} ns short of {end:.4g} ns")
         try:
             point = measure.point(wave, sweep.corner.vdd, start, rising_input, arc.edge == "rise")
         except ValueError as error:
-            raise CharacteriseError(f"{path.name}: at slew {slew:g} ns and load {load:g} pF {error}") from None
-        found[slews.index(slew), loads.index(load)] = point
+            raise CharacteriseError(f"{path.name}: s{state} at slew {slew:g} ns and load {load:g} pF {error}") from None
+        found[state][slews.index(slew), loads.index(load)] = point
+    for *_, data, _, _ in points:
         (path.parent / data).unlink()
     return found
 
@@ -87,9 +110,7 @@ def run_leakage(job, folder):
     """{state index: watts} of one cell at one corner, all states in one operating point."""
     cell, model, states, corner, netlist, ports = job
     text = deck.leakage_deck(cell, model, states, corner, netlist, ports)
-    path = pathlib.Path(folder) / f"{cell}.{corner.name}.leakage.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path = write(folder, f"{cell}.{corner.name}.leakage", text)
     log = ngspice.run(path, folder)
     names = [f"leak{at}" for at in range(len(states))]
     watts = ngspice.values(log, names, path.name)

@@ -23,6 +23,11 @@ environment's end delays with the timing bench and rewrites benches/fifo_end_del
 `--no-wires` one without the block's wires. `make decks` rewrites the decks from the last block, as the faults' copies
 do. `python3 -m zolp.area` prints the area per bit-stage of each style.
 
+The characteriser, `python3 -m zolp.characterise` as `make lib` calls it, ends by printing its number of ngspice
+runs, how many of them screen side states, their core-minutes (the CPU time of the ngspice processes, user and
+system, summed over all workers), the number of workers and the wall minutes. It lists the side states it kept and
+swept in build/characterise/screen.txt and the CPU time of each deck in build/characterise/runs.txt.
+
 ## 2. Tools
 
 The project needs the machine's `signoff` command, the sign-off of this library. Only a run whose last line is
