@@ -940,17 +940,30 @@ def inverter_plan(tmp_path):
                      models={model.name: model}, physical=())
 
 
-# A deck that ngspice leaves halfway, quietly or with an error, yields no
-# point of its arc, so that no table is ever written in part
+# Kills the ngspice run that calls it, by its process id, as a crash would
+CRASH = """import os, signal
+pid = os.getppid()
+while pid > 1:
+    if open(f"/proc/{pid}/comm").read().strip() == "ngspice":
+        os.kill(pid, signal.SIGSEGV)
+        break
+    pid = int(open(f"/proc/{pid}/stat").read().rsplit(")", 1)[1].split()[1])
+"""
+
+
+# A deck that ngspice leaves halfway, quietly, with an error or in a crash,
+# yields no point of its arc, so that no table is ever written in part
 @pytest.mark.parametrize("line, says", [
-    ("quit",                         r"ngspice wrote no zolp_inv_1\.tt\.A-Y\.(rise|fall)\.s0\.\d_\d\.txt"),
+    ("quit",                            r"ngspice wrote no zolp_inv_1\.tt\.A-Y\.(rise|fall)\.s0\.\d_\d\.txt"),
     ("alter @vin_nokit[pwl] = [ 0 0 ]", r"ngspice said"),
-], ids=["quit", "error"])
+    ("shell {python} {crash}",          r"ngspice exited with -11"),
+], ids=["quit", "error", "crash"])
 def test_sweep_left_halfway_fails_the_cell(tmp_path, monkeypatch, line, says):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     need(INVERTER)
-    monkeypatch.setattr(deck, "sweep_deck", cut(20, line))
+    (tmp_path / "crash.py").write_text(CRASH)
+    monkeypatch.setattr(deck, "sweep_deck", cut(20, line.format(python=sys.executable, crash=tmp_path / "crash.py")))
     work = inverter_plan(tmp_path)
     with pytest.raises(CharacteriseError, match=rf"^zolp_inv_1\.tt\.A-Y\.(rise|fall)\.sp: {says}"):
         work.run(sweeps.Workers(tmp_path / "work", 1))
