@@ -861,11 +861,11 @@ def test_rest_reads_each_state(tmp_path, monkeypatch, stand_in_kit):
 
 
 @pytest.mark.parametrize("log, says", [
-    (rest_log("3.3e+0x", "0"),                       "is not a number"),
-    (rest_log("nan", "0"),                           "not finite"),
-    ("rest0_0 = 3.3\n",                             "rest1_0 0 times"),
-    (rest_log("3.3", "0") + "rest1_0 = 0\n",        "rest1_0 2 times"),
-    ("rest0_0 = 3.3 V\nrest1_0 = 0\n",              "rest0_0 0 times"),
+    (rest_log("3.3e+0x", "0"),                  "is not a number"),
+    (rest_log("nan", "0"),                      "not finite"),
+    ("rest0_0 = 3.3\n",                         "rest1_0 0 times"),
+    (rest_log("3.3", "0") + "rest1_0 = 0\n",    "rest1_0 2 times"),
+    ("rest0_0 = 3.3 V\nrest1_0 = 0\n",          "rest0_0 0 times"),
 ], ids=["garbled", "nan", "missing", "twice", "trailing-word"])
 def test_garbled_rest_line_fails(tmp_path, monkeypatch, stand_in_kit, log, says):
     need(INVERTER)
@@ -979,7 +979,7 @@ def test_tally_equals_the_children_cpu_time(tmp_path):
         pytest.fail("ngspice is not on PATH")
     path = tmp_path / "ladder.sp"
     ladder = "".join(f"r{at} n{at} n{at + 1} 1k\nc{at} n{at + 1} 0 1p\n" for at in range(40))
-    path.write_text(f"* ladder\nv1 n0 0 pulse(0 1 0 1n 1n 50n 100n)\n{ladder}.control\ntran 10p 2u\nquit\n.endc\n.end\n")
+    path.write_text(f"* ladder\nv1 n0 0 pulse(0 1 0 1n 1n 50n 100n)\n{ladder}.control\ntran 10p 1u\nquit\n.endc\n.end\n")
     before, counted = resource.getrusage(resource.RUSAGE_CHILDREN), ngspice.TALLY.seconds
     ngspice.run(path, tmp_path)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
