@@ -169,8 +169,10 @@ it.
        recorded in the README. With the PS0 FIFO, ``bash .ci/run`` on a
        clean clone took 37 min 43 s on 8 cores, each PS0 token run 10 to
        11 minutes, and with the routed block, its wires and the LP3/1 bench
-       43 min 48 s (README, section 4). No 2-core run has been made with the
-       FIFO benches. Step 5. The LP2/2 and LP2/1 FIFOs.
+       43 min 48 s (README, section 4). Characterisation by arc from rest
+       states then cut the run of 0023635 to 24 min 37 s, with 28.2
+       core-minutes of characterisation. No 2-core run has been made with
+       the FIFO benches. Step 5. The LP2/2 and LP2/1 FIFOs.
    * - R8
      - budgets
      - serious

@@ -71,6 +71,13 @@ on a clean clone with an empty HOME are listed in the following table.
 | 2026-12-20 | 372e1fd, 16 cells with the stage control cells | 8 | 17 min 45 s | 17 min 42 s | 12.3 min, 659 ngspice runs |
 | 2026-12-20 | c2d4302, the PS0 FIFO with its token bench and faults | 8 | 37 min 43 s | 37 min 39 s | 16.2 min, 659 ngspice runs, beside the tests |
 | 2026-12-20 | 652232d, the block zolp_fifos, its wires in the PS0 deck, the LP3/1 bench | 8 | 43 min 48 s | 43 min 45 s | 16.5 min, 659 ngspice runs, beside the block and the tests |
+| 2026-12-21 | 0023635, characterisation by arc from rest states, the FIFO generator as a package | 8 | 24 min 37 s | 24 min 35 s | 4.4 min, 180 ngspice runs, 28.2 core-minutes, beside the block and the tests |
+
+In the 8-core run of 0023635 characterisation used 28.2 core-minutes of ngspice CPU time on 8 workers, within the
+30 that the architecture's section 9 budgets, while the block and the tests (235 s) ran beside it. The checks' own
+times, from build/signoff/zolp/report.json, were 600 s for spec, with the PS0 token runs at 474 s (tt) and 538 s (ss)
+of ngspice analysis and the two LP3/1 runs beside them, and 607 s for faults, whose two PS0 token faults took 226 s
+to 326 s of analysis a run. Every other check took under a minute. The 2-core run was not repeated.
 
 In the 8-core run of 652232d the block and the tests (344 s) ran beside characterisation. The checks' own times, from
 build/signoff/zolp/report.json, were 860 s for spec, with the PS0 token runs at 709 s (tt) and 774 s (ss) of ngspice
