@@ -3,16 +3,23 @@
 # ------------------------------------------------------------------------------
 
 import math
+import tomllib
 
 import numpy
 
 STAGES     = 10
 BITS       = 4
-PINS       = ("pc", "evalb", "x0", "x1")
+PINS       = ("pc", "evalb", "x0", "x1", "z0", "z1")
 NODES      = ("x0", "x1")
-HALF       = 0.5   # PC and EVALB, of supply
+RAILS      = ("z0", "z1")   # false and true output rail at the detector
+HALF       = 0.5   # PC, EVALB and the rails, of supply
 PRECHARGED = 0.9   # X0 and X1, of supply
 PICO       = 1e12  # ps in one second
+
+# Capture table, the detector that sees each style's rails
+CAPTURE_KEYS = ("capture_ps", "shrink_ps", "t_detect_rise_ps", "t_detect_fall_ps")
+POSITIVE     = ("capture_ps", "t_detect_rise_ps", "t_detect_fall_ps")
+DETECTORS    = {"lp31": "detector"}
 
 # Compare margins to 1 fs, the time step of wrdata's eight decimals from 100 ns
 # up, so that equal margins tie instead of differing in rounding noise
@@ -116,6 +123,48 @@ def read_waves(path):
 
 
 # ------------------------------------------------------------------------------
+# Capture table
+# ------------------------------------------------------------------------------
+
+def capture_time(path, style, corner):
+    """Capture time in ps of the detector that sees a style's rails, at a corner."""
+    if style not in DETECTORS:
+        raise MarginError(f"capture table {path}: no detector for style {style}")
+    table = DETECTORS[style]
+    try:
+        with open(path, "rb") as file:
+            document = tomllib.load(file)
+    except FileNotFoundError:
+        raise MarginError(f"capture table {path} is missing") from None
+    except OSError as error:
+        raise MarginError(f"capture table {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise MarginError(f"capture table {path} is not TOML: {error}") from None
+
+    # Table and corner
+    if not isinstance(document.get(table), dict):
+        raise MarginError(f"capture table {path}: no table {table}")
+    figures = document[table].get(corner)
+    if not isinstance(figures, dict):
+        raise MarginError(f"capture table {path}: no table {table}.{corner}")
+
+    # Every key a finite number, a bool being no number
+    where = f"capture table {path}: {table}.{corner}"
+    for key in CAPTURE_KEYS:
+        if key not in figures:
+            raise MarginError(f"{where} has no {key}")
+        value = figures[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MarginError(f"{where}: {key} = {value!r} is not a finite number")
+        if key in POSITIVE and value <= 0:
+            raise MarginError(f"{where}: {key} = {value!r} is not positive")
+    unknown = sorted(set(figures) - set(CAPTURE_KEYS))
+    if unknown:
+        raise MarginError(f"{where}: unknown key {unknown[0]}")
+    return float(figures["capture_ps"])
+
+
+# ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
 
@@ -186,21 +235,87 @@ def gate_margins(time, waves, stage, bit, release, count):
     return found
 
 
-def margins(path, release, count):
-    """{name: value} of the least takeover and precharge window of every twin.
+def stage_spacers(time, waves, stage, release):
+    """[(token, spacer)] of one stage's rails at its detector after the release, in ps.
 
-    release is the log's release time in ps, count its number of tokens."""
+    Word k is complete once every bit has a rail that rose after word k - 1
+    was complete. Spacer k runs from the last rail of word k falling to the
+    first rail of word k + 1 rising, both through half the supply, and is
+    negative where the two overlap."""
+    supply = waves["supply"]
+    events = []
+    for bit in range(BITS):
+        for rail in RAILS:
+            name   = f"{rail}_{stage}_{bit}"
+            offset = waves[name] - HALF * supply
+            if numpy.interp(release, time, offset) >= 0:
+                raise MarginError(f"stage {stage}: {name} is high at the release at {release:.1f} ps")
+            rises, falls = crossings(time, offset)
+            events += [(float(at), True, bit, name) for at in rises[rises > release]]
+            events += [(float(at), False, bit, name) for at in falls[falls > release]]
+
+    # Falls before rises at one time, so that an old rail falling as the next
+    # word completes counts as fallen
+    events.sort(key=lambda event: event[:2])
+
+    # Words, each rail of the old one falling before the next one is complete
+    found      = []
+    old, fresh = {}, {}   # rail name: bit
+    last_fall  = first_rise = None
+    words      = 0
+    for at, rising, bit, name in events:
+        if not rising:
+            if name not in old:
+                raise MarginError(f"stage {stage} token {words}: {name} falls at {at:.1f} ps "
+                                  f"before its word is complete")
+            del old[name]
+            last_fall = at
+            continue
+        fresh[name] = bit
+        if first_rise is None:
+            first_rise = at
+        if len(set(fresh.values())) < BITS:
+            continue
+        if old:
+            raise MarginError(f"stage {stage} token {words - 1}: no fall of {min(old)} before the next word "
+                              f"is complete at {at:.1f} ps")
+        if words:
+            found.append((words - 1, first_rise - last_fall))
+        old, fresh, first_rise = fresh, {}, None
+        words += 1
+
+    # Run's end. A next word begun counts its spacer whether or not it is
+    # complete. A word still held, or no next word, leaves no spacer.
+    if first_rise is not None and old:
+        raise MarginError(f"stage {stage} token {words - 1}: no fall of {min(old)} before the end of the "
+                          f"waveform, the next word began at {first_rise:.1f} ps")
+    if first_rise is not None and words:
+        found.append((words - 1, first_rise - last_fall))
+    return found
+
+
+def margins(path, release, count, capture):
+    """{name: value} of the least takeover and precharge window of every twin,
+    and of the least spacer at every detector over its capture time.
+
+    release is the log's release time in ps, count its number of tokens and
+    capture the detector's capture time at the log's corner in ps."""
     time, waves = read_waves(path)
-    takeovers, windows = [], []
+    takeovers, windows, spacers = [], [], []
     for stage in range(1, STAGES + 1):
         for bit in range(BITS):
             for token, (takeover, window) in enumerate(gate_margins(time, waves, stage, bit, release, count)):
                 takeovers.append((round(takeover, TIE_DECIMALS), stage, token, takeover))
                 windows.append((round(window, TIE_DECIMALS), stage, token, window))
+        for token, spacer in stage_spacers(time, waves, stage, release):
+            spacers.append((round(spacer, TIE_DECIMALS), stage, token))
+    if not spacers:
+        raise MarginError(f"{path}: no spacer between two words at any stage")
 
     # Least of each, ties to the lowest stage, then the lowest token, by tuple order
     _, takeover_stage, takeover_token, takeover = min(takeovers)
     _, window_stage, window_token, window       = min(windows)
+    spacer, spacer_stage, spacer_token          = min(spacers)
     return {
         "takeover_margin_ps":     takeover,
         "takeover_stage":         takeover_stage,
@@ -208,4 +323,8 @@ def margins(path, release, count):
         "precharge_window_ps":    window,
         "precharge_window_stage": window_stage,
         "precharge_window_token": window_token,
+        "spacer_capture_ratio":   spacer / capture,   # spacer in whole fs
+        "spacer_capture_stage":   spacer_stage,
+        "spacer_capture_token":   spacer_token,
+        "spacer_ps":              spacer,
     }

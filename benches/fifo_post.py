@@ -8,15 +8,17 @@ import pathlib
 import re
 import sys
 
-LOG_NAME  = "fifo_env.txt"
-WAVE_NAME = "fifo_margins.txt"
-STYLES    = ("ps0", "lp31", "lp22", "lp21")
-CORNERS   = ("tt", "ss")
-FIELDS    = {"release": 2, "drive": 4, "word": 4}
-DIGIT     = re.compile(r"[0-9a-f]")
-INTEGER   = re.compile(r"[0-9]+")
-COUNT     = re.compile(r"[1-9][0-9]*")
-RAILS     = 0xf   # one rail of each of the four bits
+ROOT         = pathlib.Path(__file__).resolve().parents[1]
+LOG_NAME     = "fifo_env.txt"
+WAVE_NAME    = "fifo_margins.txt"
+CAPTURE_FILE = ROOT / "benches" / "detector_capture.toml"
+STYLES       = ("ps0", "lp31", "lp22", "lp21")
+CORNERS      = ("tt", "ss")
+FIELDS       = {"release": 2, "drive": 4, "word": 4}
+DIGIT        = re.compile(r"[0-9a-f]")
+INTEGER      = re.compile(r"[0-9]+")
+COUNT        = re.compile(r"[1-9][0-9]*")
+RAILS        = 0xf   # one rail of each of the four bits
 
 
 class LogError(ValueError):
@@ -68,7 +70,7 @@ def header(line, where):
         raise LogError(f"{where}: unknown corner {corner!r}")
     if not COUNT.fullmatch(count):
         raise LogError(f"{where}: token count {count!r} is not a positive integer")
-    return int(count)
+    return style, corner, int(count)
 
 
 def digit(text, where):
@@ -124,7 +126,7 @@ def figures(path, tokens):
     lines = text[:-1].split("\n")
 
     # Header
-    count = header(lines[0], f"{path}:1")
+    _, _, count = header(lines[0], f"{path}:1")
     if count != len(tokens):
         raise LogError(f"{path}:1: header gives {count} tokens, the token file {len(tokens)}")
 
@@ -199,12 +201,32 @@ def release_time(path):
     return next(record(line, path)[2] for line in lines[1:] if line.startswith("release "))
 
 
+# Style and corner of a log that figures has accepted
+def style_and_corner(path):
+    style, corner, _ = header(read_text(path, "log").split("\n", 1)[0], path)
+    return style, corner
+
+
+# Print a ratio to seven decimals. Its spacer is in whole fs and capture
+# times come in hundredths of a ps, so a ratio other than 1.2 lies at least
+# 1 fs over the capture time from it, 1e-7 up to a 10 ns capture, and the
+# print never rounds it onto 1.2.
+def printed(name, value):
+    if name.endswith("_ps"):
+        return f"{name} = {value:.1f}"
+    if name.endswith("_ratio"):
+        return f"{name} = {value:.7f}"
+    return f"{name} = {value}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the token figures of a FIFO bench's environment log.")
     parser.add_argument("tokens", type=pathlib.Path, help="token file of the bench")
     parser.add_argument("--log", type=pathlib.Path, help=f"log to read in place of $SIGNOFF_DIR/{LOG_NAME}")
     parser.add_argument("--margins", action="store_true",
                         help=f"print the lookahead twins' margins from {WAVE_NAME} beside the log too")
+    parser.add_argument("--capture", type=pathlib.Path, default=CAPTURE_FILE,
+                        help="capture table of the detectors, benches/detector_capture.toml if not given")
     options = parser.parse_args(argv)
 
     # Log path
@@ -227,12 +249,14 @@ def main(argv=None):
     # Import numpy with the option alone, so that the PS0 bench runs as before.
     if options.margins:
         import fifo_margins
+        style, corner = style_and_corner(log)
         try:
-            margins = fifo_margins.margins(log.parent / WAVE_NAME, release_time(log), len(tokens))
+            capture = fifo_margins.capture_time(options.capture, style, corner)
+            margins = fifo_margins.margins(log.parent / WAVE_NAME, release_time(log), len(tokens), capture)
         except fifo_margins.MarginError as error:
             raise SystemExit(f"fifo_post: {error}")
         for name, value in margins.items():
-            print(f"{name} = {value:.1f}" if name.endswith("_ps") else f"{name} = {value}")
+            print(printed(name, value))
 
 
 if __name__ == "__main__":

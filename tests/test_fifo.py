@@ -389,6 +389,7 @@ def test_lookahead_deck_writes_every_margin_wave():
     assert written[2].split() == bench_module("fifo_margins").vector_names()
     assert "let x1_10_3 = v(xlp31_gate10_3.x1)" in text
     assert "let evalb_4_2 = v(lp31_evalb4)" in text
+    assert "let z0_1_0 = v(lp31_z1_0_0)" in text and "let z1_10_3 = v(lp31_z10_3_1)" in text
     assert text.split(".control\n", 1)[1].split("\n.endc", 1)[0].endswith("\nquit")
 
 

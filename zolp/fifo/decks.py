@@ -333,16 +333,17 @@ def deck(style, tokens=None, delays=None, cycles=None, scale=1.0, parasitics=Non
                "quit 1",
                "end"]
     if style.lookahead:
-        lines.append("* Waveforms of every twin's PC, EVALB and dynamic nodes, for the margins")
+        lines.append("* Waveforms of every twin and of the rails at its detector, for the margins")
         control += margin_probes(style, parts, nodes)
     lines += [".control"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def margin_probes(style, parts, nodes):
-    """Control lines that write the twins' controls and dynamic nodes for the margins."""
+    """Control lines that write the twins' controls and dynamic nodes, and the rails at the detectors."""
     names, lets = ["supply"], ["let supply = v(vdd)"]
-    gates = {part.name: part for part in parts if part.cell == "zolp_dand2la_1"}
+    gates   = {part.name: part for part in parts if part.cell == "zolp_dand2la_1"}
+    readers = {part.net("A"): part for part in parts if part.cell == "zolp_or2_1"}
     for number in range(1, STAGES + 1):
         for bit in range(BITS):
             part = gates[f"{style.name}_gate{number}_{bit}"]
@@ -354,6 +355,16 @@ def margin_probes(style, parts, nodes):
                 name = f"{node}_{number}_{bit}"
                 names.append(name)
                 lets.append(f"let {name} = v(x{part.name}.{node})")
+
+            # Output rails at the OR2 of the detector that reads them
+            detector = readers.get(part.net("Z0"))
+            if detector is None or detector.net("B") != part.net("Z1"):
+                raise FifoError(f"no OR2 of {style.name} reads the rails of stage {number} bit {bit}")
+            for pin, wave in (("A", "z0"), ("B", "z1")):
+                name = f"{wave}_{number}_{bit}"
+                names.append(name)
+                lets.append(f"let {name} = v({nodes.get((detector.name, pin), detector.net(pin))})")
+
     # Quit after writing. Batch mode would otherwise run the analysis a
     # second time, where d_cosim can no longer start the environment.
     return (["set wr_singlescale", "set wr_vecnames", "run"]
