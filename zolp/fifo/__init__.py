@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from zolp import spef
+from zolp.fifo.capture import (CAPTURE, CAPTURE_BENCH, CAPTURE_CORNERS, CAPTURE_KEYS, DETECTORS, SIGNED_KEYS,
+                               capture_table, capture_times, checked_capture, write_capture)
 from zolp.fifo.decks import (COMPILED, COMPILED_LINK, CORNER_SUPPLIES, DECKS, ENVIRONMENT, LIBERTY, LOG_NAME,
                              MARGIN_WAVES, PARASITICS, TOKEN_FILE, TOKEN_LINK, block_parasitics, deck, end_loads,
                              environment_measures, first_token, margin_probes, optional_measures, wired)

@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
-# __main__.py  Netlists, token decks and end delays of the FIFOs
+# __main__.py  Netlists, token decks, end delays and capture of the FIFOs
 # ------------------------------------------------------------------------------
 
 import argparse
 import pathlib
 import sys
 
+from zolp.fifo.capture import CAPTURE, write_capture
 from zolp.fifo.decks import DECKS, block_parasitics, deck
 from zolp.fifo.environment import END_DELAYS, write_end_delays
 from zolp.fifo.netlist import BLOCK, block, block_verilog, module_name, verilog
@@ -23,12 +24,18 @@ def main(argv=None):
                         help="leave the routed block's wires out of the decks, for a study run outside CI")
     parser.add_argument("--end-delays", action="store_true",
                         help=f"measure the end delays with signoff sim and rewrite {END_DELAYS}")
+    parser.add_argument("--capture", action="store_true",
+                        help=f"measure the detectors' spacer capture with signoff sim and rewrite {CAPTURE}")
     args = parser.parse_args(argv)
     names = args.style or list(STYLES)
     try:
         if args.end_delays:
             write_end_delays(ROOT / END_DELAYS)
             print(END_DELAYS)
+            return 0
+        if args.capture:
+            write_capture(ROOT / CAPTURE)
+            print(CAPTURE)
             return 0
         styles = [style_of(name) for name in names]
         parasitics = None
