@@ -328,6 +328,59 @@ must widen the spacer or speed up the root, and either costs area or cycle
 time, which this study will report with it. The six LP3/1 rows stand on
 signoff/pending.
 
+7.1 Spacer capture of the detectors
+-----------------------------------
+
+benches/detector_capture.sp drives one stage's LP3/1 detector, four
+``zolp_or2_1``, two ``zolp_c2_1`` and the root ``zolp_c2s_1``, at its rails
+with the output rail's ramps of section 2. Its loads are those of the LP3/1
+FIFO. D(N) drives the PC pins of four ``zolp_dand2la_1`` and an input of a
+``zolp_nand2_1``, and each net carries the greatest routed wire of its kind
+over the block's ten stages, 1.78 fF on an OR2 output, 3.61 fF on a
+first-level output and 9.71 fF on D(N). The LP2/1 first level, the four OR2
+and the two ``zolp_c2_1`` with a ``zolp_ac2_1`` as their load and LP2/1's
+wires, is a second circuit of the same deck.
+
+Word 0101 falls, and word 1010 rises a spacer later, measured at 50 % from
+the last rail falling to the first rail rising. The capture time is the
+least spacer after which the output falls below 10 % of VDD, both outputs
+for the first level. Twelve halvings of 0 to 2.5 ns find it to 0.61 ps. The
+shrink is the spacer less the output's low time at a spacer of 5 ns,
+positive where the detector shortens the spacer. T_DETECT runs from the
+rails to the output at 50 %.
+
+The figures are listed in the following table (``python3 -m zolp.fifo
+--capture`` of 2026-12-21 on 52af8ce, which runs ``signoff sim
+signoff/zolp.toml detector_capture`` at both corners, runs in
+build/signoff/zolp.sim.detector_capture, and wrote
+benches/detector_capture.toml).
+
+======================  =========  =========  ===========  ===========
+Figure                  LP3/1 tt   LP3/1 ss   LP2/1 tt     LP2/1 ss
+======================  =========  =========  ===========  ===========
+Capture time, ps        705.6      1127.3     242.3        391.9
+Shrink, ps              196.1      356.5      79.3         145.2
+T_DETECT rising, ps     676.6      1020.0     288.0        436.8
+T_DETECT falling, ps    875.6      1388.2     370.3        585.6
+======================  =========  =========  ===========  ===========
+
+The schematic trials of the architecture's section 4.7 gave the drawn
+detector a capture time of 650 ps at tt and over 1000 ps at ss, a shrink of
+201 and 354 ps and a rising T_DETECT of 706 and 1072 ps. They used 100 ps
+ramps, round loads and no layout parasitics. The extracted detector with the
+FIFO's ramps and wires captures 56 ps later at tt, shrinks the spacer within
+5 ps of the trials, and has a rising T_DETECT 29 ps (tt) and 52 ps (ss)
+shorter. That T_DETECT is 158 ps (tt) and 236 ps (ss) longer than section
+2's, whose bench loads D(N) with four PC pins and no wire and lets three
+bits arrive early. This difference was not split between its causes.
+
+The same deck holds the root alone with D(N)'s load, both inputs low for a
+given time at the rails' ramps, searched in the same way. In the same run
+it needs 611.6 ps at tt and 961.9 ps at ss. With the first level's shrink added, 690.9 and
+1107.1 ps, this lies 2.1 % and 1.8 % below the detector's capture time.
+tests/test_detector_capture.py repeats the tt run, holds this sum within
+20 % of the capture time and the committed table within 2 % of the run.
+
 8. Not yet run
 ==============
 
