@@ -119,7 +119,7 @@ def test_non_number_fails(tmp_path, key, value):
     (table_text() + "[third.tt]\ncapture_ps = 1.0\n",                    "unknown detector third"),
     (table_text() + "[detector.ff]\ncapture_ps = 1.0\n",                 "unknown corner ff"),
     (table_text().replace("shrink_ps = 201.0", "shrink_ps = 201.0\nspare_ps = 1.0", 1), "unknown key spare_ps"),
-    (table_text().replace("[detector.tt]", "[detector]\ntt = 1.0\n[detector.ss_copy]", 1), "capture table"),
+    (table_text(leave_out=[("detector", "tt")]) + "[detector]\ntt = 1.0\n",   "no table of detector.tt"),
 ], ids=["empty", "garbled-header", "garbled-number", "extra-detector", "extra-corner", "extra-key", "corner-not-table"])
 def test_garbled_table_fails(tmp_path, text, says):
     with pytest.raises(fifo.FifoError, match=says):

@@ -18,7 +18,9 @@ The two commands are listed in the following table.
 `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/cells/, which
 are committed; `signoff run` checks that the committed views equal the built ones. `make band-trial` repeats the
 row template's band trial and is not part of `make check`. `python3 -m zolp.fifo --end-delays` measures the FIFO
-environment's end delays with the timing bench and rewrites benches/fifo_end_delays.toml, and
+environment's end delays with the timing bench and rewrites benches/fifo_end_delays.toml,
+`python3 -m zolp.fifo --capture` measures the detectors' spacer capture with benches/detector_capture.sp and
+rewrites benches/detector_capture.toml, and
 `python3 -m zolp.fifo --end-scale 0.9` writes the token deck of the study's shortened-environment run, and
 `--no-wires` one without the block's wires. `make decks` rewrites the decks from the last block, as the faults' copies
 do. `python3 -m zolp.area` prints the area per bit-stage of each style.
@@ -46,10 +48,10 @@ The folders are listed in the following table.
 
 | folder | content |
 |---|---|
-| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area, fifo/ (FIFO stages, netlists of the FIFOs and the block, the environment's end delays, token decks) |
+| zolp/ | the package: layers, rules, template, pcells/ (finger rows, stacks, keeper, C-element), cells/, drawing, lef, characterise/, liberty, verilog, datasheet, area, fifo/ (FIFO stages, netlists of the FIFOs and the block, the environment's end delays, the detectors' capture table, token decks) |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views; verilog/function/ holds the hand-written function models |
-| benches/ | ngspice decks behind the specification's rows and the budgets, the FIFO environment (Verilog), its end delays, expected cycles and post-processing, the band trial |
+| benches/ | ngspice decks behind the specification's rows and the budgets, the FIFO environment (Verilog), its end delays, expected cycles and post-processing, the detectors' capture table, the band trial |
 | flow/ | OpenROAD and KLayout scripts of the routed block |
 | signoff/ | zolp.toml, the locked zolp.limits.toml, pending |
 | tests/ | pytest, tests/cases (inputs the project writes, among them SPEF cases), tests/faults (planted faults) |
