@@ -148,7 +148,9 @@ crdone rd 0 {wire_done}
 * every capture time prints as failed rather than as an end of the range.
 * The long spacer of 5 ns is twice the range. Every run limits its step to
 * 20 ps. At 5 ps the tt delays moved by 2.2 ps at most and the capture times
-* not at all (signoff sim of this deck at tt, 2026-12-21, run folder).
+* not at all (signoff sim at tt of a scratch copy with 5 ps, 2026-12-21).
+* Compare with lt, gt and eq, because the control language reads < and >
+* as redirections.
 .control
 set noaskquit
 let lowest  = 0
