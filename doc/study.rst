@@ -385,7 +385,11 @@ tests/test_detector_capture.py repeats the tt run, holds this sum within
 ==============
 
 The LP2/2 and LP2/1 token runs are not built. No lookahead FIFO has given
-its margins, because none carries its tokens yet. The ss wires are the
+its margins, because none carries its tokens yet. The LP3/1 post-processing
+prints the spacer-capture ratio of the architecture's section 4.6 against
+the capture times of section 7.1, but no ratio has been read from a FIFO
+run, and none of the fixes of the architecture's section 4.7 has been
+tried. The ss wires are the
 nominal ones, for the reason that section 5 of the datasheet of zolp_fifos
 gives. The comparison at reltol 1e-4 of the architecture's section 9 has not
 been run.
