@@ -20,5 +20,6 @@ CELLS = {
     "zolp_c2_1":      completion.c2_1,
     "zolp_ac2_1":     control.ac2_1,
     "zolp_nand2_1":   control.nand2_1,
+    "zolp_nand3_1":   control.nand3_1,
     "zolp_c2s_1":     control.c2s_1,
 }

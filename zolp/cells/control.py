@@ -273,6 +273,67 @@ def nand2_1(layout):
 
 
 # ------------------------------------------------------------------------------
+# zolp_nand3_1, NAND3 for the delayed EVALB
+# ------------------------------------------------------------------------------
+
+# The NAND2's columns with a third. Y takes the PMOS drains at the left end
+# and between B and C, which keeps its run clear of the VSS drain at the
+# right end of the NMOS stack
+NAND3_SITES   = 7
+NAND3_COLUMNS = [0.72, 1.50, 2.28]    # A, B, C
+NAND3_TRACK_B = 1.20
+NAND3_TRACK_C = 2.64
+NAND3_TRACK_Y = 0.24
+NAND3_OUTPUT  = 1.69                  # Y from the left drains to the drain between B and C
+NAND3_A_TOP   = 2.385                 # A's landing runs up for M1.d, clear of Y on its left
+
+
+def nand3_1(layout):
+    """Y = NOT (A AND B AND C), NMOS in series from A at Y to C at VSS,
+    PMOS in parallel."""
+    canvas, width = frame(layout, "zolp_nand3_1", NAND3_SITES)
+    nmos_items = stack.series(("A", "B", "C"), "Y", "VSS")
+    pmos_items = [Terminal("Y"), Finger("A", 1.50, P_LENGTH), Terminal("VDD"), Finger("B", 1.50, P_LENGTH),
+                  Terminal("Y"), Finger("C", 1.50, P_LENGTH), Terminal("VDD")]
+    n = finger_row(canvas, "n", 0, nmos_items, NAND3_COLUMNS)
+    p = finger_row(canvas, "p", 0, pmos_items, NAND3_COLUMNS)
+    for nmos_gate, pmos_gate in zip(n.gates, p.gates):
+        join_gate(canvas, nmos_gate, pmos_gate, JOG)
+
+    # Input A on its column's track, low row
+    a_gate = n.gates[0]
+    a_box = landing(centre(a_gate), template.GATE_CONTACT_LOW)
+    a_box = (a_box[0], a_box[1], a_box[2], NAND3_A_TOP)
+    gate_contact(canvas, centre(a_gate), template.GATE_CONTACT_LOW, a_gate[1], a_gate[2], pad=a_box)
+    canvas.pin("A", *a_box)
+
+    # Input B left of its column, high row
+    b_gate = p.gates[1]
+    b_box = landing(NAND3_TRACK_B, template.GATE_CONTACT_HIGH)
+    b_box = (b_box[0], b_box[1], centre(b_gate) + HALF, b_box[3])
+    gate_contact(canvas, centre(b_gate), template.GATE_CONTACT_HIGH, b_gate[1], b_gate[2], pad=b_box)
+    canvas.pin("B", *b_box)
+
+    # Input C right of its column, low row
+    c_gate = n.gates[2]
+    c_box = landing(NAND3_TRACK_C, template.GATE_CONTACT_LOW)
+    c_box = (centre(c_gate) - HALF, c_box[1], c_box[2], c_box[3])
+    gate_contact(canvas, centre(c_gate), template.GATE_CONTACT_LOW, c_gate[1], c_gate[2], pad=c_box)
+    canvas.pin("C", *c_box)
+
+    # Output Y, both drains at the left end as the pin, across to the drain
+    # between B and C
+    y_n, y_p, y_middle = n.columns[0], p.columns[0], p.columns[2]
+    canvas.pin("Y", NAND3_TRACK_Y - LANDING, y_n[3], max(y_n[2], y_p[2]), y_p[4])
+    wire(canvas, y_p[2], NAND3_OUTPUT - HALF, y_middle[2], NAND3_OUTPUT + HALF)
+    strap(canvas, y_middle, NAND3_OUTPUT - HALF, y_middle[4])
+
+    supplies(canvas, n, [p])
+    ports = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    return Cell(canvas, width, "CORE", ports, fingers(nmos_items, "n") + fingers(pmos_items, "p"))
+
+
+# ------------------------------------------------------------------------------
 # zolp_c2s_1, Muller C-element with set
 # ------------------------------------------------------------------------------
 
