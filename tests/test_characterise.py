@@ -391,6 +391,17 @@ def test_completion_arcs_and_side_states():
     }
 
 
+# NAND3 arcs, each input with the other two high
+def test_nand3_arcs_and_side_states():
+    model = cells.MODELS["zolp_nand3_1"]
+    found = {arc.name: arc for arc in cells.arcs(model)}
+    assert {name: (arc.sense, len(arc.states)) for name, arc in found.items()} == {
+        f"{pin}-Y.{edge}": ("negative_unate", 1) for pin in ("A", "B", "C") for edge in ("rise", "fall")}
+    for arc in found.values():
+        levels = model.levels(arc.states[0].before[0])
+        assert [levels[pin] for pin in model.inputs if pin != arc.related] == [1, 1], arc.name
+
+
 # Set cells power up cleared, with Q at S
 @pytest.mark.parametrize("name, starts", [
     ("zolp_c2_1",  [{"A": 0, "B": 0}]),

@@ -124,6 +124,14 @@ CELLS["zolp_nand2_1"] = (
     "parallel. In the LP3/1 and LP2/1 pipelines it makes each stage's EVALB = NAND(D(N+2), RESETB), so that RESET "
     "holds every lookahead gate in precharge.",
     "")
+CELLS["zolp_nand3_1"] = (
+    "NAND3, drive 1",
+    "zolp_nand3_1 is a static NAND3, Y = !(A & B & C), with NMOS of 1.00/0.45 um in series and PMOS of 1.50/0.40 um "
+    "in parallel. In the LP3/1 and LP2/1 pipelines it makes each stage's EVALB = NAND(D(N+2), D(N+2) through a delay "
+    "cell, RESETB), with A on D(N+2), B on the delayed copy and C on RESETB. EVALB then falls only once the delayed "
+    "copy has risen, but rises as soon as D(N+2) falls, and RESET holds every lookahead gate in precharge.",
+    "A drives the NMOS next to Y and C the one next to VSS. When A falls with B and C high, the stack's inner nodes stay "
+    "on VSS, so the PMOS on A charges Y and its load alone.")
 
 # Runs that made the bench figures of the special cases
 RUNS = {
