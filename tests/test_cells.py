@@ -6,10 +6,12 @@ import re
 
 import pytest
 
-from conftest import DBU
+from conftest import DBU, boxes
 from zolp import drawing, layers, lef, template
-from zolp.cells import CELLS
+from zolp.cells import CELLS, delay
+from zolp.cells.control import LANDING
 from zolp.cells.frame import Cell, frame
+from zolp.rules import RuleError
 
 NAMES = sorted(CELLS)
 
@@ -142,6 +144,35 @@ def test_lef_size_of_a_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError, match="SIZE lines"):
         lef.size(path)
+
+
+# ------------------------------------------------------------------------------
+# Delay chain
+# ------------------------------------------------------------------------------
+
+# Pairs of inverters Act.b apart, in whole sites
+@pytest.mark.parametrize("stages, sites", [(4, 10), (6, 14)])
+def test_delay_chain_width(layout, stages, sites):
+    cell = delay.chain(layout, stages)
+    assert cell.width == pytest.approx(sites * template.SITE_WIDTH)
+    assert len(cell.devices) == 2 * stages
+
+
+# A and Y each cover a Via1 landing on a Metal2 track
+@pytest.mark.parametrize("stages", [4, 6])
+def test_delay_chain_pins_on_tracks(layout, stages):
+    cell = delay.chain(layout, stages)
+    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
+    tracks = [template.SITE_WIDTH * (n + 0.5) for n in range(round(cell.width / template.SITE_WIDTH))]
+    assert len(pins) == 2
+    for box in pins:
+        assert any(box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9 for x in tracks), box
+
+
+@pytest.mark.parametrize("stages", [2, 3, 5, 0, True, 4.0])
+def test_delay_chain_refuses_odd_or_short(layout, stages):
+    with pytest.raises(RuleError, match="even number of inverters from four"):
+        delay.chain(layout, stages)
 
 
 # ------------------------------------------------------------------------------

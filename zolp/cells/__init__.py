@@ -2,7 +2,7 @@
 # __init__.py  Cell registry of the zolp library
 # ------------------------------------------------------------------------------
 
-from zolp.cells import completion, control, dand2, logic, row
+from zolp.cells import completion, control, dand2, delay, logic, row
 
 CELLS = {
     "zolp_tap":     row.tap,
@@ -21,5 +21,6 @@ CELLS = {
     "zolp_ac2_1":     control.ac2_1,
     "zolp_nand2_1":   control.nand2_1,
     "zolp_nand3_1":   control.nand3_1,
+    "zolp_dly4_1":    delay.dly4_1,
     "zolp_c2s_1":     control.c2s_1,
 }
