@@ -402,6 +402,14 @@ def test_nand3_arcs_and_side_states():
         assert [levels[pin] for pin in model.inputs if pin != arc.related] == [1, 1], arc.name
 
 
+# Delay cell, one arc each way with no side input
+def test_delay_arcs_and_side_states():
+    model = cells.MODELS["zolp_dly4_1"]
+    found = {arc.name: (arc.sense, len(arc.states)) for arc in cells.arcs(model)}
+    assert found == {"A-Y.rise": ("positive_unate", 1), "A-Y.fall": ("positive_unate", 1)}
+    assert (model.drive, model.functions) == (1, {"Y": "A"})
+
+
 # Set cells power up cleared, with Q at S
 @pytest.mark.parametrize("name, starts", [
     ("zolp_c2_1",  [{"A": 0, "B": 0}]),

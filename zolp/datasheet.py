@@ -132,6 +132,14 @@ CELLS["zolp_nand3_1"] = (
     "copy has risen, but rises as soon as D(N+2) falls, and RESET holds every lookahead gate in precharge.",
     "A drives the NMOS next to Y and C the one next to VSS. When A falls with B and C high, the stack's inner nodes stay "
     "on VSS, so the PMOS on A charges Y and its load alone.")
+CELLS["zolp_dly4_1"] = (
+    "enable delay, four inverters",
+    "zolp_dly4_1 is a static delay cell, Y = A, made of four minimum inverters in a chain, each with an NMOS of "
+    "0.30/0.45 um and a PMOS of 0.30/0.40 um. It is the enable delay of the LP3/1 and LP2/1 stages. There it takes "
+    "D(N+2) into input B of zolp_nand3_1, so that each stage's EVALB falls only once the delayed copy has risen, but "
+    "rises as soon as D(N+2) falls. It is also the seed of the matched-delay cell of the next release.",
+    "The last inverter is as small as the others, so the cell is meant for a light load. In the pipelines it drives "
+    "one input of zolp_nand3_1, and its delay adds to the cycle of the LP3/1 and LP2/1 pipelines.")
 
 # Runs that made the bench figures of the special cases
 RUNS = {

@@ -255,6 +255,7 @@ MODELS = {
     "zolp_nand3_1": Model("zolp_nand3_1", ("A", "B", "C"), ("Y",), 1,
                           lambda levels, stored: {"Y": 1 - (levels["A"] & levels["B"] & levels["C"])},
                           {"Y": "!(A & B & C)"}),
+    "zolp_dly4_1":  Model("zolp_dly4_1", ("A",), ("Y",), 1, _buf, {"Y": "A"}),
     "zolp_or2_1":   Model("zolp_or2_1", ("A", "B"), ("Y",), 1, lambda levels, stored: {"Y": levels["A"] | levels["B"]},
                           {"Y": "A | B"}),
     "zolp_c2_1":    Model("zolp_c2_1", ("A", "B"), ("Q",), 1, _c2_show, tables=C2_TABLES, held={"Q": "IQ"},
