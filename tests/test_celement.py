@@ -20,6 +20,23 @@ def test_series_stacks_of_two_inputs():
     assert not nmos[2].contacted and not pmos[2].contacted
 
 
+# Two PMOS fingers, the second stack mirrored onto VDD
+def test_two_pmos_fingers_mirror_the_stack():
+    nmos, pmos = celement.stacks(("A", "B"), "S", pmos_fingers=2)
+    validate(pmos)
+    assert nmos == celement.stacks(("A", "B"), "S")[0]
+    assert [item.net for item in pmos[1::2]] == ["A", "B", "B", "A"]
+    assert [item.net for item in pmos[::2] if item.contacted] == ["S", "VDD", "S"]
+    assert not pmos[2].contacted and not pmos[6].contacted
+
+
+# Finger counts that are no whole number from one
+@pytest.mark.parametrize("pmos_fingers", [0, -1, 1.5, 2.0, True, "2", None])
+def test_garbled_finger_count_fails(pmos_fingers):
+    with pytest.raises(rules.RuleError, match="whole number of PMOS fingers from one"):
+        celement.stacks(("A", "B"), "S", pmos_fingers=pmos_fingers)
+
+
 # Requests outside the template or garbled
 @pytest.mark.parametrize("inputs, node, rule", [
     ((), "S", "needs a list of input gates"),

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import DBU, boxes
 from zolp import drawing, layers, lef, template
-from zolp.cells import CELLS, delay
+from zolp.cells import CELLS, completion, delay
 from zolp.cells.control import LANDING
 from zolp.cells.frame import Cell, frame
 from zolp.rules import RuleError
@@ -173,6 +173,30 @@ def test_delay_chain_pins_on_tracks(layout, stages):
 def test_delay_chain_refuses_odd_or_short(layout, stages):
     with pytest.raises(RuleError, match="even number of inverters from four"):
         delay.chain(layout, stages)
+
+
+# ------------------------------------------------------------------------------
+# C-elements
+# ------------------------------------------------------------------------------
+
+# The two-finger C-element is zolp_c2_1 with a second A and B PMOS, in 12 sites
+def test_two_finger_celement_devices(layout):
+    single, double = completion.c2_1(layout), completion.c2_2(layout)
+    assert (round(single.width / template.SITE_WIDTH), round(double.width / template.SITE_WIDTH)) == (9, 12)
+    assert sorted(double.devices) == sorted(single.devices + [("p", "A", 1.50, 0.40), ("p", "B", 1.50, 0.40)])
+    assert double.ports == single.ports
+
+
+# A, B and Q each cover a Via1 landing on the same Metal2 track as in zolp_c2_1
+def pin_tracks(cell):
+    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
+    tracks = [round(template.SITE_WIDTH * (n + 0.5), 3) for n in range(round(cell.width / template.SITE_WIDTH))]
+    return len(pins), sorted(x for box in pins for x in tracks
+                             if box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9)
+
+
+def test_two_finger_celement_pins_on_tracks(layout):
+    assert pin_tracks(completion.c2_2(layout)) == pin_tracks(completion.c2_1(layout)) == (3, [0.24, 2.64, 3.60])
 
 
 # ------------------------------------------------------------------------------

@@ -18,6 +18,7 @@ CELLS = {
     "zolp_dand2la_1": dand2.dand2la_1,
     "zolp_or2_1":     completion.or2_1,
     "zolp_c2_1":      completion.c2_1,
+    "zolp_c2_2":      completion.c2_2,
     "zolp_ac2_1":     control.ac2_1,
     "zolp_nand2_1":   control.nand2_1,
     "zolp_nand3_1":   control.nand3_1,

@@ -106,7 +106,7 @@ def or2_1(layout):
 
 
 # ------------------------------------------------------------------------------
-# zolp_c2_1, static Muller C-element with a weak keeper
+# zolp_c2_1 and zolp_c2_2, static Muller C-elements with a weak keeper
 # ------------------------------------------------------------------------------
 
 # Gate columns: output inverter, keeper, A, B
@@ -115,17 +115,34 @@ C2_COLUMNS  = [0.72, 1.625, 2.64, 3.60]
 C2_PINS     = {"A": (2.495, 1.69, 2.785, 2.01),
                "B": (3.455, 1.69, 3.745, 2.01)}
 
+# zolp_c2_2 mirrors the PMOS stack past the VDD contact, so its second B and
+# A gates stand over no NMOS
+C2_2_SITES   = 12
+C2_2_COLUMNS = [4.38, 5.05]     # second B and A, PMOS only
+C2_2_A_ROW   = 2.29             # A to its second gate, above the pins
+C2_2_X_ROW   = 2.65             # X to its second drain, under the PMOS contacts
+
 
 def c2_1(layout):
-    """The C-element, Q = NOT X. The stacks drive X and the keeper holds it."""
-    canvas, width = frame(layout, "zolp_c2_1", C2_SITES)
-    stack_n, stack_p = celement.stacks(("A", "B"), "X")
+    return c_element(layout, "zolp_c2_1", C2_SITES, 1)
+
+
+def c2_2(layout):
+    return c_element(layout, "zolp_c2_2", C2_2_SITES, 2)
+
+
+def c_element(layout, name, sites, pmos_fingers):
+    """The C-element, Q = NOT X. The stacks drive X and the keeper holds it.
+    Each PMOS of the stack has one finger, or two in zolp_c2_2."""
+    canvas, width = frame(layout, name, sites)
+    stack_n, stack_p = celement.stacks(("A", "B"), "X", pmos_fingers=pmos_fingers)
+    columns = C2_COLUMNS + (C2_2_COLUMNS if pmos_fingers == 2 else [])
 
     # Rows: output inverter, keeper, stack
     nmos = chain([Terminal("Q"), Finger("X", 1.00, N_LENGTH)], keeper.nmos("Q", "X"), stack_n)
     pmos = chain([Terminal("Q"), Finger("X", 1.50, P_LENGTH)], keeper.pmos("Q", "X"), stack_p)
     n = finger_row(canvas, "n", 0, nmos, C2_COLUMNS)
-    p = finger_row(canvas, "p", 0, pmos, C2_COLUMNS)
+    p = finger_row(canvas, "p", 0, pmos, columns)
     for nmos_gate, pmos_gate in zip(n.gates, p.gates):
         join_gate(canvas, nmos_gate, pmos_gate, JOG)
 
@@ -141,6 +158,30 @@ def c2_1(layout):
     output_strip(canvas, "Q", n.columns[0], p.columns[0])
     pad(canvas, C2_COLUMNS[1], CONTACT_LOW, OUTPUT_LEFT, C2_COLUMNS[1], n.gates[1])
 
+    if pmos_fingers == 2:
+        second_fingers(canvas, p, n.columns[2][1])
     supplies(canvas, n, [p])
     ports = {"A": "INPUT", "B": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     return Cell(canvas, width, "CORE", ports, fingers(nmos, "n") + fingers(pmos, "p"))
+
+
+def second_fingers(canvas, p, state_left):
+    """Join the mirrored PMOS stack of zolp_c2_2 to B, A and X."""
+    b_first, b_second, a_second = p.gates[3], p.gates[4], p.gates[5]
+    half = rules.CNT_A / 2
+
+    # Second B, GatPoly bridge to the first. It starts at the jog, since a
+    # bridge above it left a notch under the first gate's step (Gat.b)
+    canvas.rect(layers.GATPOLY, b_first[1], JOG, b_second[2], b_second[3])
+
+    # Second A, from the A pin on Metal1
+    left, _, right, top = C2_PINS["A"]
+    x = round((a_second[1] + a_second[2]) / 2, 3)
+    canvas.rect(layers.GATPOLY, a_second[1], C2_2_A_ROW, a_second[2], a_second[3])
+    wire(canvas, left, top, right, C2_2_A_ROW + half)
+    pad(canvas, x, C2_2_A_ROW, left, x, a_second)
+
+    # Second drain of X, below the PMOS contacts
+    drain = p.columns[-1]
+    wire(canvas, state_left, C2_2_X_ROW - half, drain[2], C2_2_X_ROW + half)
+    wire(canvas, drain[1], C2_2_X_ROW - half, drain[2], drain[4])
