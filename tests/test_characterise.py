@@ -287,7 +287,7 @@ def netlists(folder, held=None):
 
 
 FIRST_DECK  = r"zolp_\w+\.tt\.(rest|leakage)\.sp"
-SCREEN_DECK = r"zolp_(dand2(la)?|a?c2s?)_1\.tt\.[\w-]+\.(rise|fall)\.screen\.sp"
+SCREEN_DECK = r"zolp_(dand2(la)?_1|a?c2s?_[12])\.tt\.[\w-]+\.(rise|fall)\.screen\.sp"
 
 
 def test_failing_first_run_stops_the_build(tmp_path):
@@ -341,6 +341,7 @@ WHEN = {
                    "A-Q.fall": {"B": 0, "S": 0, "IQ": 1}, "B-Q.fall": {"A": 0, "S": 0, "IQ": 1},
                    "S-Q.rise": {"IQ": 0}, "S-Q.fall": lambda levels: not (levels["A"] and levels["B"])},
 }
+WHEN["zolp_c2_2"] = WHEN["zolp_c2_1"]
 CELEMENTS = sorted(WHEN)
 
 
@@ -382,6 +383,8 @@ def test_completion_arcs_and_side_states():
                        "B-Y.rise": ("positive_unate", 1), "B-Y.fall": ("positive_unate", 1)},
         "zolp_c2_1":  {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
                        "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1)},
+        "zolp_c2_2":  {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
+                       "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1)},
         "zolp_ac2_1": {"A-Q.rise": ("positive_unate", 1), "B-Q.rise": ("positive_unate", 1),
                        "PC-Q.rise": ("negative_unate", 1), "PC-Q.fall": ("negative_unate", 4),
                        "S-Q.rise": ("positive_unate", 7), "S-Q.fall": ("positive_unate", 7)},
@@ -410,9 +413,21 @@ def test_delay_arcs_and_side_states():
     assert (model.drive, model.functions) == (1, {"Y": "A"})
 
 
+# Two-finger C-element, zolp_c2_1's logic at drive 1
+def test_two_finger_celement_has_the_arcs_of_c2_1():
+    model, single = cells.MODELS["zolp_c2_2"], cells.MODELS["zolp_c2_1"]
+    assert (model.name, model.drive) == ("zolp_c2_2", 1)
+    fields = ("tables", "held", "states", "stored", "functions")
+    assert [getattr(model, field) for field in fields] == [getattr(single, field) for field in fields]
+    assert cells.rests(model) == cells.rests(single)
+    found = {arc.name: (arc.cell, arc.sense, arc.states) for arc in cells.arcs(model)}
+    assert found == {arc.name: ("zolp_c2_2", arc.sense, arc.states) for arc in cells.arcs(single)}
+
+
 # Set cells power up cleared, with Q at S
 @pytest.mark.parametrize("name, starts", [
     ("zolp_c2_1",  [{"A": 0, "B": 0}]),
+    ("zolp_c2_2",  [{"A": 0, "B": 0}]),
     ("zolp_ac2_1", [{"A": 0, "B": 0, "PC": 1, "S": 0}, {"A": 0, "B": 0, "PC": 1, "S": 1}]),
     ("zolp_c2s_1", [{"A": 0, "B": 0, "S": 0}, {"A": 0, "B": 0, "S": 1}]),
 ])
@@ -471,6 +486,7 @@ def test_state_the_condition_excludes_is_never_simulated(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, arc, state", [("zolp_c2_1", "A-Q.rise", 0), ("zolp_c2_1", "B-Q.fall", 0),
+                                              ("zolp_c2_2", "B-Q.rise", 0),
                                               ("zolp_ac2_1", "PC-Q.rise", 0), ("zolp_ac2_1", "PC-Q.fall", 0),
                                               ("zolp_ac2_1", "PC-Q.fall", 3)])
 def test_missing_side_state_fails(tmp_path, name, arc, state):

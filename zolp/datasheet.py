@@ -81,6 +81,26 @@ CELLS["zolp_c2_1"] = (
     "100 us, A and B at 0, 10 fF load) reads Q at most 1.4 nV at tt and 72 nV at ss 1 us after the ramp, and the row "
     "c2_startup_q keeps Q at most 0.1 VDD at both corners. With A and B apart at power-up the state is not defined, "
     "so both inputs must be held at 0 from t = 0, as RESET does in the pipelines.")
+CELLS["zolp_c2_2"] = (
+    "Muller C-element, two-finger PMOS stack",
+    "zolp_c2_2 is zolp_c2_1 with each PMOS of its state node's pull-up in two fingers. Its pins, pin order and "
+    "function are those of zolp_c2_1. Q rises when A and B are both high, falls when both are low, and holds its "
+    "value while they differ. The state node X = NOT Q is pulled down by A and B in series (NMOS 1.00/0.45 um) and "
+    "up by two series pairs of A and B in parallel (PMOS 1.50/0.40 um each). The keeper and the output inverter "
+    "are those of zolp_c2_1. In the LP3/1 pipeline, and later in LP2/1, two of them are the first level of each "
+    "stage's completion detector.",
+    "Each cell of a detector shortens a low pulse at its inputs by its falling delay less its rising delay. In the "
+    "LP3/1 pipeline that loss repeats every two stages, until the short spacer between two words no longer reaches "
+    "the detector (zolp architecture, section 4.7). The doubled pull-up raises X sooner against the keeper, so Q "
+    "falls sooner than in zolp_c2_1. With fast input edges its falling delay is then shorter than its rising one, "
+    "the more so the larger its load, and the cell lengthens a low pulse rather than shortening it. With slow input "
+    "edges the falling delay is still the longer, as the Liberty tables show. In the schematic trials of that "
+    "section the detector's shrink turned negative once its root was doubled in the same way as its first level. "
+    "The larger drain on X makes Q rise later than in zolp_c2_1, and each input drives a second PMOS gate, so it "
+    "loads the cell before it more. The two pairs share X and VDD, and each keeps its own inner node, as the "
+    "schematic lists them. The statetable, the arc conditions and the state at power-up are those of zolp_c2_1, so "
+    "both inputs must be held at 0 from t = 0, as RESET does in the pipelines. The bench celement_startup does not "
+    "cover this cell.")
 CELLS["zolp_ac2_1"] = (
     "asymmetric C-element with set",
     "zolp_ac2_1 is a static asymmetric C-element with a set input. Q = S | state. The state is set when A and B are "

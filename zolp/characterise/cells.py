@@ -277,5 +277,9 @@ MODELS = {
                             start=lambda levels: levels["PC"] == 1 and levels["EVALB"] == 1, nodes=_dand2la_nodes),
 }
 
+# The two-finger C-element has zolp_c2_1's logic and output inverter, so it
+# keeps the load index of drive 1. Its 2 names the stronger PMOS stack
+MODELS["zolp_c2_2"] = dataclasses.replace(MODELS["zolp_c2_1"], name="zolp_c2_2")
+
 # Cells with no logic, listed in Liberty with their area alone
 PHYSICAL = ("zolp_tap", "zolp_fill_1", "zolp_fill_2", "zolp_fill_4", "zolp_fill_8")
