@@ -8,7 +8,7 @@ import pytest
 
 from conftest import DBU, boxes
 from zolp import drawing, layers, lef, template
-from zolp.cells import CELLS, delay
+from zolp.cells import CELLS, control, delay
 from zolp.cells.control import LANDING
 from zolp.cells.frame import Cell, frame
 from zolp.rules import RuleError
@@ -173,6 +173,38 @@ def test_delay_chain_pins_on_tracks(layout, stages):
 def test_delay_chain_refuses_odd_or_short(layout, stages):
     with pytest.raises(RuleError, match="even number of inverters from four"):
         delay.chain(layout, stages)
+
+
+# ------------------------------------------------------------------------------
+# C-elements with set
+# ------------------------------------------------------------------------------
+
+# Each series PMOS stack adds a pair of 1.50/0.40 um devices on A and B
+@pytest.mark.parametrize("stacks, sites", [(1, 16), (2, 19)])
+def test_c2s_width_and_stacks(layout, stacks, sites):
+    cell = control.c2s(layout, stacks)
+    assert cell.canvas.name == f"zolp_c2s_{stacks}"
+    assert cell.width == pytest.approx(sites * template.SITE_WIDTH)
+    assert len(cell.devices) == 16 + 2 * (stacks - 1)
+    for net in ("A", "B"):
+        assert cell.devices.count(("p", net, 1.50, template.PMOS_LENGTH)) == stacks
+
+
+# A, B, S and Q each cover a Via1 landing on a Metal2 track
+@pytest.mark.parametrize("stacks", [1, 2])
+def test_c2s_pins_on_tracks(layout, stacks):
+    cell = control.c2s(layout, stacks)
+    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
+    tracks = [template.SITE_WIDTH * (n + 0.5) for n in range(round(cell.width / template.SITE_WIDTH))]
+    assert len(pins) == 4
+    for box in pins:
+        assert any(box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9 for x in tracks), box
+
+
+@pytest.mark.parametrize("stacks", [0, 3, True, 2.0])
+def test_c2s_refuses_other_stack_counts(layout, stacks):
+    with pytest.raises(RuleError, match="one or two series PMOS stacks"):
+        control.c2s(layout, stacks)
 
 
 # ------------------------------------------------------------------------------

@@ -23,4 +23,5 @@ CELLS = {
     "zolp_nand3_1":   control.nand3_1,
     "zolp_dly4_1":    delay.dly4_1,
     "zolp_c2s_1":     control.c2s_1,
+    "zolp_c2s_2":     control.c2s_2,
 }

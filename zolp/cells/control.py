@@ -334,7 +334,7 @@ def nand3_1(layout):
 
 
 # ------------------------------------------------------------------------------
-# zolp_c2s_1, Muller C-element with set
+# zolp_c2s_1 and zolp_c2s_2, Muller C-elements with set
 # ------------------------------------------------------------------------------
 
 # Gate columns: the NAND's X and SB, the stack's SB, B and A, the keeper,
@@ -351,12 +351,26 @@ C2S_TRACK_Q      = 0.24
 C2S_XB_RISER     = 6.45    # XB from the PMOS side's row down to the NMOS side's
 C2S_LANDING      = 1.565   # input landings, over the NMOS band
 
+# Two stacks: the second series PMOS pair mirrored beside the first, A next
+# to A, and the PMOS keeper in a column of its own. The NMOS rows stay as in
+# one stack, and the right rows, S and the riser move three sites right
+C2S2_SITES       = 19
+C2S2_PMOS        = [4.59, 5.24, 6.12]    # second A, second B, PMOS keeper
+C2S2_SHIFT       = 1.44                  # three sites
+C2S2_BRIDGE_A    = (2.50, 2.70)          # GatPoly joining both A gates, Gat.b above the jog
 
-def c2s_1(layout):
+
+def c2s(layout, stacks):
     """Q = S OR state. The state node X is pulled down by A, B and SB = NOT S
     and up by NOT A, NOT B or by SB low, so S clears the state and blocks the
-    set. Q = NAND(X, SB), and the keeper holds X through XB = NOT X."""
-    canvas, width = frame(layout, "zolp_c2s_1", C2S_SITES)
+    set. Q = NAND(X, SB), and the keeper holds X through XB = NOT X. Each of
+    the given stacks is a series PMOS pair, B at X and A at VDD."""
+    if isinstance(stacks, bool) or not isinstance(stacks, int) or stacks not in (1, 2):
+        raise rules.RuleError(f"a C-element with set takes one or two series PMOS stacks, not {stacks!r}")
+    sites, shift = (C2S_SITES, 0.0) if stacks == 1 else (C2S2_SITES, C2S2_SHIFT)
+    right = [round(x + shift, 3) for x in C2S_RIGHT]
+    riser = round(C2S_XB_RISER + shift, 3)
+    canvas, width = frame(layout, f"zolp_c2s_{stacks}", sites)
 
     # NMOS rows: the NAND, the stack and the keeper, then both inverters
     n_items = chain(stack.series(("X", "SB"), "Q", "VSS"),
@@ -365,19 +379,25 @@ def c2s_1(layout):
     n_right_items = [Terminal("XB"), Finger("X", NARROW, N_LENGTH), Terminal("VSS"),
                      Finger("S", NARROW, N_LENGTH), Terminal("SB")]
     n = finger_row(canvas, "n", 0, n_items, C2S_COLUMNS)
-    n_right = finger_row(canvas, "n", 0, n_right_items, C2S_RIGHT)
+    n_right = finger_row(canvas, "n", 0, n_right_items, right)
 
     # PMOS rows: the NAND's parallel pair, the SB pull-up, the A and B series
-    # pull-up and the keeper, then both inverters
+    # pull-ups and the keeper, then both inverters
+    pull_up = stack.series(("B", "A"), "X", "VDD", 1.50, P_LENGTH)
+    pull_ups = [pull_up] if stacks == 1 else [pull_up, pull_up[::-1]]
+    p_keeper = keeper.pmos("XB", "X", reverse=stacks == 2)
+    p_columns = C2S_COLUMNS if stacks == 1 else C2S_COLUMNS[:5] + C2S2_PMOS
     p_items = chain([Terminal("VDD"), Finger("X", 1.50, P_LENGTH), Terminal("Q"), Finger("SB", 1.50, P_LENGTH),
                      Terminal("VDD"), Finger("SB", 1.50, P_LENGTH), Terminal("X")],
-                    stack.series(("B", "A"), "X", "VDD", 1.50, P_LENGTH),
-                    keeper.pmos("XB", "X"))
+                    *pull_ups, p_keeper)
     p_right_items = [Terminal("XB"), Finger("X", NARROW, P_LENGTH), Terminal("VDD"),
                      Finger("S", NARROW, P_LENGTH), Terminal("SB")]
-    p = finger_row(canvas, "p", 0, p_items, C2S_COLUMNS)
-    p_right = finger_row(canvas, "p", 0, p_right_items, C2S_RIGHT)
-    for nmos_gate, pmos_gate in list(zip(n.gates, p.gates)) + list(zip(n_right.gates, p_right.gates)):
+    p = finger_row(canvas, "p", 0, p_items, p_columns)
+    p_right = finger_row(canvas, "p", 0, p_right_items, right)
+
+    # Gate columns shared by both rows, the keeper's too in one stack
+    shared = 6 if stacks == 1 else 5
+    for nmos_gate, pmos_gate in list(zip(n.gates[:shared], p.gates)) + list(zip(n_right.gates, p_right.gates)):
         join_gate(canvas, nmos_gate, pmos_gate, JOG)
 
     # Output Q, the NMOS drain at the left end to the PMOS drain between the
@@ -390,11 +410,11 @@ def c2s_1(layout):
 
     # State node X on the middle row, from the NAND's gate to the keeper's inverter
     x_gate, xb_gate = n.gates[0], n_right.gates[0]
-    x_left, x_right = p.columns[3], p.columns[-1]
     x_n = n.columns[2]
     pad(canvas, centre(x_gate), CONTACT_MID, centre(x_gate), centre(xb_gate), x_gate)
-    for column in (x_left, x_right):
-        strap(canvas, column, CONTACT_MID - HALF, column[4])
+    for column in p.columns:
+        if column[0] == "X":
+            strap(canvas, column, CONTACT_MID - HALF, column[4])
     strap(canvas, x_n, x_n[3], CONTACT_MID + HALF)
     pad(canvas, centre(xb_gate), CONTACT_MID, centre(xb_gate), centre(xb_gate), xb_gate)
 
@@ -418,23 +438,42 @@ def c2s_1(layout):
         box = landing(track, C2S_LANDING)
         canvas.pin(name, box[0], box[1], box[2], CONTACT_LOW + HALF)
 
+    # Second stack's gates, A on a GatPoly bridge from the first A and B on
+    # the high row from a second contact on the first B
+    if stacks == 2:
+        first_b, first_a, second_a, second_b = p.gates[3], p.gates[4], p.gates[5], p.gates[6]
+        canvas.rect(layers.GATPOLY, first_a[1], C2S2_BRIDGE_A[0], second_a[2], C2S2_BRIDGE_A[1])
+        pad(canvas, centre(first_b), CONTACT_HIGH, centre(first_b), centre(second_b), first_b)
+        down_contact(canvas, second_b, CONTACT_HIGH, centre(second_b), centre(second_b))
+
     # XB from the inverter's drains to the keeper gate, the NMOS drain on the
     # low row and the PMOS drain round the X contact on the high row
     xb_n, xb_p = n_right.columns[0], p_right.columns[0]
     keeper_gate = n.gates[5]
     strap(canvas, xb_n, xb_n[3], CONTACT_LOW + HALF)
     strap(canvas, xb_p, CONTACT_HIGH - HALF, xb_p[4])
-    wire(canvas, xb_p[1], CONTACT_HIGH - HALF, C2S_XB_RISER + rules.CNT_A, high)
-    wire(canvas, C2S_XB_RISER, low, C2S_XB_RISER + rules.CNT_A, high)
-    pad(canvas, centre(keeper_gate), CONTACT_LOW, centre(keeper_gate), C2S_XB_RISER, keeper_gate)
+    wire(canvas, xb_p[1], CONTACT_HIGH - HALF, riser + rules.CNT_A, high)
+    wire(canvas, riser, low, riser + rules.CNT_A, high)
+    pad(canvas, centre(keeper_gate), CONTACT_LOW, centre(keeper_gate), riser, keeper_gate)
+    if stacks == 2:
+        pmos_keeper = p.gates[-1]
+        down_contact(canvas, pmos_keeper, CONTACT_LOW, centre(pmos_keeper), centre(pmos_keeper))
 
     # S pin over its inverter
     s_gate = n_right.gates[1]
     pad(canvas, centre(s_gate), CONTACT_MID, centre(s_gate), centre(s_gate), s_gate)
-    box = landing(C2S_TRACK_S, CONTACT_MID)
+    box = landing(C2S_TRACK_S + shift, CONTACT_MID)
     canvas.pin("S", box[0], box[1] - 0.105, box[2], box[3] + 0.105)    # M1.d
 
     supplies(canvas, n, [p])
     supplies(canvas, n_right, [p_right])
     ports = {"A": "INPUT", "B": "INPUT", "S": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     return Cell(canvas, width, "CORE", ports, fingers(n_items + n_right_items, "n") + fingers(p_items + p_right_items, "p"))
+
+
+def c2s_1(layout):
+    return c2s(layout, 1)
+
+
+def c2s_2(layout):
+    return c2s(layout, 2)
