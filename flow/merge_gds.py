@@ -16,7 +16,8 @@ TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
 CELLS = ["zolp_tap", "zolp_fill_1", "zolp_fill_2", "zolp_fill_4", "zolp_fill_8",
          "zolp_tiehi", "zolp_tielo", "zolp_inv_1", "zolp_buf_2", "zolp_dand2_1", "zolp_dand2la_1",
-         "zolp_or2_1", "zolp_c2_1", "zolp_ac2_1", "zolp_nand2_1", "zolp_nand3_1", "zolp_dly4_1", "zolp_c2s_1"]
+         "zolp_or2_1", "zolp_c2_1", "zolp_ac2_1", "zolp_nand2_1", "zolp_nand3_1", "zolp_dly4_1", "zolp_c2s_1",
+         "zolp_c2s_2"]
 
 
 def cell_layouts():

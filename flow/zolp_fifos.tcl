@@ -11,7 +11,8 @@ set kit         [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/
 set tech_lef    $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set cells       {zolp_tap zolp_fill_1 zolp_fill_2 zolp_fill_4 zolp_fill_8
                  zolp_tiehi zolp_tielo zolp_inv_1 zolp_buf_2 zolp_dand2_1 zolp_dand2la_1
-                 zolp_or2_1 zolp_c2_1 zolp_ac2_1 zolp_nand2_1 zolp_nand3_1 zolp_dly4_1 zolp_c2s_1}
+                 zolp_or2_1 zolp_c2_1 zolp_ac2_1 zolp_nand2_1 zolp_nand3_1 zolp_dly4_1 zolp_c2s_1
+                 zolp_c2s_2}
 set fillers     {zolp_fill_8 zolp_fill_4 zolp_fill_2 zolp_fill_1}
 
 # Floorplan in um, utilisation of the logic cells in percent

@@ -287,7 +287,7 @@ def netlists(folder, held=None):
 
 
 FIRST_DECK  = r"zolp_\w+\.tt\.(rest|leakage)\.sp"
-SCREEN_DECK = r"zolp_(dand2(la)?|a?c2s?)_1\.tt\.[\w-]+\.(rise|fall)\.screen\.sp"
+SCREEN_DECK = r"zolp_((dand2(la)?|a?c2)_1|c2s_[12])\.tt\.[\w-]+\.(rise|fall)\.screen\.sp"
 
 
 def test_failing_first_run_stops_the_build(tmp_path):
@@ -341,6 +341,7 @@ WHEN = {
                    "A-Q.fall": {"B": 0, "S": 0, "IQ": 1}, "B-Q.fall": {"A": 0, "S": 0, "IQ": 1},
                    "S-Q.rise": {"IQ": 0}, "S-Q.fall": lambda levels: not (levels["A"] and levels["B"])},
 }
+WHEN["zolp_c2s_2"] = WHEN["zolp_c2s_1"]
 CELEMENTS = sorted(WHEN)
 
 
@@ -388,6 +389,9 @@ def test_completion_arcs_and_side_states():
         "zolp_c2s_1": {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
                        "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1),
                        "S-Q.rise": ("positive_unate", 3), "S-Q.fall": ("positive_unate", 3)},
+        "zolp_c2s_2": {"A-Q.rise": ("positive_unate", 1), "A-Q.fall": ("positive_unate", 1),
+                       "B-Q.rise": ("positive_unate", 1), "B-Q.fall": ("positive_unate", 1),
+                       "S-Q.rise": ("positive_unate", 3), "S-Q.fall": ("positive_unate", 3)},
     }
 
 
@@ -410,11 +414,42 @@ def test_delay_arcs_and_side_states():
     assert (model.drive, model.functions) == (1, {"Y": "A"})
 
 
+# Two-stack C-element with set, the logic of zolp_c2s_1 at the same drive
+def test_c2s_2_is_c2s_1_in_logic():
+    one, two = cells.MODELS["zolp_c2s_1"], cells.MODELS["zolp_c2s_2"]
+    shape = lambda model: [(arc.name, arc.sense, [change.before for change in arc.states]) for arc in cells.arcs(model)]
+    assert shape(two) == shape(one)
+    assert cells.rests(two) == cells.rests(one)
+    assert (two.inputs, two.outputs, two.drive, two.tables, two.held, two.states) == \
+           (one.inputs, one.outputs, 1, one.tables, one.held, one.states)
+    for state in cells.rests(two):
+        assert two.inner(state) == {node: level for node, level in one.inner(state).items() if node != "p1"}
+
+
+# Seeds name nets of the extracted cell, since ngspice drops a .nodeset on
+# an unknown node without a word
+def unseeded(model, netlist):
+    """Seeded nodes that are no net of the extracted cell."""
+    need(netlist)
+    nets = {net.lower() for net in deck.inner(netlist, netlist.stem)}
+    return sorted({node for state in cells.rests(model) for node in model.inner(state)} - nets)
+
+
+@pytest.mark.parametrize("name", sorted(name for name, model in cells.MODELS.items() if model.nodes))
+def test_seeded_nodes_are_nets_of_the_extracted_cell(name):
+    assert unseeded(cells.MODELS[name], ROOT / "build" / "extracted" / f"{name}.spice") == []
+
+
+def test_seed_of_a_net_the_extraction_renamed_is_found():
+    assert unseeded(cells.MODELS["zolp_c2s_1"], ROOT / "build" / "extracted" / "zolp_c2s_2.spice") == ["p1"]
+
+
 # Set cells power up cleared, with Q at S
 @pytest.mark.parametrize("name, starts", [
     ("zolp_c2_1",  [{"A": 0, "B": 0}]),
     ("zolp_ac2_1", [{"A": 0, "B": 0, "PC": 1, "S": 0}, {"A": 0, "B": 0, "PC": 1, "S": 1}]),
     ("zolp_c2s_1", [{"A": 0, "B": 0, "S": 0}, {"A": 0, "B": 0, "S": 1}]),
+    ("zolp_c2s_2", [{"A": 0, "B": 0, "S": 0}, {"A": 0, "B": 0, "S": 1}]),
 ])
 def test_celement_powers_up_cleared(name, starts):
     model = cells.MODELS[name]

@@ -118,6 +118,22 @@ CELLS["zolp_c2s_1"] = (
     "statetable on the node IQ over S, A and B and the state function S | IQ. At power-up with A and B at 0 the PMOS "
     "pair clears the state, so Q settles at S. The bench celement_startup holds Q at most 0.1 VDD with A, B and S "
     "at 0, in the row c2s_startup_q.")
+CELLS["zolp_c2s_2"] = (
+    "Muller C-element with set, two PMOS stacks",
+    "zolp_c2s_2 is zolp_c2s_1 with the series PMOS of its state node doubled. It has the same pins, pin order and "
+    "function, Q = S | state, and the same NMOS stacks, keeper and output NAND. The state node X = NOT state is "
+    "pulled down by A, B and SB = NOT S in series (NMOS 1.00/0.45 um), and up by SB alone or by A and B in series "
+    "in either of two equal stacks (PMOS 1.50/0.40 um), where zolp_c2s_1 has one stack. In the LP3/1 pipeline it "
+    "is the root of each stage's completion detector, with S on RESET, so that RESET holds the stage's done high.",
+    "A detector shortens a low pulse at its inputs by its falling delay less its rising delay. In LP3/1 the spacer "
+    "that a stage's detector must catch changes by that difference every two stages toward the input, so with "
+    "zolp_c2s_1 and zolp_c2_1, which fall slower than they rise, the spacer vanishes within a few stages. The "
+    "second stack pulls X up about twice as hard, so the falling delay of zolp_c2s_2 is shorter than its rising "
+    "one, and a detector of such C-elements lengthens a low pulse rather than shortening it. Its rising delay is a "
+    "little longer than that of zolp_c2s_1, since X also carries the second stack's drains, and A and B each drive "
+    "two PMOS gates. The set input, the keeper on its own inverter XB = NOT X and the statetable on the node IQ "
+    "are those of zolp_c2s_1. At power-up with A and B at 0 both PMOS stacks clear the state, so Q settles at S. "
+    "The row c2s_startup_q covers zolp_c2s_1 alone.")
 CELLS["zolp_nand2_1"] = (
     "NAND2, drive 1",
     "zolp_nand2_1 is a static NAND2, Y = !(A & B), with NMOS of 1.00/0.45 um in series and PMOS of 1.50/0.40 um in "

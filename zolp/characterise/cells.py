@@ -240,6 +240,15 @@ def _c2s_nodes(levels, stored):
     return {"x": 1 - stored["IQ"], "xb": stored["IQ"], "sb": 1 - levels["S"], "p1": 1, "m2": 0, "m3": 0}
 
 
+# Two series PMOS stacks. Their inner nodes mirror each other, so the
+# extracted netlist keeps the layout's names for them, and a seed by the
+# schematic's name would be dropped without a word
+def _c2s_2_nodes(levels, stored):
+    nodes = _c2s_nodes(levels, stored)
+    del nodes["p1"]
+    return nodes
+
+
 C2S_TABLES = (("S A B", "IQ", ("H - - : - : L", "L H H : - : H", "L L L : - : L", "L H L : - : N", "L L H : - : N")),)
 C2_TABLES  = (("A B", "IQ", ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")),)
 AC2_TABLES = (("PC S A B", "IQ", ("H - - - : - : L", "L H - - : - : L", "L L H H : - : H", "L L L - : - : N",
@@ -264,6 +273,9 @@ MODELS = {
     "zolp_c2s_1":   Model("zolp_c2s_1", ("A", "B", "S"), ("Q",), 1, _set_show, tables=C2S_TABLES, held={"Q": "IQ"},
                           states={"Q": "S | IQ"}, stored=("IQ",), update=_c2s_update,
                           start=lambda levels: not levels["A"] and not levels["B"], nodes=_c2s_nodes),
+    "zolp_c2s_2":   Model("zolp_c2s_2", ("A", "B", "S"), ("Q",), 1, _set_show, tables=C2S_TABLES, held={"Q": "IQ"},
+                          states={"Q": "S | IQ"}, stored=("IQ",), update=_c2s_update,
+                          start=lambda levels: not levels["A"] and not levels["B"], nodes=_c2s_2_nodes),
     "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC", "S"), ("Q",), 1, _set_show, tables=AC2_TABLES, held={"Q": "IQ"},
                           states={"Q": "S | IQ"}, stored=("IQ",), update=_ac2_update,
                           start=lambda levels: levels["PC"] == 1 and not levels["A"] and not levels["B"],
