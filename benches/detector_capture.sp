@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * detector_capture.sp  Spacer capture of the completion detectors
 * ------------------------------------------------------------------------------
-.title detector_capture zolp_or2_1, zolp_c2_1 and zolp_c2s_1 at the rails
+.title detector_capture zolp_or2_1, zolp_c2_2 and zolp_c2s_2 at the rails
 
 * Three circuits, each with its own sources. The LP3/1 detector sees word
 * 0101 at 2 ns, which falls at 5 ns, and word 1010 a spacer later. The
@@ -11,18 +11,18 @@
 * first rail rising, and every rail of a word moves at once.
 
 * Rail ramps, full linear ramps of the end delays' z_rise_ps and z_fall_ps
-* (88.21 and 58.64 ps at tt, 133.19 and 85.09 ps at ss, 20 to 80 %), over 0.6
+* (88.21 and 58.65 ps at tt, 133.19 and 85.10 ps at ss, 20 to 80 %), over 0.6
 .param rise_ramp = {vdd == 3.3 ? 147.02p : 221.98p}
-.param fall_ramp = {vdd == 3.3 ? 97.73p : 141.82p}
+.param fall_ramp = {vdd == 3.3 ? 97.75p : 141.83p}
 
 * Routed wires of the block zolp_fifos, lumped. Each net carries the
 * greatest total capacitance of its kind over the FIFO's ten stages and
 * four bits in build/block/zolp_fifos.tt.spef, as in the ss file
-.param wire_any    = 1.78f    $ lp31_any2_0
-.param wire_half   = 3.61f    $ lp31_half1_0
-.param wire_done   = 9.71f    $ lp31_d4
-.param wire_any21  = 2.49f    $ lp21_any9_1
-.param wire_half21 = 3.46f    $ lp21_half1_0
+.param wire_any    = 3.07f    $ lp31_any6_2
+.param wire_half   = 2.77f    $ lp31_half2_0
+.param wire_done   = 13.53f   $ lp31_d7
+.param wire_any21  = 3.39f    $ lp21_any1_2
+.param wire_half21 = 2.47f    $ lp21_half8_0
 
 * Spacers and the root's low time, set by the searches below
 .param spacer       = 5n
@@ -61,17 +61,18 @@ xor0 b0f b0t any0 vdd 0 zolp_or2_1
 xor1 b1f b1t any1 vdd 0 zolp_or2_1
 xor2 b2f b2t any2 vdd 0 zolp_or2_1
 xor3 b3f b3t any3 vdd 0 zolp_or2_1
-xce0 any0 any1 half0 vdd 0 zolp_c2_1
-xce1 any2 any3 half1 vdd 0 zolp_c2_1
-xroot half0 half1 rst d vdd 0 zolp_c2s_1
+xce0 any0 any1 half0 vdd 0 zolp_c2_2
+xce1 any2 any3 half1 vdd 0 zolp_c2_2
+xroot half0 half1 rst d vdd 0 zolp_c2s_2
 
-* D(N)'s pins in the FIFO, PC of stage N-1's four twins and the A input of
-* EVALB(N-2)'s NAND. The twins hold the spacer at B with EVALB high
+* D(N)'s pins in the FIFO, PC of stage N-1's four twins and the delay cell
+* and NAND3 of EVALB(N-2). The twins hold the spacer at B with EVALB high
 xpc0 0 vdd 0 0 d vdd pc0f pc0t vdd 0 zolp_dand2la_1
 xpc1 0 vdd 0 0 d vdd pc1f pc1t vdd 0 zolp_dand2la_1
 xpc2 0 vdd 0 0 d vdd pc2f pc2t vdd 0 zolp_dand2la_1
 xpc3 0 vdd 0 0 d vdd pc3f pc3t vdd 0 zolp_dand2la_1
-xnand d vdd evalb vdd 0 zolp_nand2_1
+xdelay d late vdd 0 zolp_dly4_1
+xnand late d vdd evalb vdd 0 zolp_nand3_1
 
 * Wires
 cany0  any0  0 {wire_any}
@@ -102,8 +103,8 @@ xfor0 f0f f0t fany0 vdd 0 zolp_or2_1
 xfor1 f1f f1t fany1 vdd 0 zolp_or2_1
 xfor2 f2f f2t fany2 vdd 0 zolp_or2_1
 xfor3 f3f f3t fany3 vdd 0 zolp_or2_1
-xfce0 fany0 fany1 fhalf0 vdd 0 zolp_c2_1
-xfce1 fany2 fany3 fhalf1 vdd 0 zolp_c2_1
+xfce0 fany0 fany1 fhalf0 vdd 0 zolp_c2_2
+xfce1 fany2 fany3 fhalf1 vdd 0 zolp_c2_2
 
 * The done's zolp_ac2_1, held cleared by PC high as while a spacer passes
 xfdone fhalf0 fhalf1 vdd 0 fdone vdd 0 zolp_ac2_1
@@ -126,14 +127,15 @@ cfhalf1 fhalf1 0 {wire_half21}
 vrup   rin1 0    pwl(0 0 {t_word} 0 {t_word + rise_ramp} {vdd})
 vrdown rin2 rin1 pwl(0 0 {t_old} 0 {t_old + fall_ramp} {-vdd})
 vrback rin  rin2 pwl(0 0 {t_next_root} 0 {t_next_root + rise_ramp} {vdd})
-xralone rin rin rst rd vdd 0 zolp_c2s_1
+xralone rin rin rst rd vdd 0 zolp_c2s_2
 
 * Its load, as D(N)'s
 xrpc0 0 vdd 0 0 rd vdd rpc0f rpc0t vdd 0 zolp_dand2la_1
 xrpc1 0 vdd 0 0 rd vdd rpc1f rpc1t vdd 0 zolp_dand2la_1
 xrpc2 0 vdd 0 0 rd vdd rpc2f rpc2t vdd 0 zolp_dand2la_1
 xrpc3 0 vdd 0 0 rd vdd rpc3f rpc3t vdd 0 zolp_dand2la_1
-xrnand rd vdd revalb vdd 0 zolp_nand2_1
+xrdelay rd rlate vdd 0 zolp_dly4_1
+xrnand rlate rd vdd revalb vdd 0 zolp_nand3_1
 crdone rd 0 {wire_done}
 
 

@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------
 .title input_reset_lp21 zolp_ac2_1 in one LP2/1 stage
 
-* As input_reset.sp, with lookahead twins whose EVALB(N) is NAND(D(N+2),
-* RESETB). Stage N+1 evaluates early, so PC(N) falls sooner than in LP2/2.
-* Stages N-1 to N+1 and the detectors of N to N+2 are real cells. D(N+3)
-* stays low, so one token passes and D(N+1) falls once.
+* As input_reset.sp, with lookahead twins whose EVALB(N) is NAND(D(N+2)
+* delayed, D(N+2), RESETB). Stage N+1 evaluates early, so PC(N) falls
+* sooner than in LP2/2. Stages N-1 to N+1 and the detectors of N to N+2
+* are real cells. D(N+3) stays low, so one token passes and D(N+1) falls
+* once.
 
 * Supply, reset released at 2 ns
 vvdd vdd 0 {vdd}
@@ -15,9 +16,12 @@ vd3 d3 0 0
 xresetb reset resetb vdd 0 zolp_inv_1
 
 * EVALB of stages N-1, N and N+1
-xevm d1 resetb evm vdd 0 zolp_nand2_1
-xevn d2 resetb evn vdd 0 zolp_nand2_1
-xevp d3 resetb evp vdd 0 zolp_nand2_1
+xdlm d1 lm vdd 0 zolp_dly4_1
+xdln d2 ln vdd 0 zolp_dly4_1
+xdlp d3 lp vdd 0 zolp_dly4_1
+xevm lm d1 resetb evm vdd 0 zolp_nand3_1
+xevn ln d2 resetb evn vdd 0 zolp_nand3_1
+xevp lp d3 resetb evp vdd 0 zolp_nand3_1
 
 * Operand A of every gate, the dual-rail constant 1
 xtiehi one_t vdd 0 zolp_tiehi

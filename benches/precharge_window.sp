@@ -15,18 +15,21 @@ xroot root root reset d1 vdd 0 zolp_c2s_1
 vpc2 pc2 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 xnext2 0 d1 0 d1 pc2 vdd nc0 d2 vdd 0 zolp_dand2la_1
 
-* Stage N's controls: PC(N) = D(N+1), EVALB(N) = NAND(D(N+2), RESETB)
-xnand d2 resetb evalb vdd 0 zolp_nand2_1
+* Stage N's controls: PC(N) = D(N+1), EVALB(N) = NAND(D(N+2) delayed,
+* D(N+2), RESETB)
+xdelay d2 late vdd 0 zolp_dly4_1
+xnand late d2 resetb evalb vdd 0 zolp_nand3_1
 
 * Stage N, evaluated with A1 = B1 = 1, then back at the spacer before D(N+1)
 va1 a1 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)
 xstage 0 a1 0 a1 d1 evalb z0 z1 vdd 0 zolp_dand2la_1
 
-* Stage N's other three gates and the NAND of stage N-1's EVALB, on D(N+1)
+* Stage N's other three gates and stage N-1's EVALB cells, on D(N+1)
 xgate1 0 0 0 0 d1 evalb g1f g1t vdd 0 zolp_dand2la_1
 xgate2 0 0 0 0 d1 evalb g2f g2t vdd 0 zolp_dand2la_1
 xgate3 0 0 0 0 d1 evalb g3f g3t vdd 0 zolp_dand2la_1
-xnandp d1 resetb evalb_prev vdd 0 zolp_nand2_1
+xdelayp d1 late_prev vdd 0 zolp_dly4_1
+xnandp late_prev d1 resetb evalb_prev vdd 0 zolp_nand3_1
 
 * The same stage with its precharge left to finish, EVALB held high
 xfree 0 a1 0 a1 d1 vdd z0_free z1_free vdd 0 zolp_dand2la_1

@@ -64,17 +64,17 @@ xo0 n0f n0t o0 vdd 0 zolp_or2_1
 xo1 n1f n1t o1 vdd 0 zolp_or2_1
 xo2 n2f n2t o2 vdd 0 zolp_or2_1
 xo3 n3f n3t o3 vdd 0 zolp_or2_1
-xc0 o0 o1 c0 vdd 0 zolp_c2_1
-xc1 o2 o3 c1 vdd 0 zolp_c2_1
-xroot c0 c1 rst d0 vdd 0 zolp_c2s_1
+xc0 o0 o1 c0 vdd 0 zolp_c2_2
+xc1 o2 o3 c1 vdd 0 zolp_c2_2
+xroot c0 c1 rst d0 vdd 0 zolp_c2s_2
 
 * Stage N+1's detector from its C-elements on, D(N+1). Its OR2 outputs rise
 * at 10.5 and 11 ns and fall at 15.5 and 16 ns
 va0 a0 0 pwl(0 0 10.5n 0 10.7n {vdd} 15.5n {vdd} 15.7n 0)
 va1 a1 0 pwl(0 0 11n 0 11.2n {vdd} 16n {vdd} 16.2n 0)
-xca0 a0 a0 ca0 vdd 0 zolp_c2_1
-xca1 a1 a1 ca1 vdd 0 zolp_c2_1
-xroot1 ca0 ca1 rst d1 vdd 0 zolp_c2s_1
+xca0 a0 a0 ca0 vdd 0 zolp_c2_2
+xca1 a1 a1 ca1 vdd 0 zolp_c2_2
+xroot1 ca0 ca1 rst d1 vdd 0 zolp_c2s_2
 
 .tran 2p 18n
 

@@ -517,3 +517,33 @@ and RESETB. PC(N) and EVALB(N) each carry 10 fF of wire allowance. The row
 ``precharge_window_budget`` is now binding. ``signoff sim signoff/zolp.toml
 precharge_window`` of 2026-12-20 gave +125.6 ps at tt and +197.7 ps at ss,
 against -185 and -292 ps with the reset OR2 and one inverter (section 2.4).
+
+4. Review of the spacer-capture change
+======================================
+
+The first LP3/1 FIFO repeated its second token, because the stages'
+detectors missed the short spacer of early evaluation. The plan gained the
+architecture's section 4.7, and a review of that section found the four
+faults below. The part that covers each is listed in the following table.
+
+====  ===========  ==========================================  ====================================================
+Id    Severity     Failing case                                Fix and coverage
+====  ===========  ==========================================  ====================================================
+S6    serious      From the second token on, an LP3/1 stage    Built as candidate C4 of the study's section 7.2.
+                   precharges only once EVALB(N) rises, so     The stage's EVALB falls through ``zolp_dly4_1`` and
+                   its spacer recurs from D(N+2)'s low time    ``zolp_nand3_1`` and rises at once, and its
+                   and shrinks every two stages toward the     detector falls faster than it rises. The row
+                   input by the detector's shrink              ``lp31_spacer_capture`` holds the spacer at every
+                                                               stage and token to 1.2 capture times, at tt and ss
+S7    serious      A faster detector drive slows the rising    The drive is scored in the styles that use it.
+                   T_DETECT and adds area, which PS0 and       LP3/1 and LP2/1 take ``zolp_c2_2``, LP3/1 also
+                   LP2/2 would pay for nothing                 ``zolp_c2s_2``. PS0 and LP2/2 keep ``zolp_c2_1``
+                                                               and ``zolp_c2s_1``, by the run of the study's
+                                                               section 7.4
+S8    moderate     PS0 with both drives needs a fifth FIFO     No second PS0 is built. The one PS0 run with the
+                   and two more runs in CI                     fast drive is a study run outside CI, the study's
+                                                               section 7.4
+S9    moderate     The first-level drive alone still shrinks   The capture bench measures the chosen detector,
+                   the spacer, only the drive with the root    first level and root in two fingers. The study's
+                   widened too turns the shrink negative       section 7.2 gives the trials of each drive
+====  ===========  ==========================================  ====================================================

@@ -244,8 +244,9 @@ rows themselves judge order and count, which neither setting changes.
 
 The area per bit-stage of each style is one stage's cell area by the
 placement areas of the LEF, divided by its 4 bits. A stage counts its four
-gates, four OR2s, two ``zolp_c2_1``, its root, its two ties and, in the
-lookahead styles, its NAND2. The FIFO's RESET buffer and RESETB inverter
+gates, four OR2s, its two first-level C-elements, its root, its two ties
+and, in the lookahead styles, the ``zolp_nand3_1`` and ``zolp_dly4_1`` of
+its EVALB. The FIFO's RESET buffer and RESETB inverter
 count a tenth to each stage. The block's output buffers are its interface
 and count to none. Each figure is a locked goal of the specification, a
 formula over the cells' ``area_um2`` figures, and signoff's goals check
@@ -273,9 +274,31 @@ place of a ``zolp_c2s_1`` of 16, which adds 5.44 um2 per bit-stage. The
 lookahead twin with its NAND2 and its share of the RESETB inverter adds
 8.04 um2 more.
 
+The locked formulas of PS0, LP3/1 and LP2/1 count the stages before the
+spacer-capture fix of section 7.2, with the detector of ``zolp_c2_1`` and
+``zolp_c2s_1`` and a ``zolp_nand2_1`` for EVALB. The fix adds a
+``zolp_nand3_1`` of 7 sites and a ``zolp_dly4_1`` of 10 in place of the
+NAND2 of 5 in the lookahead styles, and C-elements three sites wider,
+``zolp_c2_2`` of 12 and ``zolp_c2s_2`` of 19, in PS0, LP3/1 and LP2/1
+(section 7.4 gives PS0's reason). The stages as built are listed in the
+following table (``python3 -m zolp.area`` on the LEF of this revision).
+
+=====  ========================  ============  ================================
+Style  Area per bit-stage, um2   Target, um2   Over the locked formula, um2
+=====  ========================  ============  ================================
+PS0    95.377                    95            5.443
+LP3/1  110.678                   100           12.700
+LP2/1  114.307                   102           10.887
+=====  ========================  ============  ================================
+
+All three miss their targets and stand on signoff/pending.
+tests/test_area.py lists the locked formulas' old counts as a miss until
+the lock follows, and the floors of LP3/1 and LP2/1 above their targets as
+another.
+
 tests/test_area.py holds every count of the four locked formulas to the
 stage that the FIFO generator builds, so a change of a stage's composition
-fails the test until the lock follows. It also evaluates each formula over
+fails the test until the lock follows, as it now does for LP3/1 and LP2/1. It also evaluates each formula over
 the committed LEF sizes against ``python3 -m zolp.area``, which gives the
 same four figures, and checks the PS0 figure by a hand sum of the LEF
 widths.
@@ -288,9 +311,10 @@ taps 17,764 um2 (65.1 %), by ``make block`` of 2026-12-20.
 =============
 
 The LP3/1 FIFO runs on the same deck as PS0, with the lookahead ends of the
-architecture's section 4.3 and the routed block's wires. It does not carry
-its tokens. At tt it delivered tokens 0 and 1 and then token 1 again, and
-the left end stopped sending (``signoff sim`` of 2026-12-20 with scratch
+architecture's section 4.3 and the routed block's wires. As first built,
+with EVALB from a ``zolp_nand2_1`` and the detectors of PS0, it did not
+carry its tokens. At tt it delivered tokens 0 and 1 and then token 1 again,
+and the left end stopped sending (``signoff sim`` of 2026-12-20 with scratch
 configurations, runs in build/signoff/lp31.sim.fifo_lp31 and, for the
 waveforms of the first 30 ns, build/signoff/lp31w.sim.lp31_waves).
 
@@ -323,23 +347,22 @@ The root needs both halves low for about 250 ps at tt and 500 ps at ss,
 while the FIFO gives each half about 300 ps at tt. One trial delayed EVALB
 by two ``zolp_inv_1`` after each NAND2. The halves then stayed low for about
 350 ps, and D(6) to D(8) fell once, but D(1) to D(5) still did not (run in
-build/signoff/lp31d.sim.lp31_delay). No design change has been chosen. It
-must widen the spacer or speed up the root, and either costs area or cycle
-time, which this study will report with it. The six LP3/1 rows stand on
-signoff/pending.
+build/signoff/lp31d.sim.lp31_delay). The fix chosen in section 7.2 both
+delays EVALB's falling edge alone and speeds up the detector's fall.
 
 7.1 Spacer capture of the detectors
 -----------------------------------
 
 benches/detector_capture.sp drives one stage's LP3/1 detector, four
-``zolp_or2_1``, two ``zolp_c2_1`` and the root ``zolp_c2s_1``, at its rails
+``zolp_or2_1``, two ``zolp_c2_2`` and the root ``zolp_c2s_2``, at its rails
 with the output rail's ramps of section 2. Its loads are those of the LP3/1
-FIFO. D(N) drives the PC pins of four ``zolp_dand2la_1`` and an input of a
-``zolp_nand2_1``, and each net carries the greatest routed wire of its kind
-over the block's ten stages, 1.78 fF on an OR2 output, 3.61 fF on a
-first-level output and 9.71 fF on D(N). The LP2/1 first level, the four OR2
-and the two ``zolp_c2_1`` with a ``zolp_ac2_1`` as their load and LP2/1's
-wires, is a second circuit of the same deck.
+FIFO. D(N) drives the PC pins of four ``zolp_dand2la_1`` and the
+``zolp_dly4_1`` and ``zolp_nand3_1`` of EVALB(N-2), and each net carries
+the greatest routed wire of its kind over the block's ten stages,
+3.07 fF on an OR2 output, 2.77 fF on a first-level output and 13.53 fF on
+D(N). The LP2/1 first level, the four OR2 and the two ``zolp_c2_2`` with a
+``zolp_ac2_1`` as their load and LP2/1's wires, is a second circuit of the
+same deck.
 
 Word 0101 falls, and word 1010 rises a spacer later, measured at 50 % from
 the last rail falling to the first rail rising. The capture time is the
@@ -350,10 +373,23 @@ positive where the detector shortens the spacer. T_DETECT runs from the
 rails to the output at 50 %.
 
 The figures are listed in the following table (``python3 -m zolp.fifo
---capture`` of 2026-12-21 on 52af8ce, which runs ``signoff sim
-signoff/zolp.toml detector_capture`` at both corners, runs in
+--capture`` of 2026-12-21 on the cells of this revision, which runs
+``signoff sim signoff/zolp.toml detector_capture`` at both corners, runs in
 build/signoff/zolp.sim.detector_capture, and wrote
 benches/detector_capture.toml).
+
+======================  =========  =========  ===========  ===========
+Figure                  LP3/1 tt   LP3/1 ss   LP2/1 tt     LP2/1 ss
+======================  =========  =========  ===========  ===========
+Capture time, ps        472.4      726.3      164.8        252.1
+Shrink, ps              -110.5     -157.7     -34.8        -48.0
+T_DETECT rising, ps     796.4      1206.4     327.7        499.5
+T_DETECT falling, ps    694.4      1069.2     301.0        462.4
+======================  =========  =========  ===========  ===========
+
+The detector of PS0's cells, ``zolp_c2_1`` and ``zolp_c2s_1`` with a
+``zolp_nand2_1`` on D(N), gave the figures of the following table in the
+same bench (``python3 -m zolp.fifo --capture`` of 2026-12-21 on 52af8ce).
 
 ======================  =========  =========  ===========  ===========
 Figure                  LP3/1 tt   LP3/1 ss   LP2/1 tt     LP2/1 ss
@@ -364,22 +400,76 @@ T_DETECT rising, ps     676.6      1020.0     288.0        436.8
 T_DETECT falling, ps    875.6      1388.2     370.3        585.6
 ======================  =========  =========  ===========  ===========
 
-The schematic trials of the architecture's section 4.7 gave the drawn
-detector a capture time of 650 ps at tt and over 1000 ps at ss, a shrink of
-201 and 354 ps and a rising T_DETECT of 706 and 1072 ps. They used 100 ps
-ramps, round loads and no layout parasitics. The extracted detector with the
-FIFO's ramps and wires captures 56 ps later at tt, shrinks the spacer within
-5 ps of the trials, and has a rising T_DETECT 29 ps (tt) and 52 ps (ss)
-shorter. That T_DETECT is 158 ps (tt) and 236 ps (ss) longer than section
-2's, whose bench loads D(N) with four PC pins and no wire and lets three
-bits arrive early. This difference was not split between its causes.
+The two-finger drive thus captures a spacer 33 % (tt) and 36 % (ss) shorter
+and turns the shrink negative, at a rising T_DETECT 120 ps (tt) and 186 ps
+(ss) longer, with the heavier wire on D(N) of the block that places it. The schematic trials of the architecture's section 4.7 gave
+the drawn detector a capture time of 650 ps at tt and over 1000 ps at ss, a
+shrink of 201 and 354 ps and a rising T_DETECT of 706 and 1072 ps, with
+100 ps ramps, round loads and no layout parasitics. The rising T_DETECT of
+the drawn detector in this bench is 158 ps (tt) and 236 ps (ss) longer than
+section 2's, whose bench loads D(N) with four PC pins and no wire and lets
+three bits arrive early. This difference was not split between its causes.
 
 The same deck holds the root alone with D(N)'s load, both inputs low for a
-given time at the rails' ramps, searched in the same way. In the same run
-it needs 611.6 ps at tt and 961.9 ps at ss. With the first level's shrink added, 690.9 and
-1107.1 ps, this lies 2.1 % and 1.8 % below the detector's capture time.
-tests/test_detector_capture.py repeats the tt run, holds this sum within
-20 % of the capture time and the committed table within 2 % of the run.
+given time at the rails' ramps, searched in the same way. In the run of
+this revision ``zolp_c2s_2`` needs 511.5 ps at tt and 783.7 ps at ss. With
+the first level's shrink added, 476.6 and 735.7 ps, this lies 0.9 % (tt)
+and 1.3 % (ss) above the detector's capture time. In the run on 52af8ce
+``zolp_c2s_1`` needed 611.6 and 961.9 ps, whose sums lay 2.1 % and 1.8 %
+below. tests/test_detector_capture.py repeats the tt run, holds this sum
+within 20 % of the capture time and the committed table within 2 % of the
+run.
+
+7.2 Choice of the fix
+---------------------
+
+Each candidate of the architecture's section 4.7 was tried at schematic
+level first, in the LP3/1 token deck of 3871082 with the routed block's
+wires and the trial cells as subcircuits (``signoff sim --schematic`` of
+2026-12-21 with scratch configurations, run folders outside the
+repository, not kept with it). The delay cells were chains of minimum inverters
+(0.30/0.45 um NMOS, 0.30/0.40 um PMOS), the NAND3 had the NAND2's sizes
+with a third series NMOS, and the drive doubled the series PMOS of the
+first-level C-elements and the root. The environment's stages 0 and 11 took
+the same delay on their EVALB. Each ratio is taken against the capture time
+of that candidate's own detector from the same trial cells.
+
+The results are listed in the following table. Areas are those of the
+drawn cells where they exist, and for the chains of six to ten inverters
+the width that the delay cell's generator gives them.
+
+=========  ======================  ==========  ============  ==============  ===============  =============  ===========
+Candidate  Change                  Tokens      Cycle, ns     Least ratio     Takeover, ps     Window, ps     um2 per
+                                   tt / ss     tt / ss       tt / ss         tt / ss          tt / ss        bit-stage
+=========  ======================  ==========  ============  ==============  ===============  =============  ===========
+A4         NAND3, four inverters   64 / 64     2.055 / 3.131 0.963 / 0.939   142.8 / 242.7    183.6 / 308.5  105.24
+A6         NAND3, six inverters    64 / 64     2.166 / 3.299 1.100 / 1.067   141.0 / 237.9    284.7 / 472.4  107.66
+A8         NAND3, eight inverters  64 / 64     2.274 / 3.463 1.236 / 1.199   134.1 / 229.6    407.8 / 634.5  110.68
+A10        NAND3, ten inverters    64 / 64     2.383 / 3.627 1.381 / 1.333   116.7 / 205.5    506.5 / 787.6  113.10
+B          two-finger drive        2 / 2       stalls        none            none             none           103.42
+C2         drive, two inverters    22 / 64     stalls at tt  1.360 at ss     267.7 at ss      -41.2 at ss    not drawn
+C4         drive, four inverters   64 / 64     2.149 / 3.281 1.568 / 1.569   170.5 / 243.6    82.2 / 151.9   110.68
+=========  ======================  ==========  ============  ==============  ===============  =============  ===========
+
+Every least ratio and window lies at stage 9, where the spacer comes from
+the right end's D(11). B delivered token 0 twice at both corners, as the
+review's trial had at tt. C2 repeated tokens at tt after 22 and its window
+was negative at ss. Of the candidates that pass every row, A10 and C4, C4
+has the shorter cycle at ss by 9.5 %, so section 4.7's rule takes C4 and
+the area does not enter. A4 run once more without the delay in the
+environment's stages 0 and 11 read ratios within 0.02 of the table's.
+
+The detectors of the same trial cells, measured with the capture bench at
+schematic level, are listed in the following table.
+
+===========================  ===============  ===============  ===================
+Detector                     Capture, ps      Shrink, ps       T_DETECT rising, ps
+                             tt / ss          tt / ss          tt / ss
+===========================  ===============  ===============  ===================
+As drawn, NAND3 load         737.3 / 1161.5   182.7 / 324.9    715.3 / 1063.8
+Two-finger drive             441.3 / 672.0    -106.5 / -154.3  788.5 / 1187.3
+Two-finger drive, NAND3      456.5 / 694.6    -101.1 / -147.7  789.5 / 1188.2
+===========================  ===============  ===============  ===================
 
 8. Not yet run
 ==============

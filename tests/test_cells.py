@@ -158,6 +158,15 @@ def test_delay_chain_width(layout, stages, sites):
     assert len(cell.devices) == 2 * stages
 
 
+# Minimum inverters, the last with zolp_inv_1's sizes
+@pytest.mark.parametrize("stages", [4, 6])
+def test_delay_chain_sizes(layout, stages):
+    devices, last = delay.chain(layout, stages).devices, f"N{stages - 1}"
+    assert sorted(device for device in devices if device[1] == last) == [
+        ("n", last, 1.00, template.NMOS_LENGTH), ("p", last, 1.50, template.PMOS_LENGTH)]
+    assert {device[2] for device in devices if device[1] != last} == {0.30}
+
+
 # A and Y each cover a Via1 landing on a Metal2 track
 @pytest.mark.parametrize("stages", [4, 6])
 def test_delay_chain_pins_on_tracks(layout, stages):

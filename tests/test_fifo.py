@@ -20,14 +20,14 @@ from zolp import fifo
 
 # Cells of one stage, counted by hand from the architecture's stage wiring
 EXPECTED = {
-    "ps0":  {"zolp_dand2_1": 4,   "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_c2s_1": 1,
+    "ps0":  {"zolp_dand2_1": 4,   "zolp_or2_1": 4, "zolp_c2_2": 2, "zolp_c2s_2": 1,
              "zolp_tiehi": 1, "zolp_tielo": 1},
-    "lp31": {"zolp_dand2la_1": 4, "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_c2s_1": 1,
-             "zolp_tiehi": 1, "zolp_tielo": 1, "zolp_nand2_1": 1},
+    "lp31": {"zolp_dand2la_1": 4, "zolp_or2_1": 4, "zolp_c2_2": 2, "zolp_c2s_2": 1,
+             "zolp_tiehi": 1, "zolp_tielo": 1, "zolp_nand3_1": 1, "zolp_dly4_1": 1},
     "lp22": {"zolp_dand2_1": 4,   "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1,
              "zolp_tiehi": 1, "zolp_tielo": 1},
-    "lp21": {"zolp_dand2la_1": 4, "zolp_or2_1": 4, "zolp_c2_1": 2, "zolp_ac2_1": 1,
-             "zolp_tiehi": 1, "zolp_tielo": 1, "zolp_nand2_1": 1},
+    "lp21": {"zolp_dand2la_1": 4, "zolp_or2_1": 4, "zolp_c2_2": 2, "zolp_ac2_1": 1,
+             "zolp_tiehi": 1, "zolp_tielo": 1, "zolp_nand3_1": 1, "zolp_dly4_1": 1},
 }
 
 
@@ -65,14 +65,15 @@ def test_ps0_wiring():
     assert (gate.net("B0"), gate.net("B1"), gate.net("PC")) == ("z2_2_0", "z2_2_1", "d4")
     assert (gate.net("A0"), gate.net("A1")) == ("lo3", "hi3")
     assert parts["or3_2"].net("A") == "z3_2_0"
-    assert parts["root3"].cell == "zolp_c2s_1"
+    assert parts["root3"].cell == "zolp_c2s_2"
     assert (parts["root3"].net("S"), parts["root3"].net("Q")) == ("reset_set", "d3")
 
 
 def test_lp21_wiring():
     parts = {part.name: part for part in fifo.fifo("lp21")}
     assert parts["gate3_2"].net("EVALB") == "evalb3"
-    assert (parts["nand3"].net("A"), parts["nand3"].net("B")) == ("d5", "resetb")
+    assert parts["delay3"].net("A") == "d5"
+    assert [parts["nand3"].net(pin) for pin in ("A", "B", "C")] == ["late3", "d5", "resetb"]
     assert parts["or3_2"].net("A") == "z2_2_0"
     assert (parts["root3"].cell, parts["root3"].net("PC")) == ("zolp_ac2_1", "d4")
 
@@ -139,8 +140,19 @@ def test_verilog_compiles(style, tmp_path):
 def test_block_holds_four_fifos_and_their_buffers():
     parts = fifo.block()
     outputs = sum(1 for style in fifo.STYLES for _, direction in fifo.ports(style) if direction == "output")
-    assert len(parts) == sum(len(fifo.fifo(style)) for style in fifo.STYLES) + outputs
+    assert len(parts) == sum(len(fifo.fifo(style)) for style in fifo.STYLES) + outputs + 3
     assert len({part.name for part in parts}) == len(parts)
+
+
+# Every library cell placed, zolp_nand2_1 and zolp_c2s_1 as spares tied low
+def test_block_places_every_library_cell():
+    placed = {part.cell for part in fifo.block()}
+    assert placed == set(fifo.PINS)
+    spare = {part.name: part for part in fifo.block()}["spare_nand2_1"]
+    assert spare.pins == (("A", "spare_low"), ("B", "spare_low"), ("Y", "spare_out_nand2_1"))
+    assert ("spare_out_nand2_1", "output") in fifo.block_ports()
+    assert {part.name for part in fifo.block() if part.name.startswith("spare")} == {
+        "spare_tielo", "spare_nand2_1", "spare_c2s_1"}
 
 
 def test_block_shares_reset_alone():
@@ -366,7 +378,8 @@ def test_deck_needs_the_styles_cycle():
 # Lookahead and early-done decks
 # ------------------------------------------------------------------------------
 
-LP_CELLS  = {corner: {"ac2_pc_q": (600, 270), "nand_a_y": (130, 110)} for corner in ("tt", "ss")}
+LP_CELLS  = {corner: {"ac2_pc_q": (600, 270), "nand_late": (130, 110), "nand_done": (140, 120),
+                      "delay_a_y": (250, 230)} for corner in ("tt", "ss")}
 LP_CYCLES = {name: {"tt": 2000, "ss": 3000} for name in fifo.STYLES}
 
 
@@ -403,9 +416,9 @@ def test_ps0_deck_writes_no_waves():
 
 @pytest.mark.parametrize("style, loads", [
     ("ps0",  {"zolp_dand2_1": 8}),
-    ("lp31", {"zolp_dand2la_1": 8, "zolp_nand2_1": 1}),
+    ("lp31", {"zolp_dand2la_1": 8, "zolp_nand3_1": 1, "zolp_dly4_1": 1}),
     ("lp22", {"zolp_dand2_1": 8, "zolp_ac2_1": 2, "zolp_or2_1": 4}),
-    ("lp21", {"zolp_dand2la_1": 8, "zolp_nand2_1": 1, "zolp_ac2_1": 2, "zolp_or2_1": 4}),
+    ("lp21", {"zolp_dand2la_1": 8, "zolp_nand3_1": 1, "zolp_dly4_1": 1, "zolp_ac2_1": 2, "zolp_or2_1": 4}),
 ])
 def test_end_loads_of_each_style(style, loads):
     cells = [line.split()[-1] for line in fifo.end_loads(style) if line.startswith("x")]
@@ -415,7 +428,8 @@ def test_end_loads_of_each_style(style, loads):
 
 def test_end_loads_sit_on_the_styles_nets():
     lines = fifo.end_loads("lp21")
-    assert "xstage0_nand lp21_d2 end_high stage0_evalb vdd 0 zolp_nand2_1" in lines
+    assert "xstage0_delay lp21_d2 stage0_late vdd 0 zolp_dly4_1" in lines
+    assert "xstage0_nand stage0_late lp21_d2 end_high stage0_evalb vdd 0 zolp_nand3_1" in lines
     assert "xstage11_root end_low end_low lp21_d12 end_low stage11_done vdd 0 zolp_ac2_1" in lines
     assert "xstage11_or2 lp21_z10_2_0 lp21_z10_2_1 stage11_any_2 vdd 0 zolp_or2_1" in lines
 

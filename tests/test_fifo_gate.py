@@ -97,15 +97,7 @@ def drives(folder):
 # Tokens of every style, design review finding R6
 # ------------------------------------------------------------------------------
 
-# LP3/1 stalls after two tokens. Its outputs sit in the spacer for about
-# 320 ps between PC rising and EVALB falling, and the C-element models'
-# inertial delays of 320 to 390 ps swallow the pulse, so D(N) never falls.
-# Whether the cells pass it is for the LP3/1 token bench (signoff/pending).
-LP31_MISS = pytest.mark.xfail(strict=True, reason="listed miss: LP3/1 detectors swallow the spacer in the models")
-
-
-@pytest.mark.parametrize("style", [pytest.param(name, marks=LP31_MISS) if name == "lp31" else name
-                                   for name in fifo.STYLES])
+@pytest.mark.parametrize("style", list(fifo.STYLES))
 def test_fifo_carries_every_token(tmp_path, style):
     found = run_tokens(style, tmp_path)
     assert set(FIGURES) <= set(found)
@@ -189,7 +181,7 @@ def test_unknown_style_refused(tmp_path, compiled):
 
 DELAYS = {"t_eval_ps": 200, "t_eval_pc_ps": 300, "t_prech_ps": 240, "t_detect_rise_ps": 350,
           "t_detect_fall_ps": 500, "z_rise_ps": 90, "z_fall_ps": 60, "d_rise_ps": 150, "d_fall_ps": 120}
-CELLS  = {"ac2_pc_q": (600, 270), "nand_a_y": (130, 110)}
+CELLS  = {"ac2_pc_q": (600, 270), "nand_late": (130, 110), "nand_done": (140, 120), "delay_a_y": (250, 230)}
 
 
 def test_ps0_set_needs_no_cells():
@@ -219,12 +211,13 @@ def test_lookahead_delays_by_hand():
     rail = 1 + 50 + rail_ramp / 2
     done = 2 + 50 + done_ramp / 2
 
-    # Stage 0 through its NAND2, the bridges' share taken off
-    assert own["left_token_eval"] == round(110 + 300 - rail)
-    assert own["left_spacer_eval"] == round(130 + 240 - rail)
+    # Stage 0, EVALB falling through the delay cell's rise and the NAND3's
+    # late input, rising on its D(2) input, the bridges' share taken off
+    assert own["left_token_eval"] == round(250 + 110 + 300 - rail)
+    assert own["left_spacer_eval"] == round(140 + 240 - rail)
 
     # D(12), then D(13) after T_EVAL, EVALB(11), stage 11 and its detector
-    assert own["d11_rise_eval"] == 200 + 110 + 300 + 350
+    assert own["d11_rise_eval"] == 200 + 250 + 110 + 300 + 350
     assert own["d11_rise"] == round(200 + 350 - done)
 
 
@@ -263,7 +256,9 @@ def test_unknown_style_fails(style):
 def test_committed_liberty_arcs():
     found = fifo.cell_delays(LIBERTY)
     assert found["ac2_pc_q"] == pytest.approx((589.631, 269.098), abs=0.01)
-    assert found["nand_a_y"] == pytest.approx((130.135, 113.476), abs=0.01)
+    assert found["nand_late"] == pytest.approx((134.989, 144.141), abs=0.01)
+    assert found["nand_done"] == pytest.approx((147.018, 139.964), abs=0.01)
+    assert found["delay_a_y"] == pytest.approx((333.891, 421.448), abs=0.01)
 
 
 def test_liberty_without_the_cells_fails():

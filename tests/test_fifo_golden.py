@@ -15,7 +15,8 @@ CASES = fifo.ROOT / "tests" / "cases"
 # Golden decks, written by the single-module generator zolp/fifo.py of
 # commit 9524747 from the committed end delays, cycles and Liberty, and the
 # LP3/1 ones again by zolp/fifo/decks.py when its waveforms gained the
-# detectors' rails. The ones without wires are the output of python3 -m
+# detectors' rails, and again when the lookahead stages gained the
+# spacer-capture fix. The ones without wires are the output of python3 -m
 # zolp.fifo --no-wires, the wired ones that of fifo.deck(style,
 # parasitics=parasitics(style)). Rewrite them the same way whenever a deck
 # is meant to change.

@@ -75,14 +75,14 @@ def hand_eval(lib):
 def hand_detect(lib, edge="rise"):
     """T_DETECT in ps, OR2 B to Y, then C-element A to Q, then root A to Q.
     The Z1 slew into the OR2 is the rising one whichever edge is summed."""
-    or2_load = capacitance(lib, "zolp_c2_1", "A")
-    c2_load = capacitance(lib, "zolp_c2s_1", "A")
+    or2_load = capacitance(lib, "zolp_c2_2", "A")
+    c2_load = capacitance(lib, "zolp_c2s_2", "A")
     done_load = 4 * capacitance(lib, "zolp_dand2_1", "PC")
     slew = gate_rise(lib)[1]
     total = 0.0
     for cell, pin, related, load in (("zolp_or2_1", "Y", "B", or2_load),
-                                     ("zolp_c2_1",  "Q", "A", c2_load),
-                                     ("zolp_c2s_1", "Q", "A", done_load)):
+                                     ("zolp_c2_2",  "Q", "A", c2_load),
+                                     ("zolp_c2s_2", "Q", "A", done_load)):
         total += arc(lib, cell, pin, related, f"cell_{edge}", slew, load)
         slew = arc(lib, cell, pin, related, f"{edge}_transition", slew, load)
     return total * 1e3

@@ -163,19 +163,19 @@ CELLS["zolp_nand2_1"] = (
 CELLS["zolp_nand3_1"] = (
     "NAND3, drive 1",
     "zolp_nand3_1 is a static NAND3, Y = !(A & B & C), with NMOS of 1.00/0.45 um in series and PMOS of 1.50/0.40 um "
-    "in parallel. In the LP3/1 and LP2/1 pipelines it makes each stage's EVALB = NAND(D(N+2), D(N+2) through a delay "
-    "cell, RESETB), with A on D(N+2), B on the delayed copy and C on RESETB. EVALB then falls only once the delayed "
+    "in parallel. In the LP3/1 and LP2/1 pipelines it makes each stage's EVALB = NAND(D(N+2) through zolp_dly4_1, "
+    "D(N+2), RESETB), with A on the delayed copy, B on D(N+2) and C on RESETB. EVALB then falls only once the delayed "
     "copy has risen, but rises as soon as D(N+2) falls, and RESET holds every lookahead gate in precharge.",
-    "A drives the NMOS next to Y and C the one next to VSS. When A falls with B and C high, the stack's inner nodes stay "
-    "on VSS, so the PMOS on A charges Y and its load alone.")
+    "A drives the NMOS next to Y and C the one next to VSS, so the delayed copy, which arrives last, discharges Y "
+    "alone.")
 CELLS["zolp_dly4_1"] = (
     "enable delay, four inverters",
-    "zolp_dly4_1 is a static delay cell, Y = A, made of four minimum inverters in a chain, each with an NMOS of "
-    "0.30/0.45 um and a PMOS of 0.30/0.40 um. It is the enable delay of the LP3/1 and LP2/1 stages. There it takes "
-    "D(N+2) into input B of zolp_nand3_1, so that each stage's EVALB falls only once the delayed copy has risen, but "
-    "rises as soon as D(N+2) falls. It is also the seed of the matched-delay cell of the next release.",
-    "The last inverter is as small as the others, so the cell is meant for a light load. In the pipelines it drives "
-    "one input of zolp_nand3_1, and its delay adds to the cycle of the LP3/1 and LP2/1 pipelines.")
+    "zolp_dly4_1 is a static delay cell, Y = A, made of four inverters in a chain. The first three have an NMOS of "
+    "0.30/0.45 um and a PMOS of 0.30/0.40 um and set the delay, and the last has zolp_inv_1's sizes, so that the "
+    "cell drives a drive-1 load. It is the enable delay of the LP3/1 and LP2/1 stages. There it takes D(N+2) into "
+    "input A of zolp_nand3_1, so that each stage's EVALB falls only once the delayed copy has risen, but rises as "
+    "soon as D(N+2) falls. It is also the seed of the matched-delay cell of the next release.",
+    "Its delay adds to the cycle of the LP3/1 and LP2/1 pipelines.")
 
 # Runs that made the bench figures of the special cases
 RUNS = {

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# delay.py  Enable delay cells, chains of minimum inverters
+# delay.py  Enable delay cells, chains of inverters
 # ------------------------------------------------------------------------------
 
 from zolp import rules, template
@@ -11,6 +11,11 @@ from zolp.pcells.mos import Finger, Terminal, finger_row, gate_contact, join_gat
 
 N_LENGTH = template.NMOS_LENGTH
 P_LENGTH = template.PMOS_LENGTH
+
+# Output inverter, zolp_inv_1's sizes, so that the cell drives a drive-1
+# load. With a minimum one, Y did not settle within 2.7 ns into 40 fF.
+OUTPUT_NMOS = 1.00
+OUTPUT_PMOS = 1.50
 
 # Contact rows between the bands
 STEP     = template.GATE_CONTACT_HIGH   # a pair's first output to its second gate
@@ -28,24 +33,26 @@ BRANCH_GAP = rules.GAT_B + rules.CNT_D + HALF
 # Inverter chain
 # ------------------------------------------------------------------------------
 
-def pair_items(inputs, outputs, supply, length):
+def pair_items(inputs, outputs, supply, length, last=NARROW):
     """Two inverters of one row sharing their supply contact."""
     return [Terminal(outputs[0]), Finger(inputs[0], NARROW, length), Terminal(supply),
-            Finger(inputs[1], NARROW, length), Terminal(outputs[1])]
+            Finger(inputs[1], last, length), Terminal(outputs[1])]
 
 
 # Each pair of inverters shares its supply contacts. Facing drains of two
 # pairs are different nets, so the pairs stand Act.b apart. The last pair
 # sits against the right edge, which puts Y under the last Metal2 track
 def chain(layout, stages):
-    """Y = A through an even number of minimum inverters."""
+    """Y = A through an even number of minimum inverters and an output inverter."""
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 4 or stages % 2:
         raise rules.RuleError(f"a delay chain takes an even number of inverters from four, not {stages!r}")
     pairs = stages // 2
     outputs = [f"N{index}" for index in range(1, stages)] + ["Y"]
     inputs = ["A"] + outputs[:-1]
-    nmos_items = [pair_items(inputs[2 * n:2 * n + 2], outputs[2 * n:2 * n + 2], "VSS", N_LENGTH) for n in range(pairs)]
-    pmos_items = [pair_items(inputs[2 * n:2 * n + 2], outputs[2 * n:2 * n + 2], "VDD", P_LENGTH) for n in range(pairs)]
+    nmos_items = [pair_items(inputs[2 * n:2 * n + 2], outputs[2 * n:2 * n + 2], "VSS", N_LENGTH,
+                             OUTPUT_NMOS if n == pairs - 1 else NARROW) for n in range(pairs)]
+    pmos_items = [pair_items(inputs[2 * n:2 * n + 2], outputs[2 * n:2 * n + 2], "VDD", P_LENGTH,
+                             OUTPUT_PMOS if n == pairs - 1 else NARROW) for n in range(pairs)]
 
     # Width and the Activ origin of each pair
     pair_width = row_width(nmos_items[0])

@@ -9,7 +9,7 @@ from zolp.fifo.environment import (BRIDGE_PS, COSIM_DELAY_PS, EXPRESSIONS, RESET
                                    cell_delays, end_delays, environment_arguments, expected_cycle_ps,
                                    expected_cycles, run_times)
 from zolp.fifo.netlist import BLOCK, block_fifo, block_net
-from zolp.fifo.stages import BITS, RAILS, ROOT, STAGES, FifoError, done, rail, style_of
+from zolp.fifo.stages import BITS, ENABLE_DELAY, RAILS, ROOT, STAGES, FifoError, done, rail, style_of
 
 # Files of the token bench
 TOKEN_FILE   = "tests/cases/fifo_tokens.hex"
@@ -156,7 +156,8 @@ def end_loads(style):
     # Stage 0, its EVALB from D(2) in the lookahead styles
     evalb = []
     if style.lookahead:
-        lines.append(f"xstage0_nand {d2} end_high stage0_evalb vdd 0 zolp_nand2_1")
+        lines += [f"xstage0_delay {d2} stage0_late vdd 0 {ENABLE_DELAY}",
+                  f"xstage0_nand stage0_late {d2} end_high stage0_evalb vdd 0 zolp_nand3_1"]
         evalb = ["stage0_evalb"]
     for bit in range(BITS):
         pins = ["end_low", "end_high", "end_low", "end_low", d1] + evalb + [f"stage0_{bit}_0", f"stage0_{bit}_1"]

@@ -143,8 +143,10 @@ def ramp_ps(rise_20_80):
 
 
 # Arcs on the ends' control paths, at the Verilog models' table point
-CELL_ARCS = {"ac2_pc_q": ("zolp_ac2_1", "PC", "Q"),
-             "nand_a_y": ("zolp_nand2_1", "A", "Y")}
+CELL_ARCS = {"ac2_pc_q":   ("zolp_ac2_1", "PC", "Q"),
+             "nand_late":  ("zolp_nand3_1", "A", "Y"),
+             "nand_done":  ("zolp_nand3_1", "B", "Y"),
+             "delay_a_y":  ("zolp_dly4_1", "A", "Y")}
 
 
 def cell_delays(path):
@@ -208,16 +210,18 @@ def environment_arguments(style, corner, delays, scale=1.0, cells=None, bridges=
             "d12_fall":    (t_eval + t_prech + t_detect_fall, 0),
         })
 
-    # EVALB = NAND(D(N+2), RESETB) of stage 0, and of stage 11 where D(11)
-    # follows its gates, D(13) rising T_EVAL after D(12)
+    # EVALB = NAND(D(N+2) delayed, D(N+2), RESETB) of stage 0, and of stage
+    # 11 where D(11) follows its gates, D(13) rising T_EVAL after D(12).
+    # EVALB falls through the delay cell and rises on D(N+2) alone.
     if style.lookahead:
-        nand_rise, nand_fall = cells["nand_a_y"]
+        enable = cells["delay_a_y"][0] + cells["nand_late"][1]
+        disable = cells["nand_done"][0]
         intended.update({
-            "left_token_eval":  (nand_fall + t_eval_pc, overhead_rail),
-            "left_spacer_eval": (nand_rise + t_prech, overhead_rail),
+            "left_token_eval":  (enable + t_eval_pc, overhead_rail),
+            "left_spacer_eval": (disable + t_prech, overhead_rail),
         })
         if not style.early:
-            intended["d11_rise_eval"] = (t_eval + nand_fall + t_eval_pc + t_detect, 0)
+            intended["d11_rise_eval"] = (t_eval + enable + t_eval_pc + t_detect, 0)
 
     found = {}
     for name, (total, overhead) in intended.items():

@@ -4,7 +4,8 @@
 
 import re
 
-from zolp.fifo.stages import BITS, STAGES, STYLES, Instance, check_nets, fifo, instance, ports, style_of
+from zolp.fifo.stages import (BITS, OUTPUTS, PINS, STAGES, STYLES, Instance, check_nets, fifo, instance, ports,
+                              style_of)
 
 
 # ------------------------------------------------------------------------------
@@ -63,6 +64,21 @@ def output_port(style, net):
     return f"{style_of(style).name}_out_{net}"
 
 
+# Spare cells, each library cell that no FIFO places, with its inputs tied
+# low. Each output has a port of its own, so that every net is read.
+SPARES = ("zolp_nand2_1", "zolp_c2s_1")
+
+
+def spare_parts():
+    """Instances of the spare cells and their tie."""
+    parts = [instance("spare_tielo", "zolp_tielo", LO="spare_low")]
+    for cell in SPARES:
+        name = cell.removeprefix("zolp_")
+        nets = {pin: f"spare_out_{name}" if pin in OUTPUTS else "spare_low" for pin in PINS[cell]}
+        parts.append(instance(f"spare_{name}", cell, **nets))
+    return parts
+
+
 def block_ports():
     """(net, direction) of the block's ports, in order."""
     found = [("RESET", "input")]
@@ -74,6 +90,7 @@ def block_ports():
                 found.append((block_net(style, net), "input"))
             else:
                 found.append((output_port(style, net), "output"))
+    found += [(f"spare_out_{cell.removeprefix('zolp_')}", "output") for cell in SPARES]
     return found
 
 
@@ -92,7 +109,7 @@ def block_fifo(style):
 
 def block():
     """Instances of the routed block."""
-    parts = [part for style in STYLES.values() for part in block_fifo(style)]
+    parts = [part for style in STYLES.values() for part in block_fifo(style)] + spare_parts()
     check_nets(block_ports(), parts)
     return parts
 

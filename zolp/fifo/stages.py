@@ -26,17 +26,21 @@ class Style:
     title: str
     gate:  str
     early: bool            # done detected before the gates, on their inputs
+    fast:  bool            # detector of C-elements that fall faster than they rise
 
     @property
     def lookahead(self):
         return self.gate == "zolp_dand2la_1"
 
 
+# The lookahead styles of early evaluation need the fast detector to capture
+# their spacer, and PS0 takes it too, because it shortened PS0's cycle at ss
+# by more than 3 % (architecture section 4.7)
 STYLES = {
-    "ps0":  Style("ps0",  "PS0",   "zolp_dand2_1",   early=False),
-    "lp31": Style("lp31", "LP3/1", "zolp_dand2la_1", early=False),
-    "lp22": Style("lp22", "LP2/2", "zolp_dand2_1",   early=True),
-    "lp21": Style("lp21", "LP2/1", "zolp_dand2la_1", early=True),
+    "ps0":  Style("ps0",  "PS0",   "zolp_dand2_1",   early=False, fast=True),
+    "lp31": Style("lp31", "LP3/1", "zolp_dand2la_1", early=False, fast=True),
+    "lp22": Style("lp22", "LP2/2", "zolp_dand2_1",   early=True,  fast=False),
+    "lp21": Style("lp21", "LP2/1", "zolp_dand2la_1", early=True,  fast=True),
 }
 
 
@@ -59,13 +63,23 @@ PINS = {
     "zolp_or2_1":     ("A", "B", "Y"),
     "zolp_c2_1":      ("A", "B", "Q"),
     "zolp_c2s_1":     ("A", "B", "S", "Q"),
+    "zolp_c2_2":      ("A", "B", "Q"),
+    "zolp_c2s_2":     ("A", "B", "S", "Q"),
     "zolp_ac2_1":     ("A", "B", "PC", "S", "Q"),
     "zolp_nand2_1":   ("A", "B", "Y"),
+    "zolp_nand3_1":   ("A", "B", "C", "Y"),
+    "zolp_dly4_1":    ("A", "Y"),
     "zolp_inv_1":     ("A", "Y"),
     "zolp_buf_2":     ("A", "Y"),
     "zolp_tiehi":     ("HI",),
     "zolp_tielo":     ("LO",),
 }
+# Enable delay and detector drive of the lookahead stages, architecture
+# section 4.7
+ENABLE_DELAY = "zolp_dly4_1"
+FAST_HALF    = "zolp_c2_2"
+FAST_ROOT    = "zolp_c2s_2"
+
 OUTPUTS = {"Z0", "Z1", "Y", "Q", "HI", "LO"}
 SUPPLIES = ("VDD", "VSS")
 
@@ -121,24 +135,30 @@ def stage(style, number):
             nets["EVALB"] = f"evalb{n}"
         parts.append(instance(f"gate{n}_{bit}", style.gate, **nets))
 
-    # EVALB(N) = NAND(D(N+2), RESETB)
+    # EVALB(N) = NAND(D(N+2) delayed, D(N+2), RESETB), so that EVALB falls
+    # late and rises at once. The delayed copy arrives last, so it takes the
+    # NMOS next to the output.
     if style.lookahead:
-        parts.append(instance(f"nand{n}", "zolp_nand2_1", A=done(n + 2), B="resetb", Y=f"evalb{n}"))
+        parts.append(instance(f"delay{n}", ENABLE_DELAY, A=done(n + 2), Y=f"late{n}"))
+        parts.append(instance(f"nand{n}", "zolp_nand3_1", A=f"late{n}", B=done(n + 2), C="resetb", Y=f"evalb{n}"))
 
     # Completion detector, on the outputs or on the inputs
     seen = n - 1 if style.early else n
     for bit in range(BITS):
         parts.append(instance(f"or{n}_{bit}", "zolp_or2_1", A=rail(seen, bit, 0), B=rail(seen, bit, 1),
                               Y=f"any{n}_{bit}"))
+    # A fast detector falls faster than it rises, so that it lengthens the
+    # short spacer of early evaluation
+    half_cell = FAST_HALF if style.fast else "zolp_c2_1"
     for half in range(BITS // 2):
-        parts.append(instance(f"ce{n}_{half}", "zolp_c2_1", A=f"any{n}_{2 * half}", B=f"any{n}_{2 * half + 1}",
+        parts.append(instance(f"ce{n}_{half}", half_cell, A=f"any{n}_{2 * half}", B=f"any{n}_{2 * half + 1}",
                               Q=f"half{n}_{half}"))
     if style.early:
         parts.append(instance(f"root{n}", "zolp_ac2_1", A=f"half{n}_0", B=f"half{n}_1", PC=done(n + 1),
                               S="reset_set", Q=done(n)))
     else:
-        parts.append(instance(f"root{n}", "zolp_c2s_1", A=f"half{n}_0", B=f"half{n}_1", S="reset_set",
-                              Q=done(n)))
+        parts.append(instance(f"root{n}", FAST_ROOT if style.fast else "zolp_c2s_1", A=f"half{n}_0",
+                              B=f"half{n}_1", S="reset_set", Q=done(n)))
     return parts
 
 
