@@ -536,10 +536,11 @@ S6    serious      From the second token on, an LP3/1 stage    Built as candidat
                    input by the detector's shrink              ``lp31_spacer_capture`` holds the spacer at every
                                                                stage and token to 1.2 capture times, at tt and ss
 S7    serious      A faster detector drive slows the rising    The drive is scored in the styles that use it.
-                   T_DETECT and adds area, which PS0 and       LP3/1 and LP2/1 take ``zolp_c2_2``, LP3/1 also
-                   LP2/2 would pay for nothing                 ``zolp_c2s_2``. PS0 and LP2/2 keep ``zolp_c2_1``
-                                                               and ``zolp_c2s_1``, by the run of the study's
-                                                               section 7.4
+                   T_DETECT and adds area, which PS0 and       The run of the study's section 7.4 showed PS0
+                   LP2/2 would pay for nothing                 5.2 % faster at ss with it, so PS0, LP3/1 and
+                                                               LP2/1 take ``zolp_c2_2``, PS0 and LP3/1 also
+                                                               ``zolp_c2s_2``. LP2/2 keeps ``zolp_c2_1`` until
+                                                               its own run
 S8    moderate     PS0 with both drives needs a fifth FIFO     No second PS0 is built. The one PS0 run with the
                    and two more runs in CI                     fast drive is a study run outside CI, the study's
                                                                section 7.4

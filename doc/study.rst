@@ -8,10 +8,11 @@ zolp timing study of the FIFO styles
 The study compares the cycle time of Williams' PS0 pipeline with the
 lookahead styles of Singh and Nowick (LP3/1, LP2/2, LP2/1), each built as a
 4-bit, 10-stage FIFO of zolp cells, as the architecture's sections 4.1 to 4.5
-define them. This revision holds the PS0 row of the timing study, the area
-of all four styles and a first LP3/1 run, which fails (section 7). The
-lookahead rows and the asymmetric C-element's delays are not met or not
-built and stand on signoff/pending.
+define them. This revision holds the PS0 and LP3/1 rows of the timing study, the area
+of all four styles, and the choice of the spacer-capture fix of the
+architecture's section 4.7 with its trials (section 7). The LP2/2 and LP2/1
+rows and the asymmetric C-element's delays are not built and stand on
+signoff/pending.
 
 The stage delays of section 2 come from ngspice on the netlists that
 ``signoff extract`` writes from the drawn cells, with no wire between cells.
@@ -30,26 +31,33 @@ OR2, and D(N) drives the four PC pins of stage N-1. T_EVAL runs from the last
 input rail rising to the output rail rising with the gate already
 evaluating. T_EVAL from PC runs from PC falling with the inputs already high.
 T_PRECH runs from PC rising to the output falling. T_DETECT runs from the
-last output rail to D(N), through the OR2, a ``zolp_c2_1`` and the root
-``zolp_c2s_1``. All are taken at 50 % of VDD.
+last output rail to D(N), through the OR2, a ``zolp_c2_2`` and the root
+``zolp_c2s_2``, the fast detector that PS0 takes (section 7.4). All are
+taken at 50 % of VDD.
 
-The delays are listed in the following table (``signoff sim signoff/zolp.toml
-timing_ps0`` of 2026-12-20, runs in build/signoff/zolp.sim.timing_ps0).
+The delays are listed in the following table (``python3 -m zolp.fifo
+--end-delays`` of 2026-12-21, which runs ``signoff sim signoff/zolp.toml
+timing_ps0``, runs in build/signoff/zolp.sim.timing_ps0). The last columns
+are the same bench with ``zolp_c2_1`` and ``zolp_c2s_1`` (run of
+2026-12-20).
 
-======================  =========  =========
-Delay                   tt, ps     ss, ps
-======================  =========  =========
-T_EVAL                  172.4      264.7
-T_EVAL from PC          297.9      448.5
-T_PRECH                 216.2      336.1
-T_DETECT, rising        518.5      784.0
-T_DETECT, falling       751.2      1196.7
-======================  =========  =========
+======================  =========  =========  ==============  ==============
+Delay                   tt, ps     ss, ps     tt, drawn, ps   ss, drawn, ps
+======================  =========  =========  ==============  ==============
+T_EVAL                  172.4      264.7      172.4           264.7
+T_EVAL from PC          296.2      445.9      297.9           448.5
+T_PRECH                 216.6      336.9      216.2           336.1
+T_DETECT, rising        598.0      908.0      518.5           784.0
+T_DETECT, falling       540.6      836.7      751.2           1196.7
+======================  =========  =========  ==============  ==============
 
 At tt a hand sum of the Liberty arcs at the bench's slews and loads gives
-176.4 ps for T_EVAL and 533.4 ps for T_DETECT (rising).
+176.4 ps for T_EVAL and 612.5 ps for T_DETECT (rising).
 tests/test_timing_ps0.py repeats the tt run and holds both within 30 ps and
-60 ps of the hand figures.
+60 ps of the hand figures. The falling hand sum, 576.4 ps, also lies within
+60 ps of the rising T_DETECT, so that comparison no longer tells a swapped
+edge. The test lists that as a miss and checks instead that the bench's
+rise less fall, 57.4 ps, has the sign of the hand sums' 36.1 ps.
 
 The same run gives the output rail's and D(N)'s edges, which set the
 environment's output ramps (section 4). They are listed in the following
@@ -59,9 +67,9 @@ table as 20 to 80 % times.
 Edge                    tt, ps     ss, ps
 ======================  =========  =========
 Output rail, rising     88.2       133.2
-Output rail, falling    58.6       85.1
-D(N), rising            205.4      310.5
-D(N), falling           192.7      290.9
+Output rail, falling    58.7       85.1
+D(N), rising            209.8      317.2
+D(N), falling           172.2      260.9
 ======================  =========  =========
 
 3. Cycle time
@@ -82,9 +90,13 @@ stage 10's word and D(1) and D(2) at their drivers, before the output
 buffers, where a next stage would sit.
 
 The simulated cycle is listed beside the reference's expression,
-3 T_EVAL + 2 T_DETECT + T_PRECH, in the following table. The runs with wires
-are the deck that CI runs (``signoff run signoff/zolp.toml`` of 2026-12-20,
-runs in build/signoff/zolp/spec/fifo_ps0). The runs without wires are the
+3 T_EVAL + 2 T_DETECT + T_PRECH, in the following table. The first rows
+are the deck that CI runs with the fast detector of section 7.4
+(``signoff run signoff/zolp.toml`` of 2026-12-21 on a166267, runs in
+build/signoff/zolp/spec/fifo_ps0), each beside the expression with the
+delays of section 2. The other rows are PS0 with the drawn detector. Its
+runs with wires are the deck that CI ran (``signoff run signoff/zolp.toml``
+of 2026-12-20, runs in build/signoff/zolp/spec/fifo_ps0). The runs without wires are the
 same deck written by ``python3 -m zolp.fifo --no-wires`` (``signoff sim`` of
 2026-12-20 with a scratch configuration, runs in
 build/signoff/nowires.sim.fifo_ps0). The last rows are the deck of c2d4302,
@@ -95,6 +107,8 @@ since overwritten).
 ==================================  ======  ============  ==============  ==========================
 Deck                                Corner  ``cycle_ns``  Expression, ns  Simulated over expression
 ==================================  ======  ============  ==============  ==========================
+With wires, fast detector           tt      2.3607        1.930           1.22
+With wires, fast detector           ss      3.5877        2.947           1.22
 With wires                          tt      2.4685        1.770           1.39
 With wires                          ss      3.8018        2.698           1.41
 No wires                            tt      2.2692        1.770           1.28
@@ -110,7 +124,9 @@ expression. The expression counts the rising T_DETECT twice, but one of the
 two detections in PS0's loop is a fall, which is 233 ps slower at tt. With
 the falling T_DETECT in place of one rising one the expression gives
 2.003 ns at tt, still 0.27 ns short of the simulated cycle without wires.
-The rest is not accounted for here.
+The rest is not accounted for here. The fast detector falls 57 ps sooner
+than it rises at tt, so the expression fits it better, and PS0 with it is
+4.4 % (tt) and 5.6 % (ss) faster than with the drawn detector.
 
 The cycle was read a second way from the same run's waveform. At tt with
 wires D(11) rose for the first token at 24.6259 ns and for the 64th at
@@ -471,15 +487,89 @@ Two-finger drive             441.3 / 672.0    -106.5 / -154.3  788.5 / 1187.3
 Two-finger drive, NAND3      456.5 / 694.6    -101.1 / -147.7  789.5 / 1188.2
 ===========================  ===============  ===============  ===================
 
+7.3 LP3/1 with the fix
+----------------------
+
+The LP3/1 FIFO with the fix of section 7.2 carries the 64 tokens in order
+at both corners, on the extracted cells with the routed block's wires. Its
+figures are listed in the following table (``signoff run
+signoff/zolp.toml`` of 2026-12-21 on a166267, runs in
+build/signoff/zolp/spec/fifo_lp31). Each margin is the least over every
+stage, bit and token, with the stage and token that set it.
+
+==================================  ===================  ===================
+Figure                              tt                   ss
+==================================  ===================  ===================
+Tokens delivered, in order          64, 64               64, 64
+``cycle_ns``                        2.1147               3.2304
+PS0 ``cycle_ns``, same run          2.3607               3.5877
+Expression 3 T_EVAL + T_DETECT, ns  1.115                1.702
+Takeover margin, ps                 96.1, stage 9, 38    166.5, stage 9, 48
+Precharge window, ps                205.0, stage 9, 31   307.4, stage 9, 42
+Spacer-capture ratio                1.554, stage 1, 0    1.525, stage 1, 0
+Least spacer, ps                    734.2                1107.5
+==================================  ===================  ===================
+
+LP3/1 runs 10.4 % (tt) and 10.0 % (ss) faster than PS0 with the same
+detector. Its cycle lies 1.90 times over the reference's expression with
+section 2's delays. The enable delay sits in the loop and accounts for
+about 0.53 ns of that at tt, ``zolp_dly4_1`` rising and ``zolp_nand3_1``
+falling at their loads (the hand check below), and the rest is not
+assigned here. The spacer is least at stage 1 for the first token, where
+the left end's spacer arrives. The same deck on the block before PS0 took
+the fast detector (``signoff sim`` of 2026-12-21, run folder outside the
+repository) gave ``cycle_ns`` 2.0829 and 3.1786 ns, within 1.6 % of these.
+Its least takeover and window differed by up to 138 ps, at the same stage
+9, so the margins follow the block's placement closely.
+
+The least takeover and precharge window were checked by hand from the
+same runs' waveforms. EVALB(9) rises a NAND3 rise after D(11) falls, and
+falls a delay-cell rise and a NAND3 fall after D(11) rises. D(11) was read
+at stage 10's PC pins and X at 90 % from the twin, and each cell's delay
+was taken from the committed Liberty at the slew read from the waveform and
+the load of the net in the block's SPEF with its pins. The results are
+listed in the following table.
+
+====================  ==========  ==========  ==========  ==========
+Margin                Post, tt    Hand, tt    Post, ss    Hand, ss
+====================  ==========  ==========  ==========  ==========
+Takeover, ps          96.1        117.2       166.5       198.0
+Precharge window, ps  205.0       219.9       307.4       338.1
+====================  ==========  ==========  ==========  ==========
+
+The hand figures lie 15 to 32 ps above the post-processing's. They take
+each net as one lumped load and read D(11) at another pin of its net than
+the NAND3's. Half or twice either margin would lie at least 69 ps from its
+hand figure.
+
+7.4 PS0 with the fast detector
+------------------------------
+
+The architecture's section 4.7 keeps PS0 on the drawn detector unless the
+fast one shortens its cycle at ss by more than 3 %. One run outside CI
+tried it. The PS0 token deck with the routed block's wires had its
+``zolp_c2_1`` and ``zolp_c2s_1`` replaced by ``zolp_c2_2`` and
+``zolp_c2s_2`` and ran on the extracted cells at ss (``signoff sim`` of
+2026-12-21 with a scratch configuration, deck
+build/scratch/drive/fifo_ps0.sp written from the block that placed the
+drawn detector, run folder outside the repository). It carried the 64
+tokens in order with a ``cycle_ns`` of 3.6057 ns, against 3.8018 ns with
+the drawn detector in the CI run of 3871082, 5.2 % shorter. The fast
+detector falls 360 ps sooner at ss and rises 124 ps later (section 2), and
+PS0's loop holds one detection of each edge. PS0 therefore takes the fast
+detector too, at 5.443 um2 per bit-stage (section 6). LP2/2, whose
+detector sits before its gates and ends in ``zolp_ac2_1``, keeps
+``zolp_c2_1`` until its own run decides.
+
 8. Not yet run
 ==============
 
-The LP2/2 and LP2/1 token runs are not built. No lookahead FIFO has given
-its margins, because none carries its tokens yet. The LP3/1 post-processing
-prints the spacer-capture ratio of the architecture's section 4.6 against
-the capture times of section 7.1, but no ratio has been read from a FIFO
-run, and none of the fixes of the architecture's section 4.7 has been
-tried. The ss wires are the
-nominal ones, for the reason that section 5 of the datasheet of zolp_fifos
-gives. The comparison at reltol 1e-4 of the architecture's section 9 has not
-been run.
+The LP2/2 and LP2/1 token runs are not built. The LP3/1 ends take the
+end delays of section 2, measured on a PS0 stage whose detector has the
+same cells as LP3/1's but whose D(N) carries no NAND3 or delay cell. The
+environment-influence run of section 4 has not been repeated for LP3/1 or
+for PS0 with the fast detector, and the PS0 cycle of section 3 and the
+effective delays of section 4 are those of the drawn detector. The ss
+wires are the nominal ones, for the reason that section 5 of the
+datasheet of zolp_fifos gives. The comparison at reltol 1e-4 of the
+architecture's section 9 has not been run.

@@ -167,15 +167,21 @@ def test_delay_chain_sizes(layout, stages):
     assert {device[2] for device in devices if device[1] != last} == {0.30}
 
 
+# Each Metal1 pin inside the row, with the Metal2 tracks whose Via1 landing
+# it covers
+def pin_landings(cell):
+    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
+    tracks = [round(template.SITE_WIDTH * (n + 0.5), 3) for n in range(round(cell.width / template.SITE_WIDTH))]
+    return [(box, [x for x in tracks if box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9])
+            for box in pins]
+
+
 # A and Y each cover a Via1 landing on a Metal2 track
 @pytest.mark.parametrize("stages", [4, 6])
 def test_delay_chain_pins_on_tracks(layout, stages):
-    cell = delay.chain(layout, stages)
-    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
-    tracks = [template.SITE_WIDTH * (n + 0.5) for n in range(round(cell.width / template.SITE_WIDTH))]
-    assert len(pins) == 2
-    for box in pins:
-        assert any(box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9 for x in tracks), box
+    landings = pin_landings(delay.chain(layout, stages))
+    assert len(landings) == 2
+    assert [box for box, tracks in landings if not tracks] == []
 
 
 @pytest.mark.parametrize("stages", [2, 3, 5, 0, True, 4.0])
@@ -198,10 +204,8 @@ def test_two_finger_celement_devices(layout):
 
 # A, B and Q each cover a Via1 landing on the same Metal2 track as in zolp_c2_1
 def pin_tracks(cell):
-    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
-    tracks = [round(template.SITE_WIDTH * (n + 0.5), 3) for n in range(round(cell.width / template.SITE_WIDTH))]
-    return len(pins), sorted(x for box in pins for x in tracks
-                             if box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9)
+    landings = pin_landings(cell)
+    return len(landings), sorted(x for _, tracks in landings for x in tracks)
 
 
 def test_two_finger_celement_pins_on_tracks(layout):
@@ -226,12 +230,9 @@ def test_c2s_width_and_stacks(layout, stacks, sites):
 # A, B, S and Q each cover a Via1 landing on a Metal2 track
 @pytest.mark.parametrize("stacks", [1, 2])
 def test_c2s_pins_on_tracks(layout, stacks):
-    cell = control.c2s(layout, stacks)
-    pins = [box for box in boxes(cell.canvas, layers.METAL1_PIN) if box.bottom > 0 and box.top < template.ROW_HEIGHT]
-    tracks = [template.SITE_WIDTH * (n + 0.5) for n in range(round(cell.width / template.SITE_WIDTH))]
-    assert len(pins) == 4
-    for box in pins:
-        assert any(box.left <= x - LANDING + 1e-9 and x + LANDING <= box.right + 1e-9 for x in tracks), box
+    landings = pin_landings(control.c2s(layout, stacks))
+    assert len(landings) == 4
+    assert [box for box, tracks in landings if not tracks] == []
 
 
 @pytest.mark.parametrize("stacks", [0, 3, True, 2.0])

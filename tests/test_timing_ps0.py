@@ -114,10 +114,42 @@ def test_hand_calculation_tells_a_factor_of_two(bench, name, factor):
         agree(name, bench[name], factor * HAND[name](typical_library()), TOLERANCE[name])
 
 
+# Listed miss: the detector of zolp_c2_2 and zolp_c2s_2 rises only 36 ps
+# slower than it falls by the hand sums, inside the 60 ps tolerance
+@pytest.mark.xfail(strict=True, reason="listed miss: the fast detector's rising and falling hand sums lie "
+                                       "within the tolerance of each other")
 def test_hand_calculation_tells_a_swapped_edge(bench):
     with pytest.raises(AssertionError):
         agree("t_detect_rise_ps", bench["t_detect_rise_ps"], hand_detect(typical_library(), "fall"),
               TOLERANCE["t_detect_rise_ps"])
+
+
+# The rise less the fall, by the bench and by hand, which a swapped edge
+# turns negative
+def edge_difference(rise, fall, hand_rise, hand_fall):
+    """Fail unless the bench's and the hand's rise less fall share a sign."""
+    if not (rise - fall) * (hand_rise - hand_fall) > 0:
+        raise AssertionError(f"T_DETECT rise less fall: bench {rise - fall:.1f} ps, "
+                             f"hand {hand_rise - hand_fall:.1f} ps")
+
+
+def test_rise_and_fall_keep_their_order(bench):
+    library = typical_library()
+    edge_difference(bench["t_detect_rise_ps"], bench["t_detect_fall_ps"], hand_detect(library, "rise"),
+                    hand_detect(library, "fall"))
+
+
+def test_rise_and_fall_swapped_fail(bench):
+    library = typical_library()
+    with pytest.raises(AssertionError, match="rise less fall"):
+        edge_difference(bench["t_detect_fall_ps"], bench["t_detect_rise_ps"], hand_detect(library, "rise"),
+                        hand_detect(library, "fall"))
+
+
+@pytest.mark.parametrize("rise, fall", [(600.0, 600.0), (590.0, 600.0)])
+def test_rise_and_fall_equal_or_reversed_fail(rise, fall):
+    with pytest.raises(AssertionError, match="rise less fall"):
+        edge_difference(rise, fall, 612.0, 576.0)
 
 
 # Comparison
