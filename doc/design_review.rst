@@ -147,12 +147,11 @@ it.
        (benches/keeper_hold.sp) drops B1 during evaluate and holds Z1 at
        VDD for 1 us, over three times the longest FIFO run at ss, at both
        corners. tests/test_fifo_gate.py carries the 64 tokens in order
-       through the PS0, LP2/2 and LP2/1 FIFOs in gate-level Icarus runs of
-       the models with their specify delays, between the token bench's own
-       ends. The LP3/1 run stalls after two tokens, because the C-element
-       models swallow the 320 ps spacer that its early evaluation leaves.
-       It is a listed miss and stands on signoff/pending until the LP3/1
-       token bench of step 5 shows what the cells do.
+       through all four FIFOs in gate-level Icarus runs of the models with
+       their specify delays, between the token bench's own ends. The LP3/1
+       run stalled after two tokens until the spacer-capture fix of
+       section 4, because the C-element models swallowed the 320 ps spacer
+       that its early evaluation left.
    * - R7
      - budgets
      - serious

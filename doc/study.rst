@@ -320,8 +320,8 @@ same four figures, and checks the PS0 figure by a hand sum of the LEF
 widths.
 
 The routed block ``zolp_fifos`` has a core of
-27,303 um2. Its logic cells take 16,146 um2 of it (59.1 %), and with the
-taps 17,764 um2 (65.1 %), by ``make block`` of 2026-12-20.
+29,200 um2. Its logic cells take 17,365 um2 of it (59.5 %), and with the
+taps 19,034 um2 (65.2 %), by ``make block`` of 2026-12-21 on a166267.
 
 7. LP3/1 FIFO
 =============
@@ -519,6 +519,8 @@ assigned here. The spacer is least at stage 1 for the first token, where
 the left end's spacer arrives. The same deck on the block before PS0 took
 the fast detector (``signoff sim`` of 2026-12-21, run folder outside the
 repository) gave ``cycle_ns`` 2.0829 and 3.1786 ns, within 1.6 % of these.
+The gate-level run of the Verilog models in tests/test_fifo_gate.py, which
+stalled after two tokens before the fix, now carries the 64 tokens too.
 Its least takeover and window differed by up to 138 ps, at the same stage
 9, so the margins follow the block's placement closely.
 

@@ -15,8 +15,11 @@ extracts its nets by flow/extract.tcl. ``make block`` runs all three.
 
 Each FIFO has its own RESET buffer, a ``zolp_buf_2`` that drives the set
 inputs of its ten stages. The lookahead FIFOs also have a ``zolp_inv_1``
-that makes RESETB for their EVALB NAND2s. Every output port is driven by a
-``zolp_buf_2`` of its own. Net and instance names carry the style as a
+that makes RESETB for the ``zolp_nand3_1`` of each stage's EVALB. Every
+output port is driven by a ``zolp_buf_2`` of its own. The block also holds
+one spare of each library cell that no FIFO places, ``zolp_nand2_1`` and
+``zolp_c2s_1``, with its inputs on a ``zolp_tielo`` and its output on a
+port of its own. Net and instance names carry the style as a
 prefix, so stage 4's done of LP2/2 is ``lp22_d4``.
 
 2. Ports
@@ -35,6 +38,8 @@ S_d11                             input      D(11), stage 10's PC
 S_d12                             input      D(12), stage 10's EVALB, in lp31 and lp21
 S_out_z10_B_0, S_out_z10_B_1      output     stage 10's word, buffered
 S_out_d1, S_out_d2                output     D(1) and D(2), buffered, for stage 0
+spare_out_nand2_1                 output     the spare ``zolp_nand2_1``, at 1
+spare_out_c2s_1                   output     the spare ``zolp_c2s_1``, at 0
 VDD, VSS                          inout      3.3 V supply and ground
 ================================  =========  ==========================================
 
@@ -58,16 +63,16 @@ and the buffers load those nets.
 =========
 
 The floorplan is given in the following table (``make block`` of
-2026-12-20).
+2026-12-21 on a166267).
 
 ========================  =======================================
 Item                      Value
 ========================  =======================================
-Die                       169.92 x 176.40 um
-Core                      164.16 x 166.32 um, 33 rows of 342 sites
-Core area                 27,303 um2
-Logic cell area           16,146 um2, 59.1 % of the core
-Logic and tap area        17,764 um2, 65.1 % of the core
+Die                       176.16 x 181.44 um
+Core                      170.40 x 171.36 um, 34 rows of 355 sites
+Core area                 29,200 um2
+Logic cell area           17,365 um2, 59.5 % of the core
+Logic and tap area        19,034 um2, 65.2 % of the core
 Placement density         0.70
 ========================  =======================================
 
@@ -76,20 +81,22 @@ The core is sized from the logic cell area at 60 % utilisation. Taps stand
 template's Metal1 rails with Metal4 straps at a 19.20 um pitch.
 
 The instances are listed in the following table (same run). Every row cell
-of the library is placed, so the block needs no spare instance.
+of the library is placed, two of them as spares.
 
 ==================  =========  ==================  =========
 Cell                Instances  Cell                Instances
 ==================  =========  ==================  =========
 zolp_dand2_1        80         zolp_buf_2          44
 zolp_dand2la_1      80         zolp_tiehi          40
-zolp_or2_1          160        zolp_tielo          40
-zolp_c2_1           80         zolp_inv_1          2
-zolp_c2s_1          20         zolp_tap            223
-zolp_ac2_1          20         zolp_fill_8         334
-zolp_nand2_1        20         zolp_fill_4         174
-                               zolp_fill_2         185
-                               zolp_fill_1         205
+zolp_or2_1          160        zolp_tielo          41
+zolp_c2_1           20         zolp_inv_1          2
+zolp_c2_2           60         zolp_tap            230
+zolp_c2s_1          1          zolp_fill_8         359
+zolp_c2s_2          20         zolp_fill_4         180
+zolp_ac2_1          20         zolp_fill_2         201
+zolp_nand2_1        1          zolp_fill_1         208
+zolp_nand3_1        20
+zolp_dly4_1         20
 ==================  =========  ==================  =========
 
 The routing is summarised in the following table (same run). The router runs
@@ -99,11 +106,11 @@ routing used 11 % of its resources with no overflow.
 ==================  ==========================================
 Item                Value
 ==================  ==========================================
-Wire length         18,990 um
-By layer            Metal1 300, Metal2 8,288, Metal3 8,542,
-                    Metal4 1,858 um
-Vias                4,970 (Via1 2,453, Via2 2,167, Via3 350)
-Router violations   317, 123, 123, then 0
+Wire length         20,377 um
+By layer            Metal1 392, Metal2 9,063, Metal3 9,151,
+                    Metal4 1,769 um
+Vias                5,140 (Via1 2,546, Via2 2,268, Via3 326)
+Router violations   222, 89, 103, 1, then 0
 ==================  ==========================================
 
 5. Parasitics
@@ -121,16 +128,16 @@ coupling was 5.9 times as large, so max.magic is no credible slow corner.
 
 The longest PC nets, each a D(N+1) that drives stage N's PC pins, are
 listed in the following table with their extracted totals (``make block``
-of 2026-12-20).
+of 2026-12-21 on a166267).
 
 ================  =============  ===========  ========
 Net               Length, um     C, fF        R, ohm
 ================  =============  ===========  ========
-lp21_d11 (port)   85.9           12.34        360
-ps0_d11 (port)    79.0           9.98         216
-lp21_d9           73.4           11.96        333
-lp31_d4           69.4           9.71         330
-lp21_d10          66.2           10.56        451
+lp31_d11 (port)   119.0          17.50        394
+lp21_d11 (port)   99.4           14.79        486
+lp31_d7           92.3           13.53        443
+lp31_d6           86.9           12.70        440
+lp21_d10          84.2           11.62        340
 ================  =============  ===========  ========
 
 The longest EVALB nets are listed in the following table (same run).
@@ -138,32 +145,30 @@ The longest EVALB nets are listed in the following table (same run).
 ================  =============  ===========  ========
 Net               Length, um     C, fF        R, ohm
 ================  =============  ===========  ========
-lp31_evalb3       47.7           6.32         382
-lp21_evalb10      46.0           7.71         301
-lp31_evalb2       42.9           6.20         320
-lp21_evalb7       42.1           8.11         300
+lp21_evalb9       62.6           10.33        289
+lp31_evalb6       51.8           7.52         304
+lp21_evalb5       51.4           7.83         243
+lp21_evalb8       51.1           8.59         203
 ================  =============  ===========  ========
 
 R is the sum of the net's resistors. Vias make about 90 % of it, at the
-technology LEF's 20 ohm a cut. One net of the same run was checked by hand.
-lp21_d9 runs 47.455 um on Metal2 and 25.920 um on Metal3, 0.20 um wide, and
-the technology LEF's area and edge capacitances give 6.80 fF. Its extracted
-ground capacitance is 6.74 fF, and 5.22 fF of coupling to its neighbours
-comes on top. tests/test_block.py repeats the comparison on every build,
+technology LEF's 20 ohm a cut. One net of the block of 2026-12-20 was
+checked by hand. lp21_d9 ran 47.455 um on Metal2 and 25.920 um on Metal3,
+0.20 um wide, and the technology LEF's area and edge capacitances gave
+6.80 fF. Its extracted
+ground capacitance was 6.74 fF, and 5.22 fF of coupling to its neighbours
+came on top. tests/test_block.py repeats the comparison on every build,
 with the lengths read from the block's DEF, and holds the two within 5 %.
 
 6. Verification
 ===============
 
 ``signoff run signoff/zolp.toml`` checks the block as its routed block. The
-GDS passes the kit's DRC deck and matches the netlist in LVS, 5,768 devices.
-The routed check took 40 s in the CI run of 2f604d3 on 8 cores.
+GDS passes the kit's DRC deck and matches the netlist in LVS, 6,150 devices,
+in the run of 2026-12-21 on a166267, where the routed check took 99 s beside
+the other checks on 8 cores.
 
-The PS0 token bench carries the wires of this block at both corners and
-passes its four rows. The LP3/1 token bench runs on the same wires and
-fails, because its detectors miss the spacer (the timing study, section 7).
+The PS0 and LP3/1 token benches carry the wires of this block at both
+corners and pass their rows (the timing study, sections 3 and 7).
 tests/test_fifo_gate.py runs all four FIFOs of the Verilog models with their
-token ends. PS0, LP2/2 and LP2/1 carry the 64 tokens in order. LP3/1 stalls
-after two tokens, because the C-element models swallow the 320 ps spacer
-that its early evaluation leaves at a stage's outputs. That run is a listed
-miss and stands on signoff/pending.
+token ends, and each carries the 64 tokens in order.
