@@ -11,7 +11,7 @@ xresetb reset resetb vdd 0 zolp_inv_1
 * D(N+1) from a detector root whose inputs rise at 6 ns, and D(N+2) one
 * evaluation of a twin later, that twin precharged until 4 ns
 vroot root 0 pwl(0 0 6n 0 6.2n {vdd})
-xroot root root reset d1 vdd 0 zolp_c2s_1
+xroot root root reset d1 vdd 0 zolp_c2s_2
 vpc2 pc2 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 xnext2 0 d1 0 d1 pc2 vdd nc0 d2 vdd 0 zolp_dand2la_1
 

@@ -517,6 +517,14 @@ and RESETB. PC(N) and EVALB(N) each carry 10 fF of wire allowance. The row
 precharge_window`` of 2026-12-20 gave +125.6 ps at tt and +197.7 ps at ss,
 against -185 and -292 ps with the reset OR2 and one inverter (section 2.4).
 
+With the spacer-capture fix of section 4 the bench takes EVALB through
+``zolp_dly4_1`` and ``zolp_nand3_1``, whose delay widens the window. In
+``signoff run signoff/zolp.toml`` of 2026-12-21 on a166267, with the root
+still a ``zolp_c2s_1``, the row read +501.4 ps at tt and +781.9 ps at ss.
+The bench's root is now ``zolp_c2s_2``, as in the FIFO, and CI reads the
+row on it. The bench input_reset_lp21 takes the same EVALB cells, and in
+the same run its margin read 520.9 ps at tt and 793.5 ps at ss.
+
 4. Review of the spacer-capture change
 ======================================
 

@@ -74,14 +74,14 @@ PINS = {
     "zolp_tiehi":     ("HI",),
     "zolp_tielo":     ("LO",),
 }
-# Enable delay and detector drive of the lookahead stages, architecture
-# section 4.7
+OUTPUTS = {"Z0", "Z1", "Y", "Q", "HI", "LO"}
+SUPPLIES = ("VDD", "VSS")
+
+# Enable delay of the lookahead stages and the fast detector's C-elements,
+# architecture section 4.7
 ENABLE_DELAY = "zolp_dly4_1"
 FAST_HALF    = "zolp_c2_2"
 FAST_ROOT    = "zolp_c2s_2"
-
-OUTPUTS = {"Z0", "Z1", "Y", "Q", "HI", "LO"}
-SUPPLIES = ("VDD", "VSS")
 
 
 @dataclasses.dataclass(frozen=True)
