@@ -521,8 +521,8 @@ With the spacer-capture fix of section 4 the bench takes EVALB through
 ``zolp_dly4_1`` and ``zolp_nand3_1``, whose delay widens the window. In
 ``signoff run signoff/zolp.toml`` of 2026-12-21 on a166267, with the root
 still a ``zolp_c2s_1``, the row read +501.4 ps at tt and +781.9 ps at ss.
-The bench's root is now ``zolp_c2s_2``, as in the FIFO, and CI reads the
-row on it. The bench input_reset_lp21 takes the same EVALB cells, and in
+With the root a ``zolp_c2s_2``, as in the FIFO, ``signoff sim`` of the same
+day read the same within 0.1 ps. The bench input_reset_lp21 takes the same EVALB cells, and in
 the same run its margin read 520.9 ps at tt and 793.5 ps at ss.
 
 4. Review of the spacer-capture change
