@@ -49,8 +49,8 @@ xon0 m0f m0t on0 vdd 0 zolp_or2_1
 xon1 m1f m1t on1 vdd 0 zolp_or2_1
 xon2 m2f m2t on2 vdd 0 zolp_or2_1
 xon3 m3f m3t on3 vdd 0 zolp_or2_1
-xcn0 on0 on1 cn0 vdd 0 zolp_c2_1
-xcn1 on2 on3 cn1 vdd 0 zolp_c2_1
+xcn0 on0 on1 cn0 vdd 0 zolp_c2_2
+xcn1 on2 on3 cn1 vdd 0 zolp_c2_2
 xac2n cn0 cn1 d1 reset d0 vdd 0 zolp_ac2_1
 
 * Stage N, precharged by D(N+1) and EVALB(N)
@@ -64,8 +64,8 @@ xoa0 n0f n0t oa0 vdd 0 zolp_or2_1
 xoa1 n1f n1t oa1 vdd 0 zolp_or2_1
 xoa2 n2f n2t oa2 vdd 0 zolp_or2_1
 xoa3 n3f n3t oa3 vdd 0 zolp_or2_1
-xca0 oa0 oa1 ca0 vdd 0 zolp_c2_1
-xca1 oa2 oa3 ca1 vdd 0 zolp_c2_1
+xca0 oa0 oa1 ca0 vdd 0 zolp_c2_2
+xca1 oa2 oa3 ca1 vdd 0 zolp_c2_2
 xac2a ca0 ca1 d2 reset d1 vdd 0 zolp_ac2_1
 
 * Stage N+1, precharged by D(N+2) and EVALB(N+1)
@@ -79,8 +79,8 @@ xob0 p0f p0t ob0 vdd 0 zolp_or2_1
 xob1 p1f p1t ob1 vdd 0 zolp_or2_1
 xob2 p2f p2t ob2 vdd 0 zolp_or2_1
 xob3 p3f p3t ob3 vdd 0 zolp_or2_1
-xcb0 ob0 ob1 cb0 vdd 0 zolp_c2_1
-xcb1 ob2 ob3 cb1 vdd 0 zolp_c2_1
+xcb0 ob0 ob1 cb0 vdd 0 zolp_c2_2
+xcb1 ob2 ob3 cb1 vdd 0 zolp_c2_2
 xac2b cb0 cb1 d3 reset d2 vdd 0 zolp_ac2_1
 
 * Wire allowance of 10 fF on each done and EVALB and 5 fF on each detector

@@ -522,8 +522,10 @@ With the spacer-capture fix of section 4 the bench takes EVALB through
 ``signoff run signoff/zolp.toml`` of 2026-12-21 on a166267, with the root
 still a ``zolp_c2s_1``, the row read +501.4 ps at tt and +781.9 ps at ss.
 With the root a ``zolp_c2s_2``, as in the FIFO, ``signoff sim`` of the same
-day read the same within 0.1 ps. The bench input_reset_lp21 takes the same EVALB cells, and in
-the same run its margin read 520.9 ps at tt and 793.5 ps at ss.
+day read the same within 0.1 ps. The bench input_reset_lp21 takes the
+same EVALB cells and, as the LP2/1 stage now does, ``zolp_c2_2`` for its
+first-level C-elements. ``signoff sim`` of the same day read its margin as
+584.5 ps at tt and 910.3 ps at ss.
 
 4. Review of the spacer-capture change
 ======================================
