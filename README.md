@@ -75,6 +75,13 @@ on a clean clone with an empty HOME are listed in the following table.
 | 2026-12-20 | 652232d, the block zolp_fifos, its wires in the PS0 deck, the LP3/1 bench | 8 | 43 min 48 s | 43 min 45 s | 16.5 min, 659 ngspice runs, beside the block and the tests |
 | 2026-12-21 | 0023635, characterisation by arc from rest states, the FIFO generator as a package | 8 | 24 min 37 s | 24 min 35 s | 4.4 min, 180 ngspice runs, 28.2 core-minutes, beside the block and the tests |
 | 2026-12-21 | 94f6579, the detector capture bench and the spacer-capture ratio | 8 | 28 min 40 s | 28 min 36 s | 6.0 min, 180 ngspice runs, 36.9 core-minutes, beside the block and the tests |
+| 2026-12-21 | 2a375a5, the spacer-capture fix, four new cells and the fast detector in PS0 | 8 | 38 min 57 s | 38 min 53 s | 7.8 min, 236 ngspice runs, 43.8 core-minutes, beside the block and the tests |
+
+In the 8-core run of 2a375a5 the tests took 766 s beside characterisation and the sign-off. Characterisation of the
+20 cells used 43.8 core-minutes, over the 30 of the budget (signoff/pending, plan:characterisation_cost). The checks'
+own times, from build/signoff/zolp/report.json, were 1077 s for spec, with the PS0 token runs at 744 s (tt) and
+827 s (ss) of ngspice analysis and the two LP3/1 runs beside them, and 787 s for faults. Every other check took under
+85 s. The 2-core run was not repeated.
 
 In the 8-core run of 94f6579 the tests took 645 s, 410 s more than in the run of 0023635, most of it the capture
 bench's runs in tests/test_detector_capture.py, and they ran beside characterisation and the sign-off. Characterisation
