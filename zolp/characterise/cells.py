@@ -254,6 +254,11 @@ C2_TABLES  = (("A B", "IQ", ("L L : - : L", "H H : - : H", "L H : - : N", "H L :
 AC2_TABLES = (("PC S A B", "IQ", ("H - - - : - : L", "L H - - : - : L", "L L H H : - : H", "L L L - : - : N",
                                    "L L H L : - : N")),)
 
+# C-element with set, whose two-stack version differs in its inner nodes alone
+C2S = Model("zolp_c2s_1", ("A", "B", "S"), ("Q",), 1, _set_show, tables=C2S_TABLES, held={"Q": "IQ"},
+            states={"Q": "S | IQ"}, stored=("IQ",), update=_c2s_update,
+            start=lambda levels: not levels["A"] and not levels["B"], nodes=_c2s_nodes)
+
 MODELS = {
     "zolp_tiehi":   Model("zolp_tiehi", (), ("HI",), 1, lambda levels, stored: {"HI": 1}, {"HI": "1"}),
     "zolp_tielo":   Model("zolp_tielo", (), ("LO",), 1, lambda levels, stored: {"LO": 0}, {"LO": "0"}),
@@ -270,12 +275,8 @@ MODELS = {
     "zolp_c2_1":    Model("zolp_c2_1", ("A", "B"), ("Q",), 1, _c2_show, tables=C2_TABLES, held={"Q": "IQ"},
                           stored=("IQ",), update=_c2_update, start=lambda levels: not levels["A"] and not levels["B"],
                           nodes=_c2_nodes),
-    "zolp_c2s_1":   Model("zolp_c2s_1", ("A", "B", "S"), ("Q",), 1, _set_show, tables=C2S_TABLES, held={"Q": "IQ"},
-                          states={"Q": "S | IQ"}, stored=("IQ",), update=_c2s_update,
-                          start=lambda levels: not levels["A"] and not levels["B"], nodes=_c2s_nodes),
-    "zolp_c2s_2":   Model("zolp_c2s_2", ("A", "B", "S"), ("Q",), 1, _set_show, tables=C2S_TABLES, held={"Q": "IQ"},
-                          states={"Q": "S | IQ"}, stored=("IQ",), update=_c2s_update,
-                          start=lambda levels: not levels["A"] and not levels["B"], nodes=_c2s_2_nodes),
+    "zolp_c2s_1":   C2S,
+    "zolp_c2s_2":   dataclasses.replace(C2S, name="zolp_c2s_2", nodes=_c2s_2_nodes),
     "zolp_ac2_1":   Model("zolp_ac2_1", ("A", "B", "PC", "S"), ("Q",), 1, _set_show, tables=AC2_TABLES, held={"Q": "IQ"},
                           states={"Q": "S | IQ"}, stored=("IQ",), update=_ac2_update,
                           start=lambda levels: levels["PC"] == 1 and not levels["A"] and not levels["B"],
