@@ -48,8 +48,8 @@ VDD, VSS                          inout      3.3 V supply and ground
 
 Hold RESET high from power-up. Every stage then precharges, and every D is
 held at 1 by its set input. Hold D(11), D(12) and the left word at 0 during
-reset. Release RESET after 30 stage delays of T_EVAL + T_DETECT, 20.7 ns at
-tt and 31.5 ns at ss, and every D falls to 0. The left end then drives a
+reset. Release RESET after 30 stage delays of T_EVAL + T_DETECT, 23.1 ns at
+tt and 35.2 ns at ss, and every D falls to 0. The left end then drives a
 token as stage 0 would, and the right end answers with D(11) and D(12) as
 stages 11 and 12 would. Each style's protocol at both ends is that of the
 environment benches/fifo_env.v, which the architecture's section 4.3
